@@ -4,8 +4,8 @@
 
 * PMOS sensing path on VDD
 XRP xp vdd vss rhigh w=0.5u l=154u             ; 500 kOhm lag, tau near 1 us with the 2 pF divider
-XCPT vdd xp cap_cmim w=21.26u l=21.26u         ; 678 fF, with the 20 fF gate of XMPS gives s_p = 0.651
-XCPB xp vss cap_cmim w=29.46u l=29.46u         ; 1.30 pF
+XCPT vdd xp cap_cmim w=22.24u l=22.24u         ; 742 fF, with the 20 fF gate of XMPS gives s_p = 0.619
+XCPB xp vss cap_cmim w=28.73u l=28.73u         ; 1.24 pF
 XMPS pm xp vdd vdd sg13_hv_pmos w=16u l=0.5u   ; sensing device, 8 um2 for matching
 XMPC np vss pm vdd sg13_hv_pmos w=16u l=0.5u   ; cascode, keeps XMPS under 5.3 V in a 2.275 V burst
 XMBC np vddf bm vss sg13_hv_nmos w=0.3u l=0.45u  ; cascode, limits bm and the gate of XMDP to vddf
@@ -14,23 +14,23 @@ XMDP qa bm vss vss sg13_hv_nmos w=2u l=0.45u     ; pull-down onto qa, outruns XM
 
 * NMOS sensing path on vddf
 XRN yn vss vss rhigh w=0.5u l=154u             ; 500 kOhm lag to VSS
-XCNT vdd yn cap_cmim w=28.94u l=28.94u         ; 1.26 pF, s_n = 0.628
-XCNB yn vss cap_cmim w=22.27u l=22.27u         ; 744 fF
+XCNT vdd yn cap_cmim w=28.21u l=28.21u         ; 1.19 pF, s_n = 0.597
+XCNB yn vss cap_cmim w=23.18u l=23.18u         ; 806 fF
 XMNS nout yn vss vss sg13_hv_nmos w=16u l=0.6u   ; sensing device, 9.6 um2 for matching
 XMNB nout vss vddf vddf sg13_hv_pmos w=0.3u l=20u  ; weak bleeder
 XCNU vddf nout cap_cmim w=3.65u l=3.65u        ; 20 fF, about twice nout to VSS, so nout follows vddf up
 XMIP gdn nout vddf vddf sg13_hv_pmos w=1u l=0.4u
-XMIN gdn nout vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMIN gdn nout vss vss sg13_hv_nmos w=0.3u l=4u    ; weak, limits the crowbar from vddf while nout recovers
 XMDN qa gdn vss vss sg13_hv_nmos w=2u l=0.45u    ; second pull-down onto qa
 
 * latch on vddf, clear with qa high
 XMQN q qa vss vss sg13_hv_nmos w=1u l=0.45u
-XMQP q qa vddf vddf sg13_hv_pmos w=0.3u l=2u     ; weak, so q rises last on power-up and XMR wins a clear
+XMQP q qa vddf vddf sg13_hv_pmos w=0.4u l=1u     ; weaker than XMAP, so q rises last on power-up
 XMAN qa q vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMAP qa q vddf vddf sg13_hv_pmos w=1u l=0.4u     ; strong, so qa rises first on power-up
+XMAP qa q vddf vddf sg13_hv_pmos w=0.5u l=0.6u   ; qa rises first on power-up, short fight with the pull-downs
 
 * reset and power-on clear
-XMR q rst vss vss sg13_hv_nmos w=1u l=0.45u      ; clear, about 10 times XMQP
+XMR q rst vss vss sg13_hv_nmos w=1u l=0.45u      ; clear, several times XMQP
 XMPO q por vss vss sg13_hv_nmos w=0.5u l=0.45u   ; holds q low while vddf is down, gate at VDDL level
 
 * wiring

@@ -1,0 +1,68 @@
+Quiescent current with every latch clear and with every latch set
+.include ip/esd_tdc.spice
+
+* one copy per state, each with its own supplies
+Vsupply_clear supply_clear board_clear {vdd}
+Rvdd_clear supply_clear vdd_clear 5
+Rvss_clear board_clear 0 5
+Vvddl_clear vddl_clear 0 {vddl}
+Xclear vdd_clear 0 vddl_clear clr code_clear1 code_clear2 code_clear3 code_clear4 esd_tdc
+
+Vsupply_set supply_set board_set {vdd}
+Rvdd_set supply_set vdd_set 5
+Rvss_set board_set 0 5
+Vvddl_set vddl_set 0 {vddl}
+Xset vdd_set 0 vddl_set clr code_set1 code_set2 code_set3 code_set4 esd_tdc
+
+* sequencer side on its own supply, clock stopped and clear held low
+* These cells stand in for the sequencer, so their own leakage is left out of the figure.
+Vlogic logic 0 {vddl}
+Vclear clear 0 0
+Rclear clear clear_in 1k
+Xclear_driver clr clear_in logic 0 sg13g2_buf_1
+Xload_clear1 load_clear1 code_clear1 logic 0 sg13g2_inv_1
+Xload_clear2 load_clear2 code_clear2 logic 0 sg13g2_inv_1
+Xload_clear3 load_clear3 code_clear3 logic 0 sg13g2_inv_1
+Xload_clear4 load_clear4 code_clear4 logic 0 sg13g2_inv_1
+Xload_set1 load_set1 code_set1 logic 0 sg13g2_inv_1
+Xload_set2 load_set2 code_set2 logic 0 sg13g2_inv_1
+Xload_set3 load_set3 code_set3 logic 0 sg13g2_inv_1
+Xload_set4 load_set4 code_set4 logic 0 sg13g2_inv_1
+
+.ic v(xclear.q1)=0 v(xclear.xch1.qa)={vdd} v(xclear.q2)=0 v(xclear.xch2.qa)={vdd}
+.ic v(xclear.q3)=0 v(xclear.xch3.qa)={vdd} v(xclear.q4)=0 v(xclear.xch4.qa)={vdd}
+.ic v(xset.q1)={vdd} v(xset.xch1.qa)=0 v(xset.q2)={vdd} v(xset.xch2.qa)=0
+.ic v(xset.q3)={vdd} v(xset.xch3.qa)=0 v(xset.q4)={vdd} v(xset.xch4.qa)=0
+
+.save v(logic) v(code_clear1) v(code_clear2) v(code_clear3) v(code_clear4)
+.save v(code_set1) v(code_set2) v(code_set3) v(code_set4)
+.save i(vsupply_clear) i(vvddl_clear) i(vsupply_set) i(vvddl_set)
+
+.control
+* settle for 2 us, then average over 1 us
+tran 1n 3u 0 20n
+echo quiescent: transient done
+let half_logic = v(logic)[0] / 2
+let last = length(time) - 1
+let start = floor(mean(time le 2u) * length(time)) - 1
+let span = time[last] - time[start]
+
+foreach state clear set
+  let high = 0
+  foreach k 1 2 3 4
+    let level = v(code_{$state}$k)[last]
+    let high = high + (level gt half_logic)
+  end
+  let charge_vdd = integ(-i(vsupply_{$state}))
+  let charge_vddl = integ(-i(vvddl_{$state}))
+  let vdd_ua = (charge_vdd[last] - charge_vdd[start]) / span * 1e6
+  let vddl_ua = (charge_vddl[last] - charge_vddl[start]) / span * 1e6
+  let iq_ua = vdd_ua + vddl_ua
+  echo quiescent: every latch $state with $&high codes high
+  echo "codes_high_$state = $&high"
+  echo "iq_vdd_{$state}_ua = $&vdd_ua"
+  echo "iq_vddl_{$state}_ua = $&vddl_ua"
+  echo "iq_ua = $&iq_ua"
+end
+.endc
+.end

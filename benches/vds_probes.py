@@ -1,0 +1,198 @@
+#!/usr/bin/env python3
+"""Peak drain-source voltage probes for the burst benches."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+MOS_MODELS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
+KIT_LEAVES = {"rhigh", "rsil", "rppd", "cap_cmim", "cap_rfcmim", "ptap1", "ntap1"}
+GROUNDS = {"0", "gnd"}
+
+
+class NetlistError(Exception):
+    pass
+
+
+def logical_lines(text, source):
+    """Join continuation lines and drop comments, keeping the first line number."""
+    lines = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.split(";", 1)[0].split(" $ ", 1)[0].rstrip()
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise NetlistError(f"{source}:{number}: continuation with no line before it")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + stripped[1:])
+            continue
+        lines.append((number, stripped))
+    return lines
+
+
+def parse(text, source="netlist"):
+    """Return ({subckt: (ports, instances)}, top-level instances).
+
+    An instance is (name, nodes, model), with every name in lower case.
+    """
+    subckts = {}
+    top = []
+    current = None
+    for number, line in logical_lines(text, source):
+        words = line.lower().split()
+        keyword = words[0]
+        if keyword == ".subckt":
+            if current is not None:
+                raise NetlistError(f"{source}:{number}: .subckt inside .subckt {current[0]}")
+            if len(words) < 2:
+                raise NetlistError(f"{source}:{number}: .subckt with no name")
+            ports = [word for word in words[2:] if "=" not in word and word != "params:"]
+            current = (words[1], ports, [])
+        elif keyword == ".ends":
+            if current is None:
+                raise NetlistError(f"{source}:{number}: .ends with no .subckt")
+            subckts[current[0]] = (current[1], current[2])
+            current = None
+        elif keyword.startswith("x"):
+            positional = [word for word in words[1:] if "=" not in word]
+            if len(positional) < 2:
+                raise NetlistError(f"{source}:{number}: instance {keyword} has no model")
+            instance = (keyword, positional[:-1], positional[-1])
+            (current[2] if current else top).append(instance)
+    if current is not None:
+        raise NetlistError(f"{source}: .subckt {current[0]} has no .ends")
+    return subckts, top
+
+
+def flatten(subckts, instance, nodes, path, devices, seen=None):
+    """Collect (device path, drain, source) of every MOS below one instance.
+
+    `seen`, if given, collects the ngspice name of every node that an instance touches.
+    """
+    name, connections, model = instance
+    if seen is not None:
+        seen.update(nodes(node) for node in connections)
+    if model in MOS_MODELS:
+        if len(connections) != 4:
+            raise NetlistError(f"MOS {path}{name} needs 4 nodes, has {len(connections)}")
+        drain, _, source, _ = (nodes(node) for node in connections)
+        devices.append((path + name, drain, source))
+        return
+    if model in KIT_LEAVES or model.startswith("sg13g2_"):
+        return
+    if model not in subckts:
+        raise NetlistError(f"{path}{name}: subcircuit {model} is not defined")
+    ports, body = subckts[model]
+    if len(ports) != len(connections):
+        raise NetlistError(
+            f"{path}{name}: {model} has {len(ports)} ports, instance gives {len(connections)}")
+    outer = {port: nodes(node) for port, node in zip(ports, connections)}
+    inner_path = f"{path}{name}."
+
+    def inner(node):
+        if node in GROUNDS:
+            return "0"
+        return outer.get(node, inner_path + node)
+
+    for child in body:
+        flatten(subckts, child, inner, inner_path, devices, seen)
+
+
+def probe_devices(texts, copy, ip_instance, seen=None):
+    """Devices of the IP inside top-level instance `copy`, with ngspice node names."""
+    subckts = {}
+    top = []
+    for source, text in texts:
+        found, instances = parse(text, source)
+        for name in found:
+            if name in subckts:
+                raise NetlistError(f"{source}: subcircuit {name} defined twice")
+        subckts.update(found)
+        top.extend(instances)
+    roots = [instance for instance in top if instance[0] == copy]
+    if len(roots) != 1:
+        raise NetlistError(f"expected one top-level instance {copy}, found {len(roots)}")
+
+    def top_node(node):
+        return "0" if node in GROUNDS else node
+
+    devices = []
+    flatten(subckts, roots[0], top_node, "", devices, seen)
+    prefix = f"{copy}.{ip_instance}."
+    inside = [device for device in devices if device[0].startswith(prefix)]
+    if not inside:
+        raise NetlistError(f"no MOS found under {prefix}")
+    return [(path[len(prefix):], drain, source) for path, drain, source in inside]
+
+
+def figure_name(path):
+    return "vds_" + re.sub(r"[^a-z0-9]+", "_", path) + "_v"
+
+
+def node_voltage(node):
+    return "0" if node == "0" else f"v({node})"
+
+
+def render_save(devices, header):
+    nodes = sorted({node for _, drain, source in devices for node in (drain, source)} - {"0"})
+    lines = [header]
+    for start in range(0, len(nodes), 4):
+        lines.append(".save " + " ".join(f"v({node})" for node in nodes[start:start + 4]))
+    return "\n".join(lines) + "\n"
+
+
+def render_peak(devices, header):
+    names = [figure_name(path) for path, _, _ in devices]
+    duplicates = {name for name in names if names.count(name) > 1}
+    if duplicates:
+        raise NetlistError(f"device names collide: {', '.join(sorted(duplicates))}")
+    lines = [header, "let vds_peak = 0"]
+    for (path, drain, source), name in zip(devices, names):
+        if drain == source:
+            lines.append("let vds = 0")
+        elif source == "0" or drain == "0":
+            node = drain if source == "0" else source
+            lines.append(f"let vds = vecmax(abs(v({node})))")
+        else:
+            lines.append(f"let vds = vecmax(abs(v({drain}) - v({source})))")
+        lines.append(f'echo "{name} = $&vds"')
+        lines.append("let vds_peak = vds_peak + (vds gt vds_peak) * (vds - vds_peak)")
+    lines.append('echo "vds_peak_v = $&vds_peak"')
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--root", default=".", help="project root")
+    parser.add_argument("--board", default="benches/board.inc")
+    parser.add_argument("--cells", default="ip/*.spice", help="glob of the IP netlists")
+    parser.add_argument("--copy", default="xb4", help="top-level instance that takes 2.275 V")
+    parser.add_argument("--ip", default="xdut", help="IP instance inside the board")
+    parser.add_argument("--save", default="benches/vds_save.inc")
+    parser.add_argument("--peak", default="benches/vds_peak.inc")
+    args = parser.parse_args(argv)
+
+    root = Path(args.root)
+    files = [root / args.board] + sorted(root.glob(args.cells))
+    texts = []
+    for path in files:
+        print(f"reading {path}")
+        try:
+            texts.append((str(path), path.read_text()))
+        except OSError as error:
+            raise SystemExit(f"vds_probes: {error}")
+    try:
+        devices = probe_devices(texts, args.copy, args.ip)
+    except NetlistError as error:
+        raise SystemExit(f"vds_probes: {error}")
+
+    header = f"* Generated by benches/vds_probes.py from {args.board} and {args.cells}, do not edit"
+    (root / args.save).write_text(render_save(devices, header))
+    (root / args.peak).write_text(render_peak(devices, header))
+    print(f"wrote {args.save} and {args.peak} for {len(devices)} devices")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,133 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by hand calculation only. The
+table keeps each case that held for the plan, its severity, what the design does
+about it, and the bench, test or run that covers it. A cover marked *pending*
+has its row in ``signoff/pending`` until it is built.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 32 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The NMOS path sets the latch during power-up, because its output starts
+       low and the inverter after it drives the pull-down.
+     - high
+     - A MIM capacitor C_NU lifts the NMOS-path output with its rail. The path
+       now runs on vddf (see R5), so C_NU goes from ``nout`` to vddf, at 20 fF
+       (about twice the node's capacitance to VSS) rather than five times,
+       because the larger value raised V_on of the path beyond the share that
+       channel 1 can give. The power-on clear ``por`` also holds every q low
+       until vddf is up.
+     - ``powerup`` bench at every corner (``powerup_clear``). The run with 10
+       mismatch samples at ff_hot outside CI is pending.
+   * - R2
+     - The ladder cannot reach 20 reads with bursts on VDD only.
+     - high
+     - Node 0 of every bench is the VSS pin, and the board ground sits behind
+       its own 5 Ohm, so bursts run on both rails with the sequencer on VSS.
+     - ``ladder`` bench (``code_ladder``, 20 reads at tt).
+   * - R3
+     - A V_on taken from a step puts the model 7 to 14% off.
+     - high
+     - The model is not built yet. Its V_on will come from the benches' own
+       250 MHz damped burst on the isolated sensing path.
+     - ``model_agreement``, pending.
+   * - R4
+     - A deep trough after a set erases the latch at ss_cold.
+     - medium
+     - The latch, both pull-down drains and the reset device run on vddf,
+       filtered by ``tdc_rail``. The latch is skewed by sizing, with no skew
+       capacitor.
+     - ``vdd_pos_set`` at ss_cold and the read after 2.275 V in ``readclear``
+       at every corner (``read_clear``).
+   * - R5
+     - Bursts of 2.275 V on 3.6 V put 5.9 V across devices rated for 5.3 V,
+       and the models do not break down.
+     - medium
+     - Every burst bench prints the peak drain-source voltage of every MOS at
+       2.275 V. The PMOS sensing path is cascoded and the NMOS path runs on
+       vddf (second review, case 3).
+     - Project rows ``vds_peak_vdd_pos``, ``vds_peak_vdd_neg``,
+       ``vds_peak_vss_pos`` and ``vds_peak_vss_neg`` (at most 5.3 V, every
+       corner).
+   * - R6
+     - Trip searches that reload the circuit take CI past 30 minutes.
+     - medium
+     - Every search is a fresh transient from ``.ic`` with ``alter`` on a
+       source. The trip deck holds four copies of the IP and advances all four
+       bisections in one transient.
+     - CI time printed by ``.ci/run``.
+   * - R7
+     - A gated VDD domain reads as code 1111.
+     - medium
+     - ``tdc_obuf`` is two inverters on VDDL fed from q, and q is held low by
+       ``por`` while vddf is down.
+     - ``powerup`` bench, which ORs the CODE outputs from the start of the ramp
+       with VDDL already on.
+   * - R8
+     - Thresholds alone use up the corner allowance at ff_hot.
+     - medium
+     - The trip points are centred at tt, and each is reported at all three
+       corners and over 10 mismatch samples.
+     - ``trip_ch1`` to ``trip_ch4`` at every corner and their ``_mismatch``
+       rows.
+   * - R9
+     - The power-up lag budget used too small a tau.
+     - low
+     - The budget uses tau = 1.6 us and each corner's own ramp rate.
+     - ``powerup`` bench at the crossing of fast transistors, wcs passives,
+       3.6 V and -20 C, outside CI (pending).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 32 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - A latch left set when VDD is gated off can power up set again, because
+       q keeps a few hundred millivolts while qa is at 0 V.
+     - high
+     - ``tdc_lshift`` makes ``por`` from a VDDL inverter whose input is vddf,
+       and an NMOS in each channel holds q low while ``por`` is high.
+     - Project row ``powerup_regated``: the powerup bench sets every latch,
+       gates VDD off for 10 us and ramps it again.
+   * - S2
+     - A larger burst between the firmware's read and its clear is erased
+       unread, and so is one caught while only some code bits have passed
+       their synchronisers.
+     - high
+     - ``tdc_seq`` takes ``clear_code``, the code that the firmware read, and
+       clears only if it equals the present code. Otherwise ``event`` stays
+       high for another read.
+     - ``tests/test_seq.py`` (Icarus), both cases.
+   * - S3
+     - Devices can exceed their breakdown voltage with every row met, and plain
+       stacking does not prevent it.
+     - medium
+     - PMOS cascode with its gate on VSS and NMOS cascode with its gate on
+       vddf in the PMOS path, and the NMOS path on vddf.
+     - Project rows ``vds_peak_*`` (see R5).
+   * - S4
+     - The drawn channel gets one bench where the binding row needs four burst
+       cases.
+     - medium
+     - The drawn channel is not built yet. Its analog configuration will run
+       all four burst benches at 0.7 and 1.3 times at all three corners.
+     - Pending (``drawn_channel``).

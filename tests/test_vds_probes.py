@@ -1,0 +1,125 @@
+"""Drain-source probes typed out by benches/vds_probes.py."""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import vds_probes  # noqa: E402
+
+NETLIST = """
+.subckt cell a b c
+XMbig a b c 0 sg13_hv_nmos w=1u l=1u ; across a and c
+XMsmall c
++ b 0 0 sg13_hv_pmos w=1u l=1u
+Cw_c c 0 1f
+.ends cell
+.subckt board p q r
+Xdut p q r cell
+Xload q p sg13g2_inv_1
+.ends board
+Xb4 n1 n2 n3 board
+"""
+
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def devices(text=NETLIST):
+    return vds_probes.probe_devices([("netlist", text)], "xb4", "xdut")
+
+
+def test_devices_resolve_ports_and_ground():
+    assert devices() == [("xmbig", "n1", "n3"), ("xmsmall", "n3", "0")]
+
+
+def test_internal_nodes_take_the_instance_path():
+    text = NETLIST.replace("XMbig a b c", "XMbig a b middle")
+    assert devices(text)[0] == ("xmbig", "n1", "xb4.xdut.middle")
+
+
+@pytest.mark.parametrize("text, message", [
+    (NETLIST.replace(".ends board", ""), "has no .ends"),
+    (NETLIST.replace("Xdut p q r cell", "Xdut p q r missing"), "not defined"),
+    (NETLIST.replace("Xdut p q r cell", "Xdut p q cell"), "3 ports"),
+    (NETLIST.replace("Xb4", "Xb3"), "one top-level instance xb4"),
+    (NETLIST.replace("sg13_hv", "sg13_xx"), "not defined"),
+    ("+ dangling\n" + NETLIST, "continuation"),
+])
+def test_garbled_netlist_fails(text, message):
+    with pytest.raises(vds_probes.NetlistError, match=message):
+        devices(text)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(SystemExit) as stop:
+        vds_probes.main(["--root", str(tmp_path)])
+    assert stop.value.code not in (0, None)
+
+
+def run_peak(tmp_path, amplitudes):
+    """Drive n1 and n3 with damped sines and return the printed figures."""
+    found = devices()
+    (tmp_path / "save.inc").write_text(vds_probes.render_save(found, "* save"))
+    (tmp_path / "peak.inc").write_text(vds_probes.render_peak(found, "* peak"))
+    deck = f"""probe peaks
+.include save.inc
+Va n1 0 SIN(0 {amplitudes[0]} 250meg 1n 5e7)
+Vc n3 0 SIN(0 {amplitudes[1]} 250meg 1n 5e7)
+Ra n1 0 1k
+Rc n3 0 1k
+.control
+tran 5p 12n 0 5p
+.include peak.inc
+.endc
+.end
+"""
+    (tmp_path / "run.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=120)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+@pytest.mark.parametrize("amplitudes, expected", [
+    ((2.0, -1.0), (3.0, 1.0)),
+    ((-1.0, -3.0), (2.0, 3.0)),
+])
+def test_peak_known_answer_both_orders(tmp_path, amplitudes, expected):
+    # The first peak of a damped sine at 250 MHz is exp(-5e7 * 1 ns) of its amplitude.
+    first_peak = 0.951229
+    figures = run_peak(tmp_path, amplitudes)
+    assert figures["vds_xmbig_v"] == pytest.approx(expected[0] * first_peak, rel=2e-3)
+    assert figures["vds_xmsmall_v"] == pytest.approx(expected[1] * first_peak, rel=2e-3)
+    assert figures["vds_peak_v"] == pytest.approx(max(expected) * first_peak, rel=2e-3)
+
+
+def test_committed_probes_are_current(tmp_path):
+    save = tmp_path / "vds_save.inc"
+    peak = tmp_path / "vds_peak.inc"
+    vds_probes.main(["--root", str(ROOT), "--save", str(save), "--peak", str(peak)])
+    assert save.read_text() == (ROOT / "benches/vds_save.inc").read_text()
+    assert peak.read_text() == (ROOT / "benches/vds_peak.inc").read_text()
+
+
+@pytest.mark.parametrize("copy", ["xb1", "xb2", "xb3", "xb4"])
+def test_board_initial_conditions_name_real_nodes(copy):
+    # ngspice ignores an .ic or .nodeset on a missing node with only a warning.
+    texts = [(str(path), path.read_text())
+             for path in [ROOT / "benches/board.inc"] + sorted((ROOT / "ip").glob("*.spice"))]
+    seen = set()
+    vds_probes.probe_devices(texts, copy, "xdut", seen)
+    board = (ROOT / "benches/board.inc").read_text().lower()
+    wanted = set()
+    for line in board.splitlines():
+        if line.startswith((".ic", ".nodeset")):
+            wanted.update(re.findall(r"v\((" + copy + r"\.[^)]+)\)", line))
+    assert len(wanted) >= 8
+    assert wanted <= seen, sorted(wanted - seen)
