@@ -45,3 +45,67 @@ fired at a gate drive near 0.99 V and the NMOS path near 0.91 V at tt
 about 5% above it as a backup. The NMOS path spreads by +8.5% and -10.4%
 over the corners against +6.8% and -7.7% for the PMOS path, which the trip
 rows still absorb.
+
+**vddf sagged by 1.4 V after a large burst.** The burst benches and the
+power-up bench showed vddf falling from 3.3 V to 1.87 V about 100 ns after a
+2.275 V burst at tt, with every latch set. Exploratory runs with a series
+meter on each vddf device put about 0.5 pC per channel on three devices: the
+qa-side latch PMOS (1 um / 0.4 um), which fought both pull-downs until the
+slow q side had risen, the inverter after nout, which conducted while its
+input recovered through the weak bleeder, and the bleeder itself. Fix: the
+two latch PMOS are 0.5 um / 0.6 um (qa side) and 0.4 um / 1 um (q side), so
+the flip is shorter and weaker, and the inverter NMOS is 0.3 um / 4 um. The
+sag fell to 0.6 V at tt and ss_cold in the same runs. The weaker latch moved
+every trip point down by 5%, and the divider shares were scaled to recentre
+them.
+
+## Rail, shifter and buffers
+
+**Switched limiter drew charge from vddf.** A 40 um gate-switched PMOS in the
+clear filter took its channel charge from vddf at every clr edge (0.1 V a
+step). Fix: an always-on long PMOS limits the current and a small device
+switches it.
+
+**Plain inverter after the filter node let short clears through.** rst rose
+39 ns after CLR at ff_hot, so a 50 ns clr cleared a set latch, and its
+crossbar current drew down vddf. Fix: a weak-NMOS detector after a larger
+filter capacitor, with rst rising 115 to 181 ns after CLR over the corners
+(shifter runs outside the project).
+
+**Slow rst edge made each latch fight its reset device.** With a weak PMOS
+driving rst, each channel spent 0.1 pC from vddf during a clear (vddf fell to
+2.71 V at tt). Fix: a feedback NMOS makes rst snap, cutting it to 0.025 pC a
+channel.
+
+**Diode-stacked power-on hold stuck half-way.** At ss_cold the first por
+stage stopped at 0.65 V and drew 70 nA. Fix: por is a small latch on VDDL,
+set by a wide PMOS while vddf is low and cleared by a weak NMOS against a
+weak keeper once vddf passes about 1 V, with leakage only in either state.
+
+**Rail lag above 80 mV at ss_cold.** With 150 kOhm the rail lagged a 10 us
+ramp by 95 mV at ss_cold, because the channels and shifter add about 0.4 pF
+on vddf. Fix: 120 kOhm with 1 pF.
+
+## Benches
+
+**Timestep too small at regenerative flips.** arming at tt, powerup at
+ff_hot and a clear run at the fast, wcs, -20 C crossing stopped with
+'timestep too small' at a latch flip or at the loss of supply. Fix: a 5 ns
+largest step, a PWL breakpoint at the burst start, and `rshunt=1e12
+vntol=1e-5` in the arming and powerup decks. itl4, reltol, gmin and xmu alone
+did not help. rshunt is kept out of the quiescent deck, where it would add to
+the figure.
+
+**The 100 MHz ripple was stepped over.** With a 50 ns step, ngspice sampled
+the ripple at its zero crossings, and the pins showed 0 mV. Fix: the powerup
+deck limits the step to 5 ns and prints the ripple that reached the pins
+(`ripple_pp_v`).
+
+**Operating point of four copies took 300 gmin steps.** Newton did not
+converge on the shifter's start state with four copies of the IP. Fix:
+`.nodeset` of rst, por and vddf in the board include, which cut it to 40
+iterations.
+
+**Measure output read as figures.** Lines printed by `meas` have the form
+name = value, so a bench printed stray figures. Fix: the power-up, arming and
+quiescent decks compute their figures with vector expressions.
