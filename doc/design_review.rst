@@ -28,8 +28,10 @@ First review
        because the larger value raised V_on of the path beyond the share that
        channel 1 can give. The power-on clear ``por`` also holds every q low
        until vddf is up.
-     - ``powerup`` bench at every corner (``powerup_clear``). The run with 10
-       mismatch samples at ff_hot outside CI is pending.
+     - ``powerup`` bench at every corner (``powerup_clear``), and once outside
+       CI with 10 mismatch samples at ff_hot (``signoff sim`` with
+       ``--samples 10``): code 0 in every sample, for the fresh and the gated
+       copy.
    * - R2
      - The ladder cannot reach 20 reads with bursts on VDD only.
      - high
@@ -86,7 +88,8 @@ First review
      - low
      - The budget uses tau = 1.6 us and each corner's own ramp rate.
      - ``powerup`` bench at the crossing of fast transistors, wcs passives,
-       3.6 V and -20 C, outside CI (pending).
+       3.6 V and -20 C, run once outside CI on a copy of the deck with that
+       corner's models: code 0 for the fresh and the gated copy.
 
 Second review
 -------------
@@ -116,7 +119,8 @@ Second review
      - ``tdc_seq`` takes ``clear_code``, the code that the firmware read, and
        clears only if it equals the present code. Otherwise ``event`` stays
        high for another read.
-     - ``tests/test_seq.py`` (Icarus), both cases.
+     - ``tests/test_seq.py`` (Icarus), cases ``refuse_larger_burst`` and
+       ``refuse_partial_code``.
    * - S3
      - Devices can exceed their breakdown voltage with every row met, and plain
        stacking does not prevent it.

@@ -109,3 +109,53 @@ iterations.
 **Measure output read as figures.** Lines printed by `meas` have the form
 name = value, so a bench printed stray figures. Fix: the power-up, arming and
 quiescent decks compute their figures with vector expressions.
+
+## Sequencer and read benches
+
+**Clear race on a partly synchronised code.** Comparing clear_code with the
+registered code alone let a request made one cycle after a partial read clear
+a bit that had just passed its synchroniser (case `refuse_partial_code` of
+the Icarus test). Fix: the clear starts only if clear_code equals both the
+registered code and the next one.
+
+**One analysis per d_cosim session.** The Icarus shim refuses a second
+`tran` in the same ngspice session, so calibration and reads cannot be
+separate transients. Fix: each read bench calibrates and reads in one
+transient, scaling the burst sources with `stop when time`, `alter` and
+`resume`.
+
+**Bursts lost after alter.** An altered SIN source gets no breakpoint at its
+new start, and with a 10 ns largest step whole bursts were sampled at their
+zero crossings. Fix: marker PULSE and PWL sources put an edge at every burst
+start, which also holds the sampled peak within 0.2%.
+
+**Time reversal in the Icarus shim.** With the default 1 ns delay of
+d_cosim, a rejected SPICE step once gave 'time reversal' from the shim.
+Fix: `delay=15n`, above the 10 ns largest step, and bridge edges of 2 ns,
+because 0.2 and 1 ns edges gave 'timestep too small' at the clear edges at
+ff_hot.
+
+**NaN at reltol 1e-3 in long runs.** With `reltol=1e-3`, most long ladder
+runs stopped on a NaN at node VDD about 200 ns after CLR rose. It also
+appears with ideal resistors and no standard cells, and under gear, trap and
+first-order integration, which points at the sg13_hv PSP devices during a
+Newton iteration. Fix: the read benches keep the configuration's
+`reltol=1e-4`, under which every run made so far passed. The cause inside
+the device model is not found.
+
+## Crossings outside CI
+
+The powerup and arming decks were run once on the final cells at two
+crossings, with the corner's models typed into a copy of each deck: fast
+transistors with wcs passives at -20 C and 3.6 V, and fast transistors with
+bcs passives at 85 C and 3.0 V. powerup gave code 0 for the fresh and the
+gated copy at both, and arming set channel 1 at 85 C and 3.0 V.
+
+**Arming stopped on 'timestep too small' at the fast, wcs, -20 C crossing.**
+The run stopped 308 ns into the transient, while rst rose and all four latches
+were reset, with 'trouble with node supply'. The same deck with
+`abstol=1e-13`, or with `itl4=50 chgtol=1e-16`, ran through and set channel 1
+(pin amplitude 1.300 V). reltol 1e-3 and trapezoidal integration failed the
+same way. This is the same fragility of the sg13_hv devices during a clear
+that the read benches met. It is not mended in the deck yet, because no CI
+corner shows it.
