@@ -4,8 +4,8 @@
 
 * PMOS sensing path on VDD
 XRP xp vdd vss rhigh w=0.5u l=154u             ; 500 kOhm lag, tau near 1 us with the 2 pF divider
-XCPT vdd xp cap_cmim w=10.95u l=10.95u         ; 180 fF, with the 20 fF gate of XMPS gives s_p = 0.900
-XCPB xp vss cap_cmim w=34.64u l=34.64u         ; 1.80 pF
+XCPT vdd xp cap_cmim w=12.60u l=12.60u         ; 238 fF, s_p = 0.871 from the ratio, trips about 5% above the NMOS path
+XCPB xp vss cap_cmim w=34.08u l=34.08u         ; 1.74 pF
 XMPS pm xp vdd vdd sg13_hv_pmos w=16u l=0.5u   ; sensing device, 8 um2 for matching
 XMPC np vss pm vdd sg13_hv_pmos w=16u l=0.5u   ; cascode, keeps XMPS under 5.3 V in a 2.275 V burst
 XMBC np vddf bm vss sg13_hv_nmos w=0.3u l=0.45u  ; cascode, limits bm and the gate of XMDP to vddf
@@ -14,7 +14,7 @@ XMDP qa bm vss vss sg13_hv_nmos w=2u l=0.45u     ; pull-down onto qa, outruns XM
 
 * NMOS sensing path on vddf
 XRN yn vss vss rhigh w=0.5u l=154u             ; 500 kOhm lag to VSS
-XCNT vdd yn cap_cmim w=34.02u l=34.02u         ; 1.74 pF, s_n = 0.868
+XCNT vdd yn cap_cmim w=34.02u l=34.02u         ; 1.74 pF, s_n = 0.868, sets the trip point
 XCNB yn vss cap_cmim w=13.27u l=13.27u         ; 264 fF
 XMNS nout yn vss vss sg13_hv_nmos w=16u l=0.6u   ; sensing device, 9.6 um2 for matching
 XMNB nout vss vddf vddf sg13_hv_pmos w=0.3u l=20u  ; weak bleeder

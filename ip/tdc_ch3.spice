@@ -4,8 +4,8 @@
 
 * PMOS sensing path on VDD
 XRP xp vdd vss rhigh w=0.5u l=154u             ; 500 kOhm lag, tau near 1 us with the 2 pF divider
-XCPT vdd xp cap_cmim w=22.24u l=22.24u         ; 742 fF, with the 20 fF gate of XMPS gives s_p = 0.619
-XCPB xp vss cap_cmim w=28.73u l=28.73u         ; 1.24 pF
+XCPT vdd xp cap_cmim w=23.18u l=23.18u         ; 806 fF, s_p = 0.587 from the ratio, trips about 5% above the NMOS path
+XCPB xp vss cap_cmim w=27.98u l=27.98u         ; 1.17 pF
 XMPS pm xp vdd vdd sg13_hv_pmos w=16u l=0.5u   ; sensing device, 8 um2 for matching
 XMPC np vss pm vdd sg13_hv_pmos w=16u l=0.5u   ; cascode, keeps XMPS under 5.3 V in a 2.275 V burst
 XMBC np vddf bm vss sg13_hv_nmos w=0.3u l=0.45u  ; cascode, limits bm and the gate of XMDP to vddf
@@ -14,8 +14,8 @@ XMDP qa bm vss vss sg13_hv_nmos w=2u l=0.45u     ; pull-down onto qa, outruns XM
 
 * NMOS sensing path on vddf
 XRN yn vss vss rhigh w=0.5u l=154u             ; 500 kOhm lag to VSS
-XCNT vdd yn cap_cmim w=28.21u l=28.21u         ; 1.19 pF, s_n = 0.597
-XCNB yn vss cap_cmim w=23.18u l=23.18u         ; 806 fF
+XCNT vdd yn cap_cmim w=28.28u l=28.28u         ; 1.20 pF, s_n = 0.600, sets the trip point
+XCNB yn vss cap_cmim w=23.09u l=23.09u         ; 800 fF
 XMNS nout yn vss vss sg13_hv_nmos w=16u l=0.6u   ; sensing device, 9.6 um2 for matching
 XMNB nout vss vddf vddf sg13_hv_pmos w=0.3u l=20u  ; weak bleeder
 XCNU vddf nout cap_cmim w=3.65u l=3.65u        ; 20 fF, about twice nout to VSS, so nout follows vddf up

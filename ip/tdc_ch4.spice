@@ -4,8 +4,8 @@
 
 * PMOS sensing path on VDD
 XRP xp vdd vss rhigh w=0.5u l=154u             ; 500 kOhm lag, tau near 1 us with the 2 pF divider
-XCPT vdd xp cap_cmim w=25.32u l=25.32u         ; 962 fF, with the 20 fF gate of XMPS gives s_p = 0.509
-XCPB xp vss cap_cmim w=26.05u l=26.05u         ; 1.02 pF
+XCPT vdd xp cap_cmim w=26.20u l=26.20u         ; 1.03 pF, s_p = 0.475 from the ratio, trips about 5% above the NMOS path
+XCPB xp vss cap_cmim w=25.17u l=25.17u         ; 950 fF
 XMPS pm xp vdd vdd sg13_hv_pmos w=16u l=0.5u   ; sensing device, 8 um2 for matching
 XMPC np vss pm vdd sg13_hv_pmos w=16u l=0.5u   ; cascode, keeps XMPS under 5.3 V in a 2.275 V burst
 XMBC np vddf bm vss sg13_hv_nmos w=0.3u l=0.45u  ; cascode, limits bm and the gate of XMDP to vddf
@@ -14,8 +14,8 @@ XMDP qa bm vss vss sg13_hv_nmos w=2u l=0.45u     ; pull-down onto qa, outruns XM
 
 * NMOS sensing path on vddf
 XRN yn vss vss rhigh w=0.5u l=154u             ; 500 kOhm lag to VSS
-XCNT vdd yn cap_cmim w=25.56u l=25.56u         ; 980 fF, s_n = 0.490
-XCNB yn vss cap_cmim w=26.08u l=26.08u         ; 1.02 pF
+XCNT vdd yn cap_cmim w=25.74u l=25.74u         ; 994 fF, s_n = 0.497, sets the trip point
+XCNB yn vss cap_cmim w=25.90u l=25.90u         ; 1.01 pF
 XMNS nout yn vss vss sg13_hv_nmos w=16u l=0.6u   ; sensing device, 9.6 um2 for matching
 XMNB nout vss vddf vddf sg13_hv_pmos w=0.3u l=20u  ; weak bleeder
 XCNU vddf nout cap_cmim w=3.65u l=3.65u        ; 20 fF, about twice nout to VSS, so nout follows vddf up

@@ -38,13 +38,17 @@ gate is taken below that cascode, so it never exceeds vddf. The NMOS path,
 its bleeder, C_NU and the inverter moved onto vddf, so only the sensing gate
 sees the burst. The same run then gave at most 3.8 V on any device.
 
-**PMOS path could not decide channel 1.** After cascoding, the PMOS path
+**PMOS path could not decide channel 1, and the backup margin was lost.** After cascoding, the PMOS path
 fired at a gate drive near 0.99 V and the NMOS path near 0.91 V at tt
 (exploratory, share 0.75), so channel 1 would have needed a PMOS share of
 0.99. Fix: the NMOS path decides every channel and the PMOS path is placed
 about 5% above it as a backup. The NMOS path spreads by +8.5% and -10.4%
 over the corners against +6.8% and -7.7% for the PMOS path, which the trip
-rows still absorb.
+rows still absorb. After the latch was weakened (see below), exploratory
+runs with one path's divider shorted showed the two paths within 2% of each
+other at tt, and the PMOS path below the NMOS path in channels 3 and 4. The
+PMOS shares were lowered by 3 to 7%, after which the PMOS path alone trips
+4.9 to 5.8% above the NMOS path alone in every channel (exploratory, tt).
 
 **vddf sagged by 1.4 V after a large burst.** The burst benches and the
 power-up bench showed vddf falling from 3.3 V to 1.87 V about 100 ns after a
