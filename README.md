@@ -55,31 +55,42 @@ clear therefore leaves `event_flag` high for another read. The flag is named
 ## Results
 
 Every figure below comes from the schematic, with junction areas and estimated
-wire loads, by `signoff sim signoff/esd_tdc.toml BENCH --corner CORNER` on the
-cells of commit 439044f. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C,
-wcs passives) and ff_hot (3.6 V, 85 C, bcs passives). A trip point is the
-largest rise of VDD minus VSS at the pins at which the channel sets, found by
-seven bisection steps, for a positive-first and a negative-first burst.
+wire loads, in the `signoff run signoff/esd_tdc.toml` that `.ci/run` made on a
+clean clone of commit 0a614c0. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V,
+-20 C, wcs passives) and ff_hot (3.6 V, 85 C, bcs passives). A trip point is
+the largest rise of VDD minus VSS at the pins at which the channel sets, found
+by seven bisection steps (0.86% of nominal each), for a positive-first and a
+negative-first burst on VDD. Each cell gives the lower and the higher of the
+two.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
-| trip point, channel 1 (V) | 0.75 to 1.25 | 1.010 to 1.011 | 1.106 to 1.113 | 0.883 to 0.890 |
-| trip point, channel 2 (V) | 0.90 to 1.50 | 1.213 to 1.222 | 1.334 to 1.336 | 1.067 to 1.069 |
-| trip point, channel 3 (V) | 1.0875 to 1.8125 | 1.464 to 1.474 | 1.613 to 1.623 | 1.289 to 1.300 |
-| trip point, channel 4 (V) | 1.3125 to 2.1875 | 1.765 to 1.777 | 1.945 to 1.972 | 1.555 to 1.568 |
-| set at 0.7 times, all benches and channels | 0 | 0 | 0 | 0 |
-| set at 1.3 times, all benches and channels | 1 | 1 | 1 | 1 |
-| peak drain-source voltage at 2.275 V (V) | 5.3 (project row) | 3.69 to 3.93 over the three corners | | |
-| power-up code, fresh ramp | 0 | 0 | see below | see below |
-| channel 1 set 5 us after clear | 1 | 1 | 1 | 1 |
-| quiescent current, clear and set (uA) | 0.2 at tt | 9.4e-6 to 9.4e-5 | 2.4e-7 to 8.4e-6 | 0.0019 to 0.0025 |
-| reads through the sequencer, read_clear | 4 | 4 | 4 | 4 |
-| reads through the sequencer, code_ladder | 20 at tt | 20 | not run | not run |
+| trip point, channel 1 (V) | 0.75 to 1.25 | 1.003 to 1.010 | 1.106 to 1.113 | 0.882 to 0.883 |
+| trip point, channel 2 (V) | 0.90 to 1.50 | 1.212 to 1.213 | 1.335 to 1.336 | 1.067 to 1.069 |
+| trip point, channel 3 (V) | 1.0875 to 1.8125 | 1.462 to 1.464 | 1.611 to 1.613 | 1.290 to 1.300 |
+| trip point, channel 4 (V) | 1.3125 to 2.1875 | 1.778 to 1.780 | 1.945 to 1.958 | 1.568 to 1.570 |
+| set at 0.7 times, four burst benches, every channel | 0 | 0 | 0 | 0 |
+| set at 1.3 times, four burst benches, every channel | 1 | 1 | 1 | 1 |
+| peak drain-source voltage at 2.275 V, worst bench (V) | 5.3 (project row) | 3.74 | 3.69 | 3.95 |
+| power-up code, ramp from 0 V | 0 | 0 | 0 | 0 |
+| power-up code, after gating off a set state | 0 (project row) | 0 | 0 | 0 |
+| channel 1 set 1.3 V burst, 5 us after clear | 1 | 1 | 1 | 1 |
+| quiescent current, clear and set (uA) | 0.2 at tt, 2 at ff_hot | 9.3e-6 to 9.4e-5 | not run | 0.0019 to 0.0025 |
+| correct reads, read_clear | 4 | 4 | 4 | 4 |
+| correct reads, code_ladder | 20 at tt | 20 | not run | not run |
 
-Under 10 mismatch samples at tt, the trip points spread over 1.002 to 1.012 V
-(sigma 3.4 mV), 1.211 to 1.223 V (4.9 mV), 1.451 to 1.487 V (8.7 mV) and
-1.764 to 1.793 V (10.8 mV). The corners move every trip point by about +10%
-at ss_cold and -12% at ff_hot, which leaves about 13% of the 25% allowance.
+Under 10 mismatch samples at tt, the trip points lie within 1.002 to 1.012 V,
+1.201 to 1.223 V, 1.462 to 1.477 V and 1.763 to 1.780 V, so the spread is
+about one or two bisection steps. The corners move every trip point by about
++10% at ss_cold and -12% at ff_hot. In the ladder the 20 reads gave codes 0,
+1, 3, 7 and 15, four times each, with every burst within 0.19% of its target
+amplitude. Every device stays below 3.95 V in the largest burst, because the
+PMOS sensing path is cascoded and the NMOS path runs on vddf. Note that a
+2.275 V burst still pulls vddf down while the four latches set, by 0.6 V at tt
+and ss_cold and 0.9 V at ff_hot for about 100 ns in single-rail exploratory
+runs outside the benches. The latches hold through it.
+
+The whole run took 57 minutes of CPU and 685 s of wall time on 8 cores.
 
 The model, the sequencer's own bench and reset test, its OpenROAD flow, the
 drawn channel and the planted faults are not built yet. Their rows stand in
