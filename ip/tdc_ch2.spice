@@ -19,14 +19,14 @@ XCNB yn vss cap_cmim w=19.22u l=19.22u         ; 554 fF
 XMNS nout yn vss vss sg13_hv_nmos w=16u l=0.6u   ; sensing device, 9.6 um2 for matching
 XMNB nout vss vddf vddf sg13_hv_pmos w=0.3u l=20u  ; weak bleeder
 XCNU vddf nout cap_cmim w=3.65u l=3.65u        ; 20 fF, about twice nout to VSS, so nout follows vddf up
-XMIP gdn nout vddf vddf sg13_hv_pmos w=1u l=0.4u
+XMIP gdn nout vddf vddf sg13_hv_pmos w=1u l=0.4u    ; fast rise of the XMDN gate
 XMIN gdn nout vss vss sg13_hv_nmos w=0.3u l=4u    ; weak, limits the crowbar from vddf while nout recovers
 XMDN qa gdn vss vss sg13_hv_nmos w=2u l=0.45u    ; second pull-down onto qa
 
 * latch on vddf, clear with qa high
-XMQN q qa vss vss sg13_hv_nmos w=1u l=0.45u
+XMQN q qa vss vss sg13_hv_nmos w=1u l=0.45u      ; holds q low against rst glitches
 XMQP q qa vddf vddf sg13_hv_pmos w=0.4u l=1u     ; weaker than XMAP, so q rises last on power-up
-XMAN qa q vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMAN qa q vss vss sg13_hv_nmos w=0.5u l=0.45u    ; holds qa low once set
 XMAP qa q vddf vddf sg13_hv_pmos w=0.5u l=0.6u   ; qa rises first on power-up, short fight with the pull-downs
 
 * reset and power-on clear
