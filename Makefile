@@ -3,9 +3,9 @@
 CONFIG := signoff/esd_tdc.toml
 BUILD := build
 
-.PHONY: all rtl ladder test signoff clean
+.PHONY: all rtl layout ladder test signoff clean
 
-all: rtl
+all: rtl layout
 
 # Sequencer, and the firmware that the benches run in d_cosim
 rtl: $(BUILD)/rtl/tdc_seq.vvp $(BUILD)/rtl/fw_reads.vvp
@@ -17,6 +17,14 @@ $(BUILD)/rtl/tdc_seq.vvp: rtl/tdc_seq.sv
 $(BUILD)/rtl/fw_reads.vvp: benches/fw_reads.sv rtl/tdc_seq.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s fw_reads -o $@ $^
+
+# Channel 1 drawn from the kit's PCells
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+layout: $(BUILD)/gds/tdc_ch1.gds
+
+$(BUILD)/gds/tdc_ch1.gds: layout/tdc_ch1.py
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/tdc_ch1.py -rd out=$@
 
 # Main job: the code ladder at typical
 ladder: rtl

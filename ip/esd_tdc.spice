@@ -19,4 +19,9 @@ Xobuf2 VDDL VSS q2 CODE2 tdc_obuf
 Xobuf3 VDDL VSS q3 CODE3 tdc_obuf
 Xobuf4 VDDL VSS q4 CODE4 tdc_obuf
 
+* wires to channel 1, which is drawn without them
+Cw_q1 q1 VSS 15f       ; estimated wire load, q1 to its code buffer
+Cw_rst1 rst VSS 8f     ; estimated wire load, channel 1's share of the rst line
+Cw_por1 por VSS 8f     ; estimated wire load, channel 1's share of the por line
+
 .ends esd_tdc

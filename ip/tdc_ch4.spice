@@ -4,7 +4,7 @@
 
 * PMOS sensing path on VDD
 XRP xp vdd vss rhigh w=0.5u l=154u             ; 500 kOhm lag, tau near 1 us with the 2 pF divider
-XCPT vdd xp cap_cmim w=26.20u l=26.20u         ; 1.03 pF, s_p = 0.475 from the ratio, trips about 5% above the NMOS path
+XCPT xp vdd cap_cmim w=26.20u l=26.20u         ; 1.03 pF, s_p = 0.475 from the ratio, trips about 5% above the NMOS path
 XCPB xp vss cap_cmim w=25.17u l=25.17u         ; 950 fF
 XMPS pm xp vdd vdd sg13_hv_pmos w=16u l=0.5u   ; sensing device, 8 um2 for matching
 XMPC np vss pm vdd sg13_hv_pmos w=16u l=0.5u   ; cascode, keeps XMPS under 5.3 V in a 2.275 V burst
@@ -14,11 +14,11 @@ XMDP qa bm vss vss sg13_hv_nmos w=2u l=0.45u     ; pull-down onto qa, outruns XM
 
 * NMOS sensing path on vddf
 XRN yn vss vss rhigh w=0.5u l=154u             ; 500 kOhm lag to VSS
-XCNT vdd yn cap_cmim w=25.74u l=25.74u         ; 994 fF, s_n = 0.497, sets the trip point
+XCNT yn vdd cap_cmim w=25.74u l=25.74u         ; 994 fF, s_n = 0.497, sets the trip point
 XCNB yn vss cap_cmim w=25.90u l=25.90u         ; 1.01 pF
 XMNS nout yn vss vss sg13_hv_nmos w=16u l=0.6u   ; sensing device, 9.6 um2 for matching
 XMNB nout vss vddf vddf sg13_hv_pmos w=0.3u l=20u  ; weak bleeder
-XCNU vddf nout cap_cmim w=3.65u l=3.65u        ; 20 fF, about twice nout to VSS, so nout follows vddf up
+XCNU nout vddf cap_cmim w=3.65u l=3.65u        ; 20 fF, about twice nout to VSS, so nout follows vddf up
 XMIP gdn nout vddf vddf sg13_hv_pmos w=1u l=0.4u    ; fast rise of the XMDN gate
 XMIN gdn nout vss vss sg13_hv_nmos w=0.3u l=4u    ; weak, limits the crowbar from vddf while nout recovers
 XMDN qa gdn vss vss sg13_hv_nmos w=2u l=0.45u    ; second pull-down onto qa
