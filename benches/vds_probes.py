@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Peak drain-source voltage probes for the burst benches."""
+"""Peak terminal voltage probes for the burst benches."""
 
 import argparse
 import re
@@ -9,6 +9,7 @@ from pathlib import Path
 MOS_MODELS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
 KIT_LEAVES = {"rhigh", "rsil", "rppd", "cap_cmim", "cap_rfcmim", "ptap1", "ntap1"}
 GROUNDS = {"0", "gnd"}
+PAIRS = ("ds", "gs", "gd")
 
 
 class NetlistError(Exception):
@@ -67,7 +68,7 @@ def parse(text, source="netlist"):
 
 
 def flatten(subckts, instance, nodes, path, devices, seen=None):
-    """Collect (device path, drain, source) of every MOS below one instance.
+    """Collect (device path, drain, gate, source) of every MOS below one instance.
 
     `seen`, if given, collects the ngspice name of every node that an instance touches.
     """
@@ -77,8 +78,8 @@ def flatten(subckts, instance, nodes, path, devices, seen=None):
     if model in MOS_MODELS:
         if len(connections) != 4:
             raise NetlistError(f"MOS {path}{name} needs 4 nodes, has {len(connections)}")
-        drain, _, source, _ = (nodes(node) for node in connections)
-        devices.append((path + name, drain, source))
+        drain, gate, source, _ = (nodes(node) for node in connections)
+        devices.append((path + name, drain, gate, source))
         return
     if model in KIT_LEAVES or model.startswith("sg13g2_"):
         return
@@ -124,11 +125,21 @@ def probe_devices(texts, copy, ip_instance, seen=None):
     inside = [device for device in devices if device[0].startswith(prefix)]
     if not inside:
         raise NetlistError(f"no MOS found under {prefix}")
-    return [(path[len(prefix):], drain, source) for path, drain, source in inside]
+    return [(path[len(prefix):], *nodes) for path, *nodes in inside]
 
 
-def figure_name(path):
-    return "vds_" + re.sub(r"[^a-z0-9]+", "_", path) + "_v"
+def figure_name(path, pair="ds"):
+    return f"v{pair}_" + re.sub(r"[^a-z0-9]+", "_", path) + "_v"
+
+
+def difference(first, second):
+    """ngspice expression for the largest magnitude of v(first) - v(second)."""
+    if first == second:
+        return "0"
+    if second == "0" or first == "0":
+        node = first if second == "0" else second
+        return f"vecmax(abs(v({node})))"
+    return f"vecmax(abs(v({first}) - v({second})))"
 
 
 def node_voltage(node):
@@ -136,7 +147,7 @@ def node_voltage(node):
 
 
 def render_save(devices, header):
-    nodes = sorted({node for _, drain, source in devices for node in (drain, source)} - {"0"})
+    nodes = sorted({node for _, *terminals in devices for node in terminals} - {"0"})
     lines = [header]
     for start in range(0, len(nodes), 4):
         lines.append(".save " + " ".join(f"v({node})" for node in nodes[start:start + 4]))
@@ -144,22 +155,27 @@ def render_save(devices, header):
 
 
 def render_peak(devices, header):
-    names = [figure_name(path) for path, _, _ in devices]
+    """Peak drain-source, gate-source and gate-drain voltage of every device, and the worst of each."""
+    names = [figure_name(path) for path, *_ in devices]
     duplicates = {name for name in names if names.count(name) > 1}
     if duplicates:
         raise NetlistError(f"device names collide: {', '.join(sorted(duplicates))}")
-    lines = [header, "let vds_peak = 0"]
-    for (path, drain, source), name in zip(devices, names):
-        if drain == source:
-            lines.append("let vds = 0")
-        elif source == "0" or drain == "0":
-            node = drain if source == "0" else source
-            lines.append(f"let vds = vecmax(abs(v({node})))")
-        else:
-            lines.append(f"let vds = vecmax(abs(v({drain}) - v({source})))")
-        lines.append(f'echo "{name} = $&vds"')
-        lines.append("let vds_peak = vds_peak + (vds gt vds_peak) * (vds - vds_peak)")
-    lines.append('echo "vds_peak_v = $&vds_peak"')
+    lines = [header]
+    for pair in PAIRS:
+        lines.append(f"let v{pair}_peak = 0")
+        lines.append(f"set v{pair}_worst = none")
+    for path, drain, gate, source in devices:
+        terminals = {"ds": (drain, source), "gs": (gate, source), "gd": (gate, drain)}
+        for pair in PAIRS:
+            lines.append(f"let v{pair} = {difference(*terminals[pair])}")
+            lines.append(f'echo "{figure_name(path, pair)} = $&v{pair}"')
+            lines.append(f"if v{pair} gt v{pair}_peak")
+            lines.append(f"  let v{pair}_peak = v{pair}")
+            lines.append(f"  set v{pair}_worst = {path}")
+            lines.append("end")
+    for pair in PAIRS:
+        lines.append(f'echo "v{pair}_peak_v = $&v{pair}_peak"')
+        lines.append(f'echo "v{pair} worst device: $v{pair}_worst"')
     return "\n".join(lines) + "\n"
 
 

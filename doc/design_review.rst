@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by hand calculation only. The
-table keeps each case that held for the plan, its severity, what the design does
-about it, and the bench, test or run that covers it. A cover marked *pending*
-has its row in ``signoff/pending`` until it is built.
+The plan was reviewed twice before design work, by hand calculation only, and
+its layout, model, sequencer bench and flow sections were read once more against
+the built netlists. Each table keeps every case that held, its severity, what the
+design does about it, and the bench, test or run that covers it. A cover marked
+pending has its row in ``signoff/pending`` until it is built.
 
 First review
 ------------
@@ -132,6 +133,66 @@ Second review
      - The drawn channel gets one bench where the binding row needs four burst
        cases.
      - medium
-     - The drawn channel is not built yet. Its analog configuration will run
-       all four burst benches at 0.7 and 1.3 times at all three corners.
-     - Pending (``drawn_channel``).
+     - ``signoff/tdc_ch1.toml`` runs the bench ``ch1_burst``, which holds
+       channel 1 alone with the schematic rail, shifter and code buffer and
+       drives all four burst cases at 0.7 and 1.3 V at the pins.
+     - Rows ``ch1_vdd_pos_clear`` to ``ch1_vss_neg_set`` of
+       ``signoff/tdc_ch1.toml`` at every corner, on the extracted channel.
+
+Review of the layout, model, sequencer bench and flow plan
+----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 32 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - A planted divider slip in channel 1 fails no row, because the PMOS
+       path caps a raised trip point about 5% above the NMOS path, and
+       channel 1 runs from its layout.
+     - high
+     - Circuit faults go into schematic cells (channels 2 to 4) and are run
+       before they are relied on. The pull-down gate of channel 3 taken from
+       ``nout`` instead of ``gdn`` sets the channel with no burst. C_NU of
+       channel 2 returned to VSS was tried first and was not caught: the
+       ``powerup`` bench at tt still gave code 0, because the bleeder lifts
+       ``nout`` with vddf during the 10 us ramp. The divider slip that moves
+       the model comes with the model.
+     - Fault ``circuit_pulldown_gate`` (row ``vdd_pos_clear`` at every
+       corner). The model's fault is pending (``fault_circuit_model``).
+   * - T2
+     - A scoreboard that predicts the code from the largest burst since the
+       last clear fails on correct logic, or can never catch the missing
+       clear_code comparison.
+     - high
+     - The sequencer's bench is not built yet.
+     - Pending (``logic_bench``, ``logic_checks``, ``fault_logic``).
+   * - T3
+     - MIM capacitors drawn with the tap on the top plate fail LVS against a
+       schematic that lists VDD first, and unlabelled inner nets cannot be
+       probed in the extracted netlist.
+     - medium
+     - Every MIM of the four channels lists its top plate first (``XCNT yn
+       vdd``, ``XCPT xp vdd``, ``XCNU nout vddf``). The layout of channel 1
+       draws them so and labels ``qa``, ``q``, ``nout``, ``gdn``, ``yn``,
+       ``xp``, ``pm``, ``np`` and ``bm`` in the top cell.
+     - ``lvs`` of ``signoff/tdc_ch1.toml``, and every bench of
+       ``signoff/esd_tdc.toml``, which probe these nets on the extracted
+       channel.
+   * - T4
+     - The stock flow's metrics give one slack for both corners and no
+       derate.
+     - medium
+     - The flow is not built yet.
+     - Pending (``flow_setup_slow`` to ``flow_route``).
+   * - T5
+     - A model with a fixed V_on is flat against burst frequency, while the
+       transistors move 5 to 7% between 125 and 500 MHz.
+     - medium
+     - The model is not built yet.
+     - Pending (``model_agreement``).

@@ -1,4 +1,4 @@
-"""Drain-source probes typed out by benches/vds_probes.py."""
+"""Terminal voltage probes typed out by benches/vds_probes.py."""
 
 import re
 import subprocess
@@ -33,12 +33,12 @@ def devices(text=NETLIST):
 
 
 def test_devices_resolve_ports_and_ground():
-    assert devices() == [("xmbig", "n1", "n3"), ("xmsmall", "n3", "0")]
+    assert devices() == [("xmbig", "n1", "n2", "n3"), ("xmsmall", "n3", "n2", "0")]
 
 
 def test_internal_nodes_take_the_instance_path():
     text = NETLIST.replace("XMbig a b c", "XMbig a b middle")
-    assert devices(text)[0] == ("xmbig", "n1", "xb4.xdut.middle")
+    assert devices(text)[0] == ("xmbig", "n1", "n2", "xb4.xdut.middle")
 
 
 @pytest.mark.parametrize("text, message", [
@@ -60,16 +60,21 @@ def test_missing_file_fails(tmp_path):
     assert stop.value.code not in (0, None)
 
 
+WORST = re.compile(r"^v(ds|gs|gd) worst device: (\S+)$")
+
+
 def run_peak(tmp_path, amplitudes):
-    """Drive n1 and n3 with damped sines and return the printed figures."""
+    """Drive n1, n2 and n3 with damped sines and return the figures and worst devices."""
     found = devices()
     (tmp_path / "save.inc").write_text(vds_probes.render_save(found, "* save"))
     (tmp_path / "peak.inc").write_text(vds_probes.render_peak(found, "* peak"))
     deck = f"""probe peaks
 .include save.inc
 Va n1 0 SIN(0 {amplitudes[0]} 250meg 1n 5e7)
-Vc n3 0 SIN(0 {amplitudes[1]} 250meg 1n 5e7)
+Vb n2 0 SIN(0 {amplitudes[1]} 250meg 1n 5e7)
+Vc n3 0 SIN(0 {amplitudes[2]} 250meg 1n 5e7)
 Ra n1 0 1k
+Rb n2 0 1k
 Rc n3 0 1k
 .control
 tran 5p 12n 0 5p
@@ -81,24 +86,34 @@ tran 5p 12n 0 5p
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path,
                             capture_output=True, text=True, timeout=120)
     figures = {}
+    worst = {}
     for line in result.stdout.splitlines():
         match = FIGURE.match(line.strip())
         if match:
             figures[match.group(1)] = float(match.group(2))
-    return figures
+        match = WORST.match(line.strip())
+        if match:
+            worst[match.group(1)] = match.group(2)
+    return figures, worst
 
 
-@pytest.mark.parametrize("amplitudes, expected", [
-    ((2.0, -1.0), (3.0, 1.0)),
-    ((-1.0, -3.0), (2.0, 3.0)),
+# XMbig has drain n1, gate n2 and source n3; XMsmall has drain n3, gate n2 and source 0.
+@pytest.mark.parametrize("amplitudes, big, small, worst", [
+    ((2.0, 0.25, -1.0), (3.0, 1.25, 1.75), (1.0, 0.25, 1.25),
+     {"ds": "xmbig", "gs": "xmbig", "gd": "xmbig"}),
+    ((-1.0, 3.0, -3.0), (2.0, 6.0, 4.0), (3.0, 3.0, 6.0),
+     {"ds": "xmsmall", "gs": "xmbig", "gd": "xmsmall"}),
 ])
-def test_peak_known_answer_both_orders(tmp_path, amplitudes, expected):
+def test_peak_known_answer_both_orders(tmp_path, amplitudes, big, small, worst):
     # The first peak of a damped sine at 250 MHz is exp(-5e7 * 1 ns) of its amplitude.
     first_peak = 0.951229
-    figures = run_peak(tmp_path, amplitudes)
-    assert figures["vds_xmbig_v"] == pytest.approx(expected[0] * first_peak, rel=2e-3)
-    assert figures["vds_xmsmall_v"] == pytest.approx(expected[1] * first_peak, rel=2e-3)
-    assert figures["vds_peak_v"] == pytest.approx(max(expected) * first_peak, rel=2e-3)
+    figures, found = run_peak(tmp_path, amplitudes)
+    for index, pair in enumerate(vds_probes.PAIRS):
+        assert figures[f"v{pair}_xmbig_v"] == pytest.approx(big[index] * first_peak, rel=2e-3)
+        assert figures[f"v{pair}_xmsmall_v"] == pytest.approx(small[index] * first_peak, rel=2e-3)
+        peak = max(big[index], small[index]) * first_peak
+        assert figures[f"v{pair}_peak_v"] == pytest.approx(peak, rel=2e-3)
+    assert found == worst
 
 
 def test_committed_probes_are_current(tmp_path):
