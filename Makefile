@@ -3,7 +3,7 @@
 CONFIG := signoff/esd_tdc.toml
 BUILD := build
 
-.PHONY: all rtl layout ladder test signoff clean
+.PHONY: all rtl layout layout-png ladder test signoff clean
 
 all: rtl layout
 
@@ -25,6 +25,11 @@ layout: $(BUILD)/gds/tdc_ch1.gds
 $(BUILD)/gds/tdc_ch1.gds: layout/tdc_ch1.py
 	mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/tdc_ch1.py -rd out=$@
+
+# Picture of the layout for the documents
+layout-png: $(BUILD)/gds/tdc_ch1.gds layout/plot_layout.py
+	klayout -zz -r layout/plot_layout.py -rd gds=$< -rd png=doc/tdc_ch1_layout.png \
+		-rd lyp=$(KLAYOUT_PATH)/tech/sg13g2.lyp
 
 # Main job: the code ladder at typical
 ladder: rtl

@@ -1,0 +1,365 @@
+# Channel 1 layout
+
+import pya
+
+ly = pya.Layout()
+ly.dbu = 0.001
+top = ly.create_cell("tdc_ch1")
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
+    "Metal2": (10, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "NWell": (31, 0), "ThickGateOx": (44, 0), "Via3": (49, 0), "Metal4": (50, 0),
+    "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+GRID = 0.005
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(name, x1, y1, x2, y2):
+    box = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+    top.shapes(ly.layer(*LAYERS[name])).insert(box)
+
+
+def square(name, x, y, size):
+    rect(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def label(name, x, y, text):
+    number, _ = LAYERS[name]
+    top.shapes(ly.layer(number, 25)).insert(pya.DText(text, pya.DTrans(snap(x), snap(y))))
+
+
+def place(pcell, params, x, y):
+    cell = ly.create_cell(pcell, "SG13_dev", params)
+    if cell is None:
+        raise RuntimeError("PCell %s did not load" % pcell)
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(x), snap(y))))
+    return cell
+
+
+def boxes(cell, name, dx, dy):
+    region = pya.Region(cell.begin_shapes_rec(ly.layer(*LAYERS[name]))).merged()
+    found = [pg.bbox().to_dtype(ly.dbu).moved(dx, dy) for pg in region.each()]
+    return sorted(found, key=lambda b: (b.left, b.bottom))
+
+
+def stack(x, y, low, high):
+    """Draw a via stack from metal low up to metal high, centred at x, y."""
+    first, last = METALS.index(low), METALS.index(high)
+    for level in range(first, last + 1):
+        name = METALS[level]
+        size = {"Metal5": 0.62 if last == 5 else 0.4, "TopMetal1": 1.64}.get(name, 0.4)
+        square(name, x, y, size)
+        if level < last:
+            square(VIAS[level], x, y, 0.42 if level == 4 else 0.19)
+
+
+# Tracks on Metal3, spines on Metal4
+tracks = {}
+spines = {}
+ends = {}
+
+
+def up(net, channel, x, y):
+    """Run Metal2 from a Metal1 point at x, y to the net's track in a channel."""
+    track_y = CHANNELS[channel][net]
+    square("Via1", x, y, 0.19)
+    rect("Metal1", x - 0.11, y - 0.145, x + 0.11, y + 0.145)
+    rect("Metal2", x - 0.12, min(y, track_y) - 0.145, x + 0.12, max(y, track_y) + 0.145)
+    square("Via2", x, track_y, 0.19)
+    tracks.setdefault((channel, net), []).append(x)
+
+
+def spine_end(net, y):
+    """Extend a spine to a via that is drawn apart from the tracks."""
+    ends.setdefault(net, []).append(y)
+
+
+def spine_tap(net, channel):
+    tracks.setdefault((channel, net), []).append(SPINE_X[net])
+    spines.setdefault(net, []).append(CHANNELS[channel][net])
+
+
+def draw_tracks():
+    for (channel, net), xs in tracks.items():
+        y = CHANNELS[channel][net]
+        rect("Metal3", min(xs) - 0.2, y - 0.12, max(xs) + 0.2, y + 0.12)
+        if len(xs) < 2:
+            raise RuntimeError("track %s in %s has one end only" % (net, channel))
+    for net, ys in spines.items():
+        x = SPINE_X[net]
+        for y in ys:
+            square("Via3", x, y, 0.19)
+        reach = ys + ends.get(net, [])
+        rect("Metal4", x - 0.12, min(reach) - 0.145, x + 0.12, max(reach) + 0.145)
+
+
+class Mos:
+    """One PCell transistor; strips alternate source (even) and drain (odd)."""
+
+    def __init__(self, kind, w, l, ng, x, y):
+        params = {"w": "%gu" % w, "l": "%gu" % l, "ng": str(ng)}
+        self.l = l
+        cell = place(kind, params, x, y)
+        self.strips = boxes(cell, "Metal1", snap(x), snap(y))
+        self.gates = boxes(cell, "GatPoly", snap(x), snap(y))
+        self.activ = boxes(cell, "Activ", snap(x), snap(y))[0]
+        self.top = self.activ.top
+        if len(self.strips) != ng + 1 or len(self.gates) != ng:
+            raise RuntimeError("unexpected %s geometry" % kind)
+
+    def gate(self):
+        """Join the fingers above the channel; return the Via1 point of the gate."""
+        t = self.top
+        left, right = self.gates[0].left, self.gates[-1].right
+        rect("GatPoly", left, t + 0.1, right, t + 0.6)
+        for finger in self.gates:
+            centre = finger.center().x
+            square("Cont", centre, t + 0.4, 0.16)
+        if self.l >= 2:
+            rect("Metal1", left, t + 0.27, right, t + 0.53)
+            return (self.gates[0].center().x, t + 0.4)
+        rect("Metal1", left, t + 0.27, self.activ.right + 0.65, t + 0.53)
+        return (self.activ.right + 0.4, t + 0.4)
+
+    def pin(self, index):
+        """Return the Via1 point on a strip, padded for Metal1 area."""
+        strip = self.strips[index]
+        x = strip.center().x
+        y = self.top - 0.15
+        if self.activ.height() < 0.6:
+            rect("Metal1", x - 0.11, self.activ.bottom - 0.35, x + 0.11, self.top)
+        return (x, y)
+
+    def to_rail(self, index, rail_top):
+        strip = self.strips[index]
+        rect("Metal1", strip.left, rail_top - 0.05, strip.right, strip.bottom + 0.05)
+
+
+def tap_bar(kind, x1, y, x2):
+    """Draw a horizontal tap one micron tall; return the top of its Metal1."""
+    place(kind, {"w": "%gu" % round(x2 - x1, 3), "l": "1u"}, x1, y)
+    return y + 0.89
+
+
+def tap_column(kind, x, y1, y2):
+    place(kind, {"w": "1u", "l": "%gu" % round(y2 - y1, 3)}, x, y1)
+
+
+def row_oxide(devices, margin):
+    left = min(d.activ.left for d in devices) - margin
+    right = max(d.activ.right for d in devices) + margin
+    bottom = min(d.activ.bottom for d in devices) - 0.62
+    ceiling = max(d.top for d in devices) + 0.62
+    rect("ThickGateOx", left, bottom, right, ceiling)
+
+
+def chain(specs, kind, x, y):
+    """Place devices left to right with room for each gate via."""
+    devices = []
+    for w, l, ng in specs:
+        device = Mos(kind, w, l, ng, x, y)
+        devices.append(device)
+        x = device.activ.right + 1.4
+    return devices
+
+
+# Floor plan
+CAP_X = 26.5
+RING_RIGHT = 24.6
+SPINE_X = {"vss": 2.4, "vddf": 3.0, "nout": 3.75, "gdn": 4.35, "qa": 4.95,
+           "q": 5.55, "np": 6.15, "bm": 6.75}
+CHANNELS = {
+    "n1": {"nout": 7.2, "gdn": 7.8, "qa": 8.4, "bm": 9.0},
+    "n2": {"q": 14.0, "qa": 14.6, "rst": 15.2, "por": 15.8, "np": 16.4, "vddf": 17.0, "bm": 17.6},
+    "n3": {"bm": 21.9, "vddf": 22.5},
+    "p1": {"nout": 29.7, "vss": 30.3},
+    "p2": {"gdn": 35.2, "nout": 35.8, "q": 36.4, "qa": 37.0},
+    "v1": {"pm": 69.2, "np": 69.8, "vss": 70.4},
+}
+
+# Substrate ring and rows of ties
+vss_n1 = tap_bar("ptap1", 0, 0, RING_RIGHT)
+vss_n2 = tap_bar("ptap1", 1.4, 9.8, RING_RIGHT - 1.4)
+vss_n3 = tap_bar("ptap1", 1.4, 18.4, RING_RIGHT - 1.4)
+tap_bar("ptap1", 0, 23.2, RING_RIGHT)
+tap_column("ptap1", 0, 1.4, 22.8)
+tap_column("ptap1", RING_RIGHT - 1.0, 1.4, 22.8)
+
+# Join ring corners and inner bars
+for bottom, ceiling in [(0.8, 1.6), (22.7, 23.4)]:
+    rect("Metal1", 0.11, bottom, 0.89, ceiling)
+    rect("Metal1", RING_RIGHT - 0.89, bottom, RING_RIGHT - 0.11, ceiling)
+for bar in [9.8, 18.4]:
+    rect("Metal1", 0.5, bar + 0.11, 1.6, bar + 0.89)
+    rect("Metal1", RING_RIGHT - 1.6, bar + 0.11, RING_RIGHT - 0.5, bar + 0.89)
+
+# NMOS row 1: XMDP XMDN XMIN, then XMNS next to the divider
+mdp, mdn, mnin = chain([(2, 0.45, 1), (2, 0.45, 1), (0.3, 4, 1)], "nmosHV", 2.0, 2.0)
+mns = Mos("nmosHV", 16, 0.6, 4, 18.0, 2.0)
+row_oxide([mdp, mdn, mnin, mns], 0.27)
+
+# NMOS row 2: XMBC XMQN XMAN XMR XMPO
+mbc, mqn, man, mr, mpo = chain([(0.3, 0.45, 1), (1, 0.45, 1), (0.5, 0.45, 1),
+                                (1, 0.45, 1), (0.5, 0.45, 1)], "nmosHV", 2.0, 11.8)
+row_oxide([mbc, mqn, man, mr, mpo], 0.27)
+
+# NMOS row 3: XMPB
+(mpb,) = chain([(0.3, 20, 1)], "nmosHV", 2.0, 20.4)
+row_oxide([mpb], 0.27)
+
+# Sources to the substrate ties
+for device in [mdp, mdn, mnin]:
+    device.to_rail(0, vss_n1)
+for index in [0, 2, 4]:
+    mns.to_rail(index, vss_n1)
+for device in [mqn, man, mr, mpo]:
+    device.to_rail(0, vss_n2)
+mpb.to_rail(0, vss_n3)
+
+# Row 1 wiring
+up("qa", "n1", *mdp.pin(1))
+up("bm", "n1", *mdp.gate())
+up("qa", "n1", *mdn.pin(1))
+up("gdn", "n1", *mdn.gate())
+up("gdn", "n1", *mnin.pin(1))
+up("nout", "n1", *mnin.gate())
+for index in [1, 3]:
+    up("nout", "n1", *mns.pin(index))
+
+# Take yn from the divider's top plate straight down onto the XMNS gate
+yn_x, yn_y = mns.gate()
+stack(yn_x, yn_y, "Metal1", "TopMetal1")
+rect("TopMetal1", yn_x - 0.82, yn_y - 0.82, CAP_X + 1.6, yn_y + 0.82)
+
+# Row 2 wiring
+up("np", "n2", *mbc.pin(1))
+up("bm", "n2", *mbc.pin(0))
+up("vddf", "n2", *mbc.gate())
+up("q", "n2", *mqn.pin(1))
+up("qa", "n2", *mqn.gate())
+up("qa", "n2", *man.pin(1))
+up("q", "n2", *man.gate())
+up("q", "n2", *mr.pin(1))
+up("rst", "n2", *mr.gate())
+up("q", "n2", *mpo.pin(1))
+up("por", "n2", *mpo.gate())
+
+# Row 3 wiring
+up("bm", "n3", *mpb.pin(1))
+up("vddf", "n3", *mpb.gate())
+
+# Ports rst and por enter on their tracks from the left edge
+for net in ["rst", "por"]:
+    tracks[("n2", net)].append(0.3)
+
+# PMOS well on vddf
+vddf_p1 = tap_bar("ntap1", 0.6, 26.2, 23.0)
+vddf_p2 = tap_bar("ntap1", 0.6, 31.0, 23.0)
+rect("NWell", 0.0, 25.7, 23.6, 34.8)
+rect("Metal1", 0.7, 26.5, 1.3, 31.7)
+(mnb,) = chain([(0.3, 20, 1)], "pmosHV", 2.0, 28.2)
+row_oxide([mnb], 0.62)
+mip, mqp, mapp = chain([(1, 0.4, 1), (0.4, 1, 1), (0.5, 0.6, 1)], "pmosHV", 2.0, 33.0)
+row_oxide([mip, mqp, mapp], 0.62)
+mnb.to_rail(0, vddf_p1)
+for device in [mip, mqp, mapp]:
+    device.to_rail(0, vddf_p2)
+up("nout", "p1", *mnb.pin(1))
+up("vss", "p1", *mnb.gate())
+up("gdn", "p2", *mip.pin(1))
+up("nout", "p2", *mip.gate())
+up("q", "p2", *mqp.pin(1))
+up("qa", "p2", *mqp.gate())
+up("qa", "p2", *mapp.pin(1))
+up("q", "p2", *mapp.gate())
+
+# PMOS well on vdd: XMPC, then XMPS next to the divider
+vdd_v1 = tap_bar("ntap1", 0.4, 62.0, 23.0)
+rect("NWell", 0.0, 61.6, 23.6, 68.8)
+mpc = Mos("pmosHV", 16, 0.5, 4, 12.0, 64.0)
+mps = Mos("pmosHV", 16, 0.5, 4, 18.0, 64.0)
+row_oxide([mpc, mps], 0.62)
+for index in [0, 2, 4]:
+    mps.to_rail(index, vdd_v1)
+    up("pm", "v1", *mpc.pin(index))
+for index in [1, 3]:
+    up("pm", "v1", *mps.pin(index))
+    up("np", "v1", *mpc.pin(index))
+up("vss", "v1", *mpc.gate())
+xp_x, xp_y = mps.gate()
+stack(xp_x, xp_y, "Metal1", "TopMetal1")
+rect("TopMetal1", xp_x - 0.82, xp_y - 0.82, CAP_X + 1.6, xp_y + 0.82)
+
+# Divider capacitors: yn row below, xp row above, top plates on TopMetal1
+place("cmim", {"w": "13.27u", "l": "13.27u"}, CAP_X + 0.6, 0.6)      # XCNB yn vss
+place("cmim", {"w": "34.02u", "l": "34.02u"}, CAP_X + 16.6, 0.6)     # XCNT yn vdd
+place("cmim", {"w": "34.08u", "l": "34.08u"}, CAP_X + 0.6, 37.1)     # XCPB xp vss
+place("cmim", {"w": "12.6u", "l": "12.6u"}, CAP_X + 37.1, 37.1)      # XCPT xp vdd
+rect("TopMetal1", CAP_X + 13.0, 5.0, CAP_X + 17.8, 8.0)
+rect("TopMetal1", CAP_X + 34.0, 41.0, CAP_X + 38.5, 44.0)
+label("TopMetal1", CAP_X + 7.0, 7.0, "yn")
+label("TopMetal1", CAP_X + 17.0, 54.0, "xp")
+
+# Bottom plates: vss strip on the left, vdd between the right-hand plates and along the top
+rect("Metal5", 25.0, 0.0, CAP_X, 71.78)
+stack(RING_RIGHT - 0.5, 0.5, "Metal1", "Metal5")
+rect("Metal5", RING_RIGHT - 0.7, 0.2, 25.2, 0.8)
+rect("Metal5", CAP_X + 39.5, 35.0, CAP_X + 50.3, 36.7)
+rect("Metal5", CAP_X + 45.5, 50.0, CAP_X + 50.3, 74.6)
+rect("Metal5", 0.2, 72.6, CAP_X + 50.3, 74.6)
+rect("Metal5", 0.2, 62.2, 1.6, 74.6)
+stack(0.9, 62.5, "Metal1", "Metal5")
+label("Metal5", 12.0, 73.6, "vdd")
+
+# Lag resistors side by side, 9 stripes of the PCell's l each
+rn_x, rp_x, res_y = CAP_X + 1.505, CAP_X + 8.305, 16.18
+for x in [rn_x, rp_x]:
+    place("rhigh", {"w": "0.5u", "l": "16.51u", "b": "8", "ps": "0.18u"}, x, res_y)
+low_y, high_y = res_y - 0.28, res_y + 18.07
+stack(rn_x + 0.25, low_y, "Metal1", "TopMetal1")                       # XRN yn
+rect("TopMetal1", rn_x - 0.57, 12.5, rn_x + 1.07, low_y + 0.82)
+stack(rn_x + 5.69, high_y, "Metal1", "Metal5")                         # XRN vss
+rect("Metal5", rn_x + 5.49, high_y, rn_x + 5.89, 36.6)
+stack(rp_x + 0.25, low_y, "Metal1", "Metal5")                          # XRP vdd
+rect("Metal5", rp_x + 0.05, low_y - 0.2, CAP_X + 16.3, low_y + 0.2)
+stack(rp_x + 5.69, high_y, "Metal1", "TopMetal1")                      # XRP xp
+rect("TopMetal1", rp_x + 4.87, high_y - 0.82, rp_x + 6.51, 38.5)
+
+# XCNU nout vddf, bottom plate on the vddf spine
+cnu_x, cnu_y = SPINE_X["nout"] - 1.385, 45.6
+place("cmim", {"w": "3.65u", "l": "3.65u"}, cnu_x, cnu_y)
+square("Via4", SPINE_X["vddf"], cnu_y - 0.3, 0.19)
+spine_end("vddf", cnu_y - 0.3)
+stack(SPINE_X["nout"], cnu_y + 6.4, "Metal4", "TopMetal1")
+spine_end("nout", cnu_y + 6.4)
+rect("TopMetal1", cnu_x + 0.565, cnu_y + 2.085, cnu_x + 2.205, cnu_y + 7.22)
+
+# Spines between channels
+for net, channels in [("nout", ["n1", "p1", "p2"]), ("gdn", ["n1", "p2"]),
+                      ("qa", ["n1", "n2", "p2"]), ("q", ["n2", "p2"]),
+                      ("np", ["n2", "v1"]), ("bm", ["n1", "n2", "n3"]),
+                      ("vddf", ["n2", "n3"]), ("vss", ["p1", "v1"])]:
+    for channel in channels:
+        spine_tap(net, channel)
+stack(SPINE_X["vss"], 0.5, "Metal1", "Metal4")
+spines["vss"].append(0.5)
+stack(SPINE_X["vddf"], 26.7, "Metal1", "Metal4")
+spines["vddf"].append(26.7)
+draw_tracks()
+
+# Port and net labels
+label("Metal1", 12.0, 0.5, "vss")
+label("Metal1", 12.0, 26.7, "vddf")
+for channel, net in [("n2", "rst"), ("n2", "por"), ("n2", "q"), ("n1", "qa"),
+                     ("n1", "nout"), ("n1", "gdn"), ("n1", "bm"), ("n2", "np"), ("v1", "pm")]:
+    label("Metal3", min(tracks[(channel, net)]) + 0.05, CHANNELS[channel][net], net)
+
+ly.write(out)
+print("wrote %s: %s" % (out, top.dbbox()))
