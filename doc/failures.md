@@ -114,6 +114,33 @@ iterations.
 name = value, so a bench printed stray figures. Fix: the power-up, arming and
 quiescent decks compute their figures with vector expressions.
 
+## Layout of channel 1
+
+**TopMetal1 lead that only touched a MIM top plate.** The kit's DRC deck
+flagged MIM.e and TM1.b, and Magic left the lead unconnected, so the gates of
+XMNS and XMPS and the top plate of XCNU were open in LVS. Fix: each lead
+overlaps the plate by 0.5 to 1 um.
+
+**Thin TopMetal1 slivers beside a MIM top plate.** The cmim PCell insets its
+TopMetal1 from the MIM edge by an amount that depends on the size (0.335 um at
+13.27 um, 0.03 um at 34.08 um, none at 12.6 and 34.02 um), so a lead drawn to
+the MIM edge left a sliver below the minimum width (TM1.a). Fix: the script
+reads the placed plate's TopMetal1 box and aligns each lead with it.
+
+**Bent lag resistors failed LVS.** signoff counts a bent rhigh as
+(b + 1) l + b (2 w + ps), which gave 158.03 um against the schematic's
+straight 154 um, 2.6% apart. Fix: XRP and XRN of channel 1 are written with
+the PCell's own l=16.51u and b=8. The kit model's effective length is then
+154.01 um, so the resistance is unchanged within 0.01%. Channels 2 to 4 keep
+the straight form, which simulates the same.
+
+**n-well taps joined only through the well.** LVS reported a PMOS source that
+reached its net only through the n-well. Fix: the ntap1 bars of each well are
+joined on Metal1.
+
+**Salicide block spacing of the side-by-side resistors.** A 0.41 um gap
+between the two rhigh bodies broke Sal.b (0.42 um). Fix: 0.46 um.
+
 ## Sequencer and read benches
 
 **Clear race on a partly synchronised code.** Comparing clear_code with the
@@ -163,3 +190,13 @@ were reset, with 'trouble with node supply'. The same deck with
 same way. This is the same fragility of the sg13_hv devices during a clear
 that the read benches met. It is not mended in the deck yet, because no CI
 corner shows it.
+
+## Planted faults
+
+**C_NU returned to VSS was not caught.** The first circuit fault tried, C_NU of
+channel 2 with its lower plate on VSS instead of vddf, left the powerup bench
+at code 0 at tt (`signoff sim signoff/esd_tdc.toml powerup --corner tt` on a
+patched copy). Cause: the weak bleeder lifts nout with vddf during the 10 us
+ramp, and por holds q low until vddf passes about 1 V. Fix: the planted fault
+takes the gate of XMDN in channel 3 from nout instead of gdn, which sets the
+channel with no burst and fails `vdd_pos_clear`.
