@@ -3,7 +3,7 @@
 CONFIG := signoff/esd_tdc.toml
 BUILD := build
 
-.PHONY: all rtl layout ladder test signoff clean
+.PHONY: all rtl layout rules ladder test signoff clean
 
 all: rtl layout
 
@@ -25,6 +25,10 @@ layout: $(BUILD)/gds/tdc_ch1.gds
 $(BUILD)/gds/tdc_ch1.gds: layout/tdc_ch1.py
 	mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/tdc_ch1.py -rd out=$@
+
+# Own check of LU.b and wide-metal spacing on channel 1
+rules: layout
+	python3 layout/rules.py $(BUILD)/gds/tdc_ch1.gds
 
 # Main job: the code ladder at typical
 ladder: rtl
