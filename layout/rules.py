@@ -153,8 +153,12 @@ def quarter(pieces):
     return numpy.concatenate(quarters)
 
 
-def farthest_points(areas, ties, dbu):
-    """Largest distance to the ties over each area, with the point where it occurs."""
+def farthest_points(areas, ties, dbu, limit):
+    """Largest distance to the ties over each area, and the point where it occurs.
+
+    The figure is exact for the worst area and for every area over the limit, and
+    a lower bound below the limit for the others.
+    """
     lines = segments(ties, dbu)
     pieces, owners = trapezoids(areas, dbu)
     count = areas.count()
@@ -163,7 +167,7 @@ def farthest_points(areas, ties, dbu):
     if len(lines) == 0:
         return numpy.full(count, numpy.inf), where
 
-    # Split pieces until none can beat the worst found by more than the tolerance.
+    # Split pieces until none can change the result by more than the tolerance.
     # A piece's bound is its centre's distance plus its radius, since distance
     # changes no faster than position.
     while len(pieces):
@@ -178,7 +182,9 @@ def farthest_points(areas, ties, dbu):
         where[owners[winners]] = candidates[winners, best[winners]]
 
         radius = numpy.sqrt(((points - centres[:, None, :]) ** 2).sum(2)).max(1)
-        open_pieces = values[:, 0] + radius > worst[owners] + TOLERANCE
+        upper = values[:, 0] + radius
+        open_pieces = (upper > worst.max() + TOLERANCE) | (
+            (upper > limit) & (upper > worst[owners] + TOLERANCE))
         pieces = quarter(pieces[open_pieces])
         owners = numpy.tile(owners[open_pieces], 4)
     return worst, where
@@ -205,7 +211,7 @@ def check_latchup(layout, cell):
               f"{areas.bbox().to_dtype(dbu)} and no substrate tie")
         return False
 
-    worst, where = farthest_points(areas, ties, dbu)
+    worst, where = farthest_points(areas, ties, dbu, LU_B_LIMIT)
     index = int(worst.argmax())
     show("lu_b_worst_um", f"{worst[index]:.3f}")
     show("lu_b_worst_at_um", place(where[index]))

@@ -125,6 +125,8 @@ def test_latchup_reports_each_area_over_limit(check):
     output, figures = check("lu_two_over", boxes, 1)
     assert figures["lu_b_violations"] == "2"
     assert output.count("LU.b violated") == 2
+    assert "at 24.000 um from a substrate tie" in output
+    assert "at 29.000 um from a substrate tie" in output
     assert number(figures["lu_b_worst_um"]) == pytest.approx(29.0, abs=0.002)
 
 
