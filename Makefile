@@ -3,7 +3,7 @@
 CONFIG := signoff/esd_tdc.toml
 BUILD := build
 
-.PHONY: all rtl layout layout-png ladder test signoff clean
+.PHONY: all rtl layout layout-png rules ladder test signoff clean
 
 all: rtl layout
 
@@ -30,6 +30,10 @@ $(BUILD)/gds/tdc_ch1.gds: layout/tdc_ch1.py
 layout-png: $(BUILD)/gds/tdc_ch1.gds layout/plot_layout.py
 	klayout -zz -r layout/plot_layout.py -rd gds=$< -rd png=doc/tdc_ch1_layout.png \
 		-rd lyp=$(KLAYOUT_PATH)/tech/sg13g2.lyp
+
+# Own check of LU.b and wide-metal spacing on channel 1
+rules: layout
+	python3 layout/rules.py $(BUILD)/gds/tdc_ch1.gds
 
 # Main job: the code ladder at typical
 ladder: rtl
