@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
 """Own check of latch-up tie distance and wide-metal spacing."""
 
-# The rules follow the kit's document "SG13G2 Layout Rules" (Rev. 0.4,
-# libs.doc/doc/SG13G2_os_layout_rules.pdf), with LU.b in section 7.2.2, M1.e and
-# M1.f in 5.16, Mn.e and Mn.f in 5.17, TM2.bR in 5.25 and the derived layers in
-# 4.2. N+ active, substrate tie and the wide-line filter are derived as in the
-# kit's KLayout deck (ihp-sg13g2.drc and its rule_decks).
+# The rules follow the kit's document "SG13G2 Layout Rules" (Rev. 0.4), with
+# LU.b in section 7.2.2, M1.e and M1.f in 5.16, Mn.e and Mn.f in 5.17, TM2.bR in
+# 5.25 and the derived layers in 4.2. N+ active, substrate tie and the wide-line
+# filter are derived as in the kit's KLayout DRC deck.
 
 import os
 import sys
