@@ -1,8 +1,5 @@
 """Burst and trip benches on a stand-in IP with known trip points."""
 
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,16 +7,13 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
 import vds_probes  # noqa: E402
+from kit_deck import MODELS, STDCELLS, run  # noqa: E402
 
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-MODELS = PDK / "libs.tech/ngspice/models"
-OSDI = PDK / "libs.tech/ngspice/osdi"
-STDCELLS = PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 STANDIN = ROOT / "tests/cases/standin_esd_tdc.spice"
 NOMINAL = [1.0, 1.2, 1.45, 1.75]
 VDD = 3.3
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 def expand(path, overrides):
@@ -51,19 +45,8 @@ def run_deck(deck, tmp_path, trips, clamp=100.0):
         ".param " + " ".join(f"trip{k + 1}={value}" for k, value in enumerate(trips)),
         f".include {STDCELLS}",
     ]
-    (tmp_path / "run.sp").write_text("\n".join(body[:1] + header + body[1:]) + "\n")
-    (tmp_path / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
-        f"osdi {OSDI}/psp103.osdi\n")
     print(f"running {deck} on the stand-in")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=600)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures.setdefault(match.group(1), []).append(float(match.group(2)))
-    return figures, result.stdout
+    return run(tmp_path, body, header)
 
 
 def test_trip_reports_known_trip_points(tmp_path):

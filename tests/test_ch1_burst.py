@@ -1,20 +1,16 @@
 """Bench of the drawn channel 1 on a stand-in channel with a known trip point."""
 
-import os
-import re
-import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-MODELS = PDK / "libs.tech/ngspice/models"
-OSDI = PDK / "libs.tech/ngspice/osdi"
-STDCELLS = PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+sys.path.insert(0, str(ROOT / "tests"))
+from kit_deck import MODELS, STDCELLS, run  # noqa: E402
+
 STANDIN = ROOT / "tests/cases/standin_tdc_ch1.spice"
 CASES = ["vdd_pos", "vdd_neg", "vss_pos", "vss_neg"]
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 def run_bench(tmp_path, trip, clamp=100.0, standin=STANDIN):
@@ -32,19 +28,8 @@ def run_bench(tmp_path, trip, clamp=100.0, standin=STANDIN):
         f".include {STDCELLS}",
         f".include {standin}",
     ]
-    (tmp_path / "run.sp").write_text("\n".join(deck[:1] + header + deck[1:]) + "\n")
-    (tmp_path / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
-        f"osdi {OSDI}/psp103.osdi\nosdi {OSDI}/r3_cmc.osdi\n")
     print(f"running ch1_burst with a stand-in trip point of {trip} V")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=600)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures.setdefault(match.group(1), []).append(float(match.group(2)))
-    return figures, result.stdout
+    return run(tmp_path, deck, header)
 
 
 # A trip point 2% above 0.7 V, 2% below 1.3 V and 2% above 1.3 V each gives one known pair of bits,
