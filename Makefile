@@ -36,13 +36,13 @@ rules: layout
 	python3 layout/rules.py $(BUILD)/gds/tdc_ch1.gds
 
 # Main job: the code ladder at typical
-ladder: rtl
+ladder: rtl layout
 	signoff sim $(CONFIG) ladder --corner tt
 
 test: rtl
 	python3 -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
 
 clean:
