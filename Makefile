@@ -2,8 +2,9 @@
 
 CONFIG := signoff/esd_tdc.toml
 BUILD := build
+JOBS ?= 4
 
-.PHONY: all rtl layout ladder test signoff clean
+.PHONY: all rtl layout ladder test signoff crossings mismatch clean
 
 all: rtl layout
 
@@ -35,6 +36,19 @@ test: rtl
 
 signoff: rtl
 	signoff run $(CONFIG)
+
+# Each block's shortest bench at the crossings of the corners, outside CI
+crossings: rtl
+	JOBS=$(JOBS) BUILD=$(BUILD) sh scripts/crossings.sh
+
+# Trip points under 100 mismatch samples at typical, outside CI
+mismatch:
+	mkdir -p $(BUILD)
+	@echo "mismatch: 100 samples of the trip bench at tt on $(JOBS) cores, log in $(BUILD)/mismatch.log"
+	/usr/bin/time -v -o $(BUILD)/mismatch.time signoff sim $(CONFIG) trip --corner tt --samples 100 -j $(JOBS) --out $(BUILD)/mismatch > $(BUILD)/mismatch.log 2>&1 || { cat $(BUILD)/mismatch.log; exit 1; }
+	tail -n 12 $(BUILD)/mismatch.log
+	python3 scripts/trip_stats.py $(BUILD)/mismatch/spec/trip > $(BUILD)/mismatch_stats.md
+	cat $(BUILD)/mismatch_stats.md
 
 clean:
 	rm -rf $(BUILD)

@@ -14,9 +14,10 @@ Rmark mark 0 1meg
 
 Xdut vdd 0 vddl clr code1 code2 code3 code4 esd_tdc
 
-* Add a 1 TOhm shunt on every node and loosen vntol to 10 uV. Without them the solver
-* stopped on a timestep failure at a regenerative flip, such as the clear at the fast, wcs, -20 C crossing.
-.option rshunt=1e12 vntol=1e-5
+* Tighten chgtol to 1 fC, because the rst driver and the latches switch nodes that hold only a few fC.
+* At the default 10 fC the step control ignored them, kept 5 ns steps into the snap of rst, and stopped
+* on 'timestep too small' at the clear at some corners and crossings.
+.option chgtol=1e-15
 
 * clear level of 1.28 us through the standard cell, released at 1.5 us
 Vvddl vddl 0 {vddl}

@@ -34,6 +34,11 @@ Xload_set4 load_set4 code_set4 logic 0 sg13g2_inv_1
 .ic v(xset.q1)={vdd} v(xset.xch1.qa)=0 v(xset.q2)={vdd} v(xset.xch2.qa)=0
 .ic v(xset.q3)={vdd} v(xset.xch3.qa)=0 v(xset.q4)={vdd} v(xset.xch4.qa)=0
 
+* Tighten abstol to 10 fA, 50 times below the smallest current measured (0.5 pA from VDDL with every
+* latch clear, at tt). Every figure at tt and ff_hot stayed within 0.02% from 1 pA down to 1 fA.
+* At 0.1 fA the operating point failed.
+.option abstol=1e-14
+
 .save v(logic) v(code_clear1) v(code_clear2) v(code_clear3) v(code_clear4)
 .save v(code_set1) v(code_set2) v(code_set3) v(code_set4)
 .save i(vsupply_clear) i(vvddl_clear) i(vsupply_set) i(vvddl_set)
