@@ -15,8 +15,8 @@ Rmark mark 0 1meg
 Xdut vdd 0 vddl clr code1 code2 code3 code4 esd_tdc
 
 * Tighten chgtol to 1 fC, because the rst driver and the latches switch nodes that hold only a few fC.
-* At the default 10 fC the step control ignored them, kept 5 ns steps into the snap of rst, and stopped
-* on 'timestep too small' at the clear at some corners and crossings.
+* At the default 10 fC their truncation error was judged against 10 fC rather than their own charge,
+* so 5 ns steps ran into the snap of rst and stopped on 'timestep too small' at some corners.
 .option chgtol=1e-15
 
 * clear level of 1.28 us through the standard cell, released at 1.5 us

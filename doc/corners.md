@@ -1,0 +1,183 @@
+# Corners, crossings and mismatch
+
+The converter watches the rise of VDD minus VSS during a burst, and each of its
+four channels latches when the rise passes its trip point (1.0, 1.2, 1.45 and
+1.75 V). A channel compares lagged copies of its rails through a capacitive
+divider, so a trip point depends on the divider share and on the switching
+drive of the sensing device. The share follows the MIM ratio and hardly moves,
+while the drive follows process, temperature and supply. The sign-off
+configuration judges the converter at three corners, which pair slow
+transistors with cold, low supply and wcs passives (ss_cold) and fast
+transistors with hot, high supply and bcs passives (ff_hot). The specification's
+ranges also allow the four crossings below, which CI does not run.
+
+Every figure on this page comes from the schematic, with junction areas and
+estimated wire loads, as `signoff sim` reports it ("met on the schematic").
+
+## Crossings
+
+| Crossing | Transistors | Passives | Temperature | VDD | VDDL | Command | Folder under build/crossings |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| A | ss | wcs | -20 C | 3.6 V | 1.32 V | `signoff sim signoff/esd_tdc.toml BENCH --corner ss_cold --at vdd=3.6 --at vddl=1.32` | slow_cold_high |
+| B | ff | bcs | 85 C | 3.0 V | 1.08 V | `signoff sim signoff/esd_tdc.toml BENCH --corner ff_hot --at vdd=3.0 --at vddl=1.08` | fast_hot_low |
+| C | ff | wcs | -20 C | 3.6 V | 1.32 V | `signoff sim corners/crossings.toml BENCH --corner ff_wcs_cold` | fast_wcs_cold |
+| D | ss | bcs | 85 C | 3.0 V | 1.08 V | `signoff sim corners/crossings.toml BENCH --corner ss_bcs_hot` | slow_bcs_hot |
+
+`--at vddl=...` sets the corner parameter vddl as well as it sets vdd, so
+crossings A and B run on the locked corners. Crossings C and D need corners of
+their own, because passives cannot be crossed with `--at`. They are defined in
+corners/crossings.toml, which includes signoff/esd_tdc.toml and through it the
+locked limits, so its benches and rows are exactly those of the sign-off and
+only its two corners are added. Nothing in signoff/ names it, so CI never runs
+it.
+
+Each crossing ran the trip, arming, powerup, quiescent and readclear benches
+and the four burst benches once, with `--samples 0` so that the mismatch rows
+stay at typical. Every row of signoff/esd_tdc.limits.toml and
+signoff/esd_tdc.toml that these benches feed was met at every crossing.
+
+| Figure | Limit | A | B | C | D |
+| --- | --- | --- | --- | --- | --- |
+| trip point, channel 1 (V) | 0.75 to 1.25 | 1.113 to 1.114 | 0.873 to 0.874 | 0.960 to 0.967 | 1.028 to 1.029 |
+| trip point, channel 2 (V) | 0.90 to 1.50 | 1.345 to 1.346 | 1.057 to 1.058 | 1.161 to 1.169 | 1.243 to 1.244 |
+| trip point, channel 3 (V) | 1.0875 to 1.8125 | 1.636 to 1.638 | 1.276 to 1.277 | 1.411 to 1.413 | 1.502 to 1.513 |
+| trip point, channel 4 (V) | 1.3125 to 2.1875 | 1.972 to 1.974 | 1.553 to 1.555 | 1.701 to 1.704 | 1.824 to 1.826 |
+| set at 0.7 times, four burst benches, every channel | 0 | 0 | 0 | 0 | 0 |
+| set at 1.3 times, four burst benches, every channel | 1 | 1 | 1 | 1 | 1 |
+| peak drain-source voltage at 2.275 V, worst bench (V) | 5.3 | 3.97 | 3.64 | 3.94 | 3.73 |
+| power-up code, ramp from 0 V | 0 | 0 | 0 | 0 | 0 |
+| power-up code, after gating off a set state | 0 | 0 | 0 | 0 | 0 |
+| channel 1 set by a 1.3 V burst, 5 us after clear | 1 | 1 | 1 | 1 | 1 |
+| correct reads, read_clear | 4 | 4 | 4 | 4 | 4 |
+| quiescent current, clear and set (uA) | 0.2 at tt only | 3.2e-7 to 3.1e-5 | 0.0015 | 3.2e-5 to 4.8e-4 | 1.4e-4 to 1.5e-4 |
+
+A trip point is given as the lower and the higher of the positive-first and the
+negative-first burst. The crossings move the trip points a little beyond the
+locked corners. Crossing A gives the highest (channel 4 at 1.974 V, 12.8% above
+nominal, against 1.958 V at ss_cold), and crossing B the lowest (channel 1 at
+0.873 V, 12.7% below nominal, against 0.882 V at ff_hot). The trip points of
+the passive crossings C and D lie between those of the locked corners. Every
+trip point keeps at least 0.12 V from its limits.
+
+The quiescent figures at the crossings are printed for information, since the
+0.2 uA row is specified at tt and the 2 uA stretch row at ff_hot.
+
+## Mismatch
+
+The trip bench ran with 100 mismatch samples at tt, from
+`signoff sim signoff/esd_tdc.toml trip --corner tt --samples 100 -j 2`, and
+`scripts/trip_stats.py` summarised the logs of the samples. Every sample found
+every trip point inside its bracket. Sigma is taken over the 100 samples, and
+the nominal run is left out.
+
+| Channel | Burst | Samples | Mean (V) | Sigma (mV) | Lowest (V) | Highest (V) |
+| --- | --- | --- | --- | --- | --- | --- |
+| 1 | positive-first | 100 | 1.0080 | 4.38 | 1.0015 | 1.0190 |
+| 1 | negative-first | 100 | 1.0073 | 4.79 | 0.9944 | 1.0200 |
+| 2 | positive-first | 100 | 1.2131 | 5.39 | 1.2011 | 1.2218 |
+| 2 | negative-first | 100 | 1.2127 | 4.59 | 1.2024 | 1.2232 |
+| 3 | positive-first | 100 | 1.4663 | 6.30 | 1.4500 | 1.4748 |
+| 3 | negative-first | 100 | 1.4652 | 5.45 | 1.4514 | 1.4765 |
+| 4 | positive-first | 100 | 1.7788 | 5.71 | 1.7630 | 1.7931 |
+| 4 | negative-first | 100 | 1.7780 | 6.37 | 1.7649 | 1.7950 |
+
+Every sample met the trip rows, and every trip point lies within 1% of the
+range of the nominal run (channel 4, for example, spans 1.763 to 1.795 V
+against 1.778 to 1.780 V nominal). Note that each
+figure is the midpoint of a bisection step of 0.86% of nominal (8.6 mV at
+channel 1, 15 mV at channel 4), so the search alone adds a spread of about a
+step over the square root of 12 (2.5 to 4.3 mV). Read the sigma as an upper
+bound of the mismatch spread rather than a resolved figure.
+
+The 101 runs (the nominal run and 100 samples) took 7,403 s of CPU, about 73 s
+a run, and 1 h 3 min 39 s of wall time on two cores, beside the crossings.
+
+## Arming at a clear
+
+The arming deck stopped with 'timestep too small, trouble with node supply' at
+the fast transistor, wcs passives, -20 C, 3.6 V crossing on the cells of an
+earlier commit (af9ec3e). On the present cells the same crossing ran through,
+but a sweep of the arming deck over the models of tt, ss_cold, ff_hot, C and D,
+each at -20, 0, 27 and 85 C and 3.0, 3.3 and 3.6 V, stopped the same way at the
+ss_cold models, 27 C and 3.0 V (377 ns into the run), so the fragility was still
+in the deck. The sweep is
+
+    signoff sim corners/crossings.toml arming --corner ff_wcs_cold,ff_hot,tt,ss_cold,ss_bcs_hot --at temp=-20,0,27,85 --at vdd=3.0,3.3,3.6
+
+Both stops lie at the clear, about 110 ns (fast) to 180 ns (slow) after CLR
+rises, when the glitch filter node `d` of tdc_lshift reaches the detector and
+the feedback device XMN_FB snaps `db` low and `rst` high, which then resets
+four set latches at once. In the af9ec3e run, ngspice kept its largest step of
+5 ns while `db` had already started to fall (3.30, 3.24 and 3.13 V on the last
+three points), and no step from the last point converged, down to 6e-21 s. The
+nodes of this loop (`db`, `rst` with its four reset gates, q and qa of each
+latch) hold a few fC. The truncation error control of ngspice scales the
+tolerance of each charge by the larger of that charge and chgtol (10 fC by
+default), so these nodes were held to a tolerance several times looser than
+their own charge and did not shorten the step.
+
+The deck now sets `.option chgtol=1e-15` and no longer needs the
+`rshunt=1e12 vntol=1e-5` that it carried before. With it, ngspice cuts the step
+from 5 ns to 1.3 ns as `db` starts to fall and to about 0.1 ns through the snap.
+chgtol is tightened, not loosened, so the change can only make the solution
+more accurate. Its effect at tt, from a copy of the deck with one fixed 1.365 V
+source and a few added measures:
+
+| Figure at tt | Before (rshunt, vntol) | chgtol=1e-15 | chgtol=1e-16 |
+| --- | --- | --- | --- |
+| rst crosses 1.65 V (ns) | 347.87 | 348.09 | 348.14 |
+| lowest vddf during the clear (V) | 2.769 | 2.772 | 2.773 |
+| code1 rises after the burst (us) | 6.502462 | 6.502455 | 6.502454 |
+| pin amplitude (V) | 1.29481 | 1.29478 | 1.29479 |
+| CPU (s) | 4.3 | 5.2 | 6.0 |
+
+The figures that the row reads (amplitude_v and ch1_set) do not change, and a
+further tenfold tightening moves the clear by 0.05 ns. With chgtol=1e-15 every
+point of the 60-run sweep set channel 1, the crossings A to D ran through, and
+the af9ec3e cells ran through at crossing C.
+
+## Quiescent current
+
+At tt the figure is 9.5 pA with every latch clear and 94 pA with every latch
+set. Note that this is 10 to 100 times the default abstol of 1 pA, and only the
+VDDL share with every latch clear (0.53 pA) is below it. The deck now sets
+`.option abstol=1e-14`, 50 times below that share. The source currents are read
+from the converged solution, whose error is usually far below the tolerance
+that ends the Newton iterations, and here the figure was already resolved at
+the default. The
+table shows that it does not move when abstol is tightened further (same decks
+as `signoff sim signoff/esd_tdc.toml quiescent --corner tt,ff_hot`, abstol
+changed in a copy).
+
+| Corner | abstol | VDD, clear | VDDL, clear | VDD, set | VDDL, set |
+| --- | --- | --- | --- | --- | --- |
+| tt | 1e-12 | 8.94724e-6 | 5.28043e-7 | 7.98724e-6 | 8.61293e-5 |
+| tt | 1e-14 | 8.94724e-6 | 5.28043e-7 | 7.98724e-6 | 8.61293e-5 |
+| tt | 1e-15 | 8.94827e-6 | 5.28042e-7 | 7.98751e-6 | 8.61293e-5 |
+| ff_hot | 1e-12 | 1.77215e-3 | 1.39227e-4 | 1.57945e-3 | 9.07615e-4 |
+| ff_hot | 1e-14 | 1.77215e-3 | 1.39227e-4 | 1.57945e-3 | 9.07615e-4 |
+| ff_hot | 1e-15 | 1.77215e-3 | 1.39227e-4 | 1.57945e-3 | 9.07615e-4 |
+
+All currents are in uA. At abstol=1e-16 the operating point fails (gmin and
+source stepping both give up) and the transient starts from a wrong state, so
+1e-15 is about as far as the check can go. The row figure (iq_ua, the sum of
+VDD and VDDL) is 9.48e-6 to 9.41e-5 uA at tt against 0.2 uA, and 0.00191 to
+0.00249 uA at ff_hot against the 2 uA stretch row.
+
+## Running them
+
+You rerun every crossing with `make crossings`. It runs one `signoff sim` per
+crossing, with its own folder under build/crossings/ for its decks and logs,
+and collects the output in build/crossings.log. It ends with "every crossing
+passed", or fails and names the crossings that did not. Because each call has
+its own `--out`, its spec/ tables land in its own folder, and calls never share
+a run folder. JOBS sets the cores (default 4). The last run took 889 s of CPU
+and 8 min 47 s of wall time on two cores.
+
+You rerun the mismatch with `make mismatch`. It runs
+`signoff sim signoff/esd_tdc.toml trip --corner tt --samples 100 -j JOBS`
+into build/mismatch/ and then `scripts/trip_stats.py`, which reads each
+sample's log and writes build/mismatch_stats.md. signoff gives sample N the
+ngspice seed N (`.option seed=N` with the kit's mismatch libraries), so the
+draws are fixed and the samples can run side by side. `--seed` gives another
+draw.
