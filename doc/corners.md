@@ -12,7 +12,12 @@ transistors with hot, high supply and bcs passives (ff_hot). The specification's
 ranges also allow the four crossings below, which CI does not run.
 
 Every figure on this page comes from the schematic, with junction areas and
-estimated wire loads, as `signoff sim` reports it ("met on the schematic").
+estimated wire loads, as `signoff sim` reports it ("met on the schematic"). The
+runs were made on the netlists of commit 4fd42c4, before channel 1 was drawn.
+Since then the sign-off runs channel 1 from its extracted layout, which moves
+its trip points up by 2 to 5% (README), and `make crossings` and `make mismatch`
+now do the same, so a rerun will differ from these tables by that much in
+channel 1.
 
 ## Crossings
 

@@ -98,7 +98,8 @@ ff_hot and a clear run at the fast, wcs, -20 C crossing stopped with
 largest step, a PWL breakpoint at the burst start, and `rshunt=1e12
 vntol=1e-5` in the arming and powerup decks. itl4, reltol, gmin and xmu alone
 did not help. rshunt is kept out of the quiescent deck, where it would add to
-the figure.
+the figure. The arming deck later
+replaced them with `chgtol=1e-15` (see Crossings outside CI).
 
 **The 100 MHz ripple was stepped over.** With a 50 ns step, ngspice sampled
 the ripple at its zero crossings, and the pins showed 0 mV. Fix: the powerup
@@ -182,14 +183,23 @@ transistors with wcs passives at -20 C and 3.6 V, and fast transistors with
 bcs passives at 85 C and 3.0 V. powerup gave code 0 for the fresh and the
 gated copy at both, and arming set channel 1 at 85 C and 3.0 V.
 
-**Arming stopped on 'timestep too small' at the fast, wcs, -20 C crossing.**
-The run stopped 308 ns into the transient, while rst rose and all four latches
-were reset, with 'trouble with node supply'. The same deck with
-`abstol=1e-13`, or with `itl4=50 chgtol=1e-16`, ran through and set channel 1
-(pin amplitude 1.300 V). reltol 1e-3 and trapezoidal integration failed the
-same way. This is the same fragility of the sg13_hv devices during a clear
-that the read benches met. It is not mended in the deck yet, because no CI
-corner shows it.
+**Arming stopped on 'timestep too small' at a clear.** It stopped at the
+fast, wcs, -20 C crossing on the cells of af9ec3e (308 ns into the run), and
+on the later cells at the ss_cold models, 27 C and 3.0 V (377 ns), in a sweep
+of the arming deck over five model sets, four temperatures and three supplies.
+Both stops came 110 to 180 ns after CLR rose, while XMN_FB snapped db low and
+rst high. Cause: ngspice scales the truncation tolerance of each charge by the
+larger of that charge and chgtol (10 fC by default), so the few-fC nodes of
+the rst driver and the latches did not shorten the 5 ns step, and the step
+that landed in the snap of rst never converged. Fix: `chgtol=1e-15` in the
+arming deck in place of `rshunt=1e12 vntol=1e-5`. The step then falls to about
+0.1 ns through the snap, all 60 points of the sweep set channel 1, and at tt
+the clear moved by 0.2 ns (doc/corners.md).
+
+`make crossings` runs every block's shortest bench and the trip bench at four
+crossings (ss with wcs passives at -20 C and 3.6 V, ff with bcs passives at
+85 C and 3.0 V, ff with wcs passives at -20 C and 3.6 V, ss with bcs passives
+at 85 C and 3.0 V). Every row was met there (doc/corners.md).
 
 ## Planted faults
 
