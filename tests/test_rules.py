@@ -9,6 +9,9 @@ import sys
 import klayout.db as db
 import pytest
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from progress import report  # noqa: E402
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout" / "rules.py"
 RING = ROOT / "tests" / "cases" / "lu_ring.py"
@@ -21,16 +24,6 @@ IND = (27, 0)
 METAL1 = (8, 0)
 METAL3 = (30, 0)
 TOPMETAL2 = (134, 0)
-
-
-def report(config, line):
-    terminal = config.pluginmanager.get_plugin("terminalreporter")
-    capture = config.pluginmanager.get_plugin("capturemanager")
-    if terminal is None or capture is None:
-        print(line)
-        return
-    with capture.global_and_fixture_disabled():
-        terminal.write_line(line)
 
 
 def draw(path, boxes, cell="top"):

@@ -1,10 +1,14 @@
 """Sequencer tests in Icarus."""
 
 import pathlib
+import sys
 import re
 import subprocess
 
 import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from progress import report  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "rtl" / "tdc_seq.sv", ROOT / "tests" / "tb_tdc_seq.sv"]
@@ -17,16 +21,6 @@ CASES = [
     "event_after_arming",
 ]
 MINIMUM_CHECKS = 80
-
-
-def report(config, line):
-    terminal = config.pluginmanager.get_plugin("terminalreporter")
-    capture = config.pluginmanager.get_plugin("capturemanager")
-    if terminal is None or capture is None:
-        print(line)
-        return
-    with capture.global_and_fixture_disabled():
-        terminal.write_line(line)
 
 
 @pytest.fixture(scope="module")
