@@ -1,9 +1,9 @@
 """Sequencer tests in Icarus."""
 
 import pathlib
-import sys
 import re
 import subprocess
+import sys
 
 import pytest
 
