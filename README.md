@@ -58,7 +58,7 @@ clear therefore leaves `event_flag` high for another read. The flag is named
 ## Results
 
 Every figure below comes from the `signoff run` of each configuration that
-`.ci/run` made on a clean clone of commit 85147b3, unless the row names another
+`.ci/run` made on a clean clone of commit 855adbb, unless the row names another
 run. Channel 1 runs from its extracted layout (Magic, capacitance only) in every
 bench. The other blocks are simulated from the schematic, with junction areas
 and estimated wire loads. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C,
@@ -129,7 +129,7 @@ Two planted faults are caught in CI. The gate of a pull-down taken from the
 wrong node in channel 3 fails `vdd_pos_clear`, and the divider tap of channel
 1 landed on a bottom plate in the layout script fails `lvs`.
 
-The whole CI run took 29.5 minutes of CPU and 398 s of wall time on 8 cores.
+The whole CI run took 29.5 minutes of CPU and 384 s of wall time on 8 cores.
 
 The model, the sequencer's own bench and reset test, its OpenROAD flow, and
 the two faults that come with them are not built yet. Their rows stand in
