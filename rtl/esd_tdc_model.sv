@@ -1,0 +1,138 @@
+// ESD converter real-number model
+`timescale 1ns / 1ps
+
+module esd_tdc_model (
+    input  var real  vdd,
+    input  var real  vss,
+    input  logic     clr,
+    output logic [3:0] code_raw
+);
+
+    // Nominal parameters, replaced by +model_params=FILE
+    // The defaults put each NMOS path on its nominal trip point and each PMOS path 5% above it.
+    real s_n[4] = '{0.868, 0.725, 0.600, 0.497};
+    real s_p[4] = '{0.827, 0.690, 0.571, 0.473};
+    real von_n[4] = '{0.868, 0.870, 0.870, 0.870};
+    real von_p[4] = '{0.868, 0.870, 0.870, 0.870};
+    real tau_n[4] = '{1.0e3, 1.0e3, 1.0e3, 1.0e3};
+    real tau_p[4] = '{1.0e3, 1.0e3, 1.0e3, 1.0e3};
+    real tau_rail = 170.0;
+    real v_por = 1.05;
+    real clear_delay = 120.0;
+    real clear_min = 100.0;
+    real release_delay = 3.0;
+
+    real v;
+    real lag_n[4];
+    real lag_p[4];
+    real rail;
+    real dt;
+    real last_time;
+    logic [3:0] state;
+    logic por;
+    logic rst;
+    time clr_rise;
+
+    // Read the parameters of the run
+    initial begin
+        string path;
+        string name;
+        real value;
+        int file;
+        int fields;
+
+        if ($value$plusargs("model_params=%s", path)) begin
+            file = $fopen(path, "r");
+            if (file == 0) $fatal(1, "esd_tdc_model: cannot open %s", path);
+            while (!$feof(file)) begin
+                fields = $fscanf(file, "%s %f\n", name, value);
+                if (fields == 2) set_parameter(name, value);
+                else if (fields > 0) $fatal(1, "esd_tdc_model: unreadable line in %s", path);
+            end
+            $fclose(file);
+        end
+    end
+
+    task automatic set_parameter(input string name, input real value);
+        string digit;
+        string stem;
+        int channel;
+        digit = name.substr(name.len() - 1, name.len() - 1);
+        stem = name.substr(0, name.len() - 2);
+        channel = digit.atoi() - 1;
+        if (channel < 0 || channel > 3) stem = "";
+        case (stem)
+            "s_n": s_n[channel] = value;
+            "s_p": s_p[channel] = value;
+            "von_n": von_n[channel] = value;
+            "von_p": von_p[channel] = value;
+            "tau_n": tau_n[channel] = value;
+            "tau_p": tau_p[channel] = value;
+            default:
+                case (name)
+                    "tau_rail": tau_rail = value;
+                    "v_por": v_por = value;
+                    "clear_delay": clear_delay = value;
+                    "clear_min": clear_min = value;
+                    "release_delay": release_delay = value;
+                    default: $fatal(1, "esd_tdc_model: unknown parameter %s", name);
+                endcase
+        endcase
+    endtask
+
+    // Start unpowered and clear
+    initial begin
+        last_time = 0.0;
+        rail = 0.0;
+        state = '0;
+        rst = 1'b0;
+        clr_rise = 0;
+        for (int k = 0; k < 4; k++) begin
+            lag_n[k] = 0.0;
+            lag_p[k] = 0.0;
+        end
+    end
+
+    // Clear through the shifter's glitch filter
+    // rst rises clear_delay after clr if clr stays high that long and at least clear_min,
+    // so a shorter clr never reaches rst, and it falls release_delay after clr.
+    always @(posedge clr) begin
+        clr_rise = $time;
+        fork
+            begin
+                #(clear_delay > clear_min ? clear_delay : clear_min);
+                if (clr && $time - clr_rise >= clear_min) rst = 1'b1;
+            end
+        join_none
+    end
+
+    always @(negedge clr) begin
+        fork
+            begin
+                #(release_delay);
+                if (!clr) rst = 1'b0;
+            end
+        join_none
+    end
+
+    // Lag, share and latch of each channel
+    // Each lag is the exact step response over dt with v held, so a quiet input may be sampled rarely.
+    always @(vdd, vss) begin
+        v = vdd - vss;
+        dt = $realtime - last_time;
+        last_time = $realtime;
+        rail = rail + (v - rail) * (1.0 - $exp(-dt / tau_rail));
+        por = rail < v_por;
+        for (int k = 0; k < 4; k++) begin
+            lag_n[k] = lag_n[k] + (v - lag_n[k]) * (1.0 - $exp(-dt / tau_n[k]));
+            lag_p[k] = lag_p[k] + (v - lag_p[k]) * (1.0 - $exp(-dt / tau_p[k]));
+            if (rst || por) state[k] = 1'b0;
+            else if (s_n[k] * (v - lag_n[k]) > von_n[k] || s_p[k] * (v - lag_p[k]) > von_p[k]) state[k] = 1'b1;
+        end
+    end
+
+    always @(posedge rst) state = '0;
+
+    assign code_raw = state;
+
+endmodule
