@@ -9,7 +9,7 @@ JOBS ?= 4
 all: rtl layout
 
 # Sequencer, and the firmware that the benches run in d_cosim
-rtl: $(BUILD)/rtl/tdc_seq.vvp $(BUILD)/rtl/fw_reads.vvp
+rtl: $(BUILD)/rtl/tdc_seq.vvp $(BUILD)/rtl/fw_reads.vvp $(BUILD)/rtl/tdc_seq.spice
 
 $(BUILD)/rtl/tdc_seq.vvp: rtl/tdc_seq.sv
 	mkdir -p $(dir $@)
@@ -18,6 +18,22 @@ $(BUILD)/rtl/tdc_seq.vvp: rtl/tdc_seq.sv
 $(BUILD)/rtl/fw_reads.vvp: benches/fw_reads.sv rtl/tdc_seq.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s fw_reads -o $@ $^
+
+# Sequencer in the kit's standard cells, as SPICE for the quiescent bench
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+TYPICAL_LIB := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+$(BUILD)/rtl/tdc_seq_cells.v: rtl/tdc_seq.sv
+	mkdir -p $(dir $@)
+	yosys -q -l $(BUILD)/rtl/synth.log -p "read_slang $< --top tdc_seq; synth -top tdc_seq -flatten; \
+		dfflibmap -liberty $(TYPICAL_LIB); abc -liberty $(TYPICAL_LIB); \
+		hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; opt_clean -purge; \
+		write_verilog -noattr -noexpr $@"
+
+$(BUILD)/rtl/tdc_seq.spice: $(BUILD)/rtl/tdc_seq_cells.v scripts/netlist_spice.py
+	python3 scripts/netlist_spice.py $< --cells $(STDCELL)/spice/sg13g2_stdcell.spice \
+		--liberty $(TYPICAL_LIB) > $@.tmp
+	mv $@.tmp $@
 
 # Channel 1 drawn from the kit's PCells
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -38,7 +54,8 @@ rules: layout
 
 # Main job: the code ladder at typical
 ladder: rtl layout
-	signoff sim $(CONFIG) ladder --corner tt
+	signoff sim $(CONFIG) ladder --corner tt --out $(BUILD)/ladder
+	python3 scripts/ladder_table.py $(BUILD)/ladder/spec/ladder/tt/run.log
 
 test: rtl
 	python3 -m pytest -q tests

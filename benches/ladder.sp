@@ -158,9 +158,23 @@ while k < bursts
   let code = (bit1 gt threshold) + 2 * (bit2 gt threshold) + 4 * (bit3 gt threshold) + 8 * (bit4 gt threshold)
   let measured = (bit1 ge 0) + (bit2 ge 0) + (bit3 ge 0) + (bit4 ge 0) + (cleared ge 0)
   let expected = expected_codes[floor(k / 4)]
+  let configuration_of_read = k - 4 * floor(k / 4)
   let error_pct = 100 * ((peak - base) / target[k] - 1)
+  * List the read for the ladder table
+  let amplitude = peak - base
+  if configuration_of_read lt 2
+    set rail = vdd
+  else
+    set rail = vss
+  end
+  if sign[k] gt 0
+    set polarity = pos
+  else
+    set polarity = neg
+  end
   echo "read_code = $&code"
   echo "burst_error_pct = $&error_pct"
+  echo "ladder_read $&k $rail $polarity $&amplitude $&expected $&code"
   if code = expected
     if abs(error_pct) le 1
       if cleared gt threshold

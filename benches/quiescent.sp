@@ -6,40 +6,40 @@ Vsupply_clear supply_clear board_clear {vdd}
 Rvdd_clear supply_clear vdd_clear 5
 Rvss_clear board_clear 0 5
 Vvddl_clear vddl_clear 0 {vddl}
-Xclear vdd_clear 0 vddl_clear clr code_clear1 code_clear2 code_clear3 code_clear4 esd_tdc
+Xclear vdd_clear 0 vddl_clear clr_clear code_clear1 code_clear2 code_clear3 code_clear4 esd_tdc
 
 Vsupply_set supply_set board_set {vdd}
 Rvdd_set supply_set vdd_set 5
 Rvss_set board_set 0 5
 Vvddl_set vddl_set 0 {vddl}
-Xset vdd_set 0 vddl_set clr code_set1 code_set2 code_set3 code_set4 esd_tdc
+Xset vdd_set 0 vddl_set clr_set code_set1 code_set2 code_set3 code_set4 esd_tdc
 
-* sequencer side on its own supply, clock stopped and clear held low
-* These cells stand in for the sequencer, so their own leakage is left out of the figure.
-Vlogic logic 0 {vddl}
-Vclear clear 0 0
-Rclear clear clear_in 1k
-Xclear_driver clr clear_in logic 0 sg13g2_buf_1
-Xload_clear1 load_clear1 code_clear1 logic 0 sg13g2_inv_1
-Xload_clear2 load_clear2 code_clear2 logic 0 sg13g2_inv_1
-Xload_clear3 load_clear3 code_clear3 logic 0 sg13g2_inv_1
-Xload_clear4 load_clear4 code_clear4 logic 0 sg13g2_inv_1
-Xload_set1 load_set1 code_set1 logic 0 sg13g2_inv_1
-Xload_set2 load_set2 code_set2 logic 0 sg13g2_inv_1
-Xload_set3 load_set3 code_set3 logic 0 sg13g2_inv_1
-Xload_set4 load_set4 code_set4 logic 0 sg13g2_inv_1
+* sequencer in standard cells on each copy's VDDL, clock stopped
+* Its netlist is synthesised at build time (make rtl), so its leakage is part of each figure.
+* rst_n is pulsed low first, because a stopped clock leaves the flip-flops wherever the operating point put them.
+.include build/rtl/tdc_seq.spice
+Vclock clock 0 0
+Vreset reset_n 0 pwl(0 0 100n 0 110n {vddl})
+Vidle idle 0 0
+Xseq_clear clock reset_n code_clear4 code_clear3 code_clear2 code_clear1 idle idle idle idle idle
++ clr_clear seq_code_clear3 seq_code_clear2 seq_code_clear1 seq_code_clear0 event_clear busy_clear
++ vddl_clear 0 tdc_seq
+Xseq_set clock reset_n code_set4 code_set3 code_set2 code_set1 idle idle idle idle idle
++ clr_set seq_code_set3 seq_code_set2 seq_code_set1 seq_code_set0 event_set busy_set
++ vddl_set 0 tdc_seq
 
 .ic v(xclear.q1)=0 v(xclear.xch1.qa)={vdd} v(xclear.q2)=0 v(xclear.xch2.qa)={vdd}
 .ic v(xclear.q3)=0 v(xclear.xch3.qa)={vdd} v(xclear.q4)=0 v(xclear.xch4.qa)={vdd}
 .ic v(xset.q1)={vdd} v(xset.xch1.qa)=0 v(xset.q2)={vdd} v(xset.xch2.qa)=0
 .ic v(xset.q3)={vdd} v(xset.xch3.qa)=0 v(xset.q4)={vdd} v(xset.xch4.qa)=0
 
-* Tighten abstol to 10 fA, 50 times below the smallest current measured (0.5 pA from VDDL with every
-* latch clear, at tt). Every figure at tt and ff_hot stayed within 0.02% from 1 pA down to 1 fA.
-* At 0.1 fA the operating point failed.
+* Tighten abstol to 10 fA, several hundred times below the smallest current measured (8 pA from VDD at tt).
+* Before the sequencer was added, every figure at tt and ff_hot stayed within 0.02% from 1 pA down
+* to 1 fA, and at 0.1 fA the operating point failed.
 .option abstol=1e-14
 
-.save v(logic) v(code_clear1) v(code_clear2) v(code_clear3) v(code_clear4)
+.save v(vddl_clear) v(clr_clear) v(clr_set)
+.save v(code_clear1) v(code_clear2) v(code_clear3) v(code_clear4)
 .save v(code_set1) v(code_set2) v(code_set3) v(code_set4)
 .save i(vsupply_clear) i(vvddl_clear) i(vsupply_set) i(vvddl_set)
 
@@ -47,7 +47,7 @@ Xload_set4 load_set4 code_set4 logic 0 sg13g2_inv_1
 * settle for 2 us, then average over 1 us
 tran 1n 3u 0 20n
 echo quiescent: transient done
-let half_logic = v(logic)[0] / 2
+let half_logic = v(vddl_clear)[0] / 2
 let last = length(time) - 1
 let start = floor(mean(time le 2u) * length(time)) - 1
 let span = time[last] - time[start]
@@ -63,7 +63,10 @@ foreach state clear set
   let vdd_ua = (charge_vdd[last] - charge_vdd[start]) / span * 1e6
   let vddl_ua = (charge_vddl[last] - charge_vddl[start]) / span * 1e6
   let iq_ua = vdd_ua + vddl_ua
+  let clear_level = v(clr_{$state})[last]
+  let clear_high = clear_level gt half_logic
   echo quiescent: every latch $state with $&high codes high
+  echo "clr_high_$state = $&clear_high"
   echo "codes_high_$state = $&high"
   echo "iq_vdd_{$state}_ua = $&vdd_ua"
   echo "iq_vddl_{$state}_ua = $&vddl_ua"
