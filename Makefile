@@ -4,7 +4,7 @@ CONFIG := signoff/esd_tdc.toml
 BUILD := build
 JOBS ?= 4
 
-.PHONY: all rtl layout layout-png rules ladder test signoff crossings mismatch clean
+.PHONY: all rtl layout layout-png rules ladder test signoff crossings mismatch plots clean
 
 all: rtl layout
 
@@ -75,6 +75,12 @@ mismatch: layout
 	tail -n 12 $(BUILD)/mismatch.log
 	python3 scripts/trip_stats.py $(BUILD)/mismatch/spec/trip > $(BUILD)/mismatch_stats.md
 	cat $(BUILD)/mismatch_stats.md
+
+# Runs and plots of the datasheet, outside CI
+plots: rtl layout layout-png
+	python3 scripts/plots.py run --build $(BUILD) --jobs $(JOBS)
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	python3 scripts/plots.py draw --build $(BUILD) --out doc
 
 clean:
 	rm -rf $(BUILD)

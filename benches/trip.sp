@@ -2,76 +2,9 @@ Trip points by bisection of a burst on VDD
 .include ip/esd_tdc.spice
 .include benches/board.inc
 
-.control
-compose trip values 1.0 1.2 1.45 1.75
-let steps = 7
-let half_logic = logic_level / 2
-compose low values 0 0 0 0
-compose high values 0 0 0 0
-compose low_pin values 0 0 0 0
-compose high_pin values 0 0 0 0
-compose low_seen values 0 0 0 0
-compose high_seen values 0 0 0 0
-let pin = 0
-let trial = 0
-let bad = 0
+* Burst of the benches, 250 MHz with a 20 ns decay
+.csparam burst_frequency=250e6
+.csparam burst_damping=5e7
 
-foreach polarity 1 -1
-
-  * Bracket 0.5 to 1.6 times nominal at the pins
-  * A burst that dips first reaches its largest rise half a period later, 10% lower.
-  let gain = 1.052 + 0.112 * ($polarity lt 0)
-  let low = 0.5 * trip * gain
-  let high = 1.6 * trip * gain
-  let low_seen = 0 * trip
-  let high_seen = 0 * trip
-  let low_pin = 0 * trip
-  let high_pin = 0 * trip
-
-  * Halve every copy's bracket in one run a step
-  let trial = 0
-  while trial lt steps
-    let trial = trial + 1
-    foreach k 1 2 3 4
-      let drive = $polarity * (low[$k - 1] + high[$k - 1]) / 2
-      alter @v.xb{$k}.vburst_vdd[sin] = [ 0 $&drive 250meg 5n 5e7 ]
-    end
-    * Read 40 ns into the burst, when every latch has settled
-    * Reading at 55 ns gave the same trip points at tt.
-    destroy all
-    tran 20p 45n 0 150p
-    let last = length(time) - 1
-    foreach k 1 2 3 4
-      let pin = vecmax(v(vdd$k)) - v(vdd$k)[0]
-      let middle = (low[$k - 1] + high[$k - 1]) / 2
-      if v(code$k)[last] gt half_logic
-        let high[$k - 1] = middle
-        let high_pin[$k - 1] = pin
-        let high_seen[$k - 1] = 1
-      else
-        let low[$k - 1] = middle
-        let low_pin[$k - 1] = pin
-        let low_seen[$k - 1] = 1
-      end
-    end
-    echo step $&trial of polarity $polarity: set $&high_seen clear $&low_seen
-  end
-
-  * Report the pin amplitude midway between the last clear and the last set run
-  let result = (low_pin + high_pin) / 2
-  let bad = 0
-  foreach k 1 2 3 4
-    if low_seen[$k - 1] * high_seen[$k - 1] = 0
-      echo "error: channel $k trip point is outside the bracket for polarity $polarity"
-      let bad = bad + 1
-    end
-  end
-  if bad = 0
-    foreach k 1 2 3 4
-      let pin = result[$k - 1]
-      echo "ch{$k}_v = $&pin"
-    end
-  end
-end
-.endc
+.include benches/trip_search.inc
 .end
