@@ -210,3 +210,20 @@ patched copy). Cause: the weak bleeder lifts nout with vddf during the 10 us
 ramp, and por holds q low until vddf passes about 1 V. Fix: the planted fault
 takes the gate of XMDN in channel 3 from nout instead of gdn, which sets the
 channel with no burst and fails `vdd_pos_clear`.
+
+## Sequencer flow
+
+**Synthesis would have run with a clock period of 0.** The first
+constraint.sdc gave `create_clock -period $period`, and the platform takes
+ABC_CLOCK_PERIOD_IN_PS from the first `set clk_period` line or the first
+literal `-period` value of the SDC, so `make print-ABC_CLOCK_PERIOD_IN_PS`
+showed 0. Fix: the period is set as `set clk_period 20.0`, which gives 20000 ps.
+
+**Per-corner slack could not be reported by corner.** In the first
+flow/final_checks.tcl, `report_worst_slack -corner slow` stopped with
+STA-0562, because the OpenROAD here (26Q2) has no corner option on that
+command and takes the worst over every scene, and `set_scene slow` stops with
+'invalid command name "set_scene_cmd"'. Fix: each corner is reported with
+`report_checks -scenes CORNER -format slack_only` by path group, and
+report_worst_slack is kept for the worst of both corners, which
+scripts/flow_figures.py must find equal to the worst of the two corners.
