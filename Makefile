@@ -4,7 +4,7 @@ CONFIG := signoff/esd_tdc.toml
 BUILD := build
 JOBS ?= 4
 
-.PHONY: all rtl layout layout-png rules ladder test signoff crossings mismatch plots clean
+.PHONY: all rtl layout layout-png rules ladder test signoff crossings mismatch flow plots clean
 
 all: rtl layout
 
@@ -81,6 +81,10 @@ plots: rtl layout layout-png
 	python3 scripts/plots.py run --build $(BUILD) --jobs $(JOBS)
 	python3 -m pip install --quiet --disable-pip-version-check matplotlib
 	python3 scripts/plots.py draw --build $(BUILD) --out doc
+
+# Sequencer through the stock OpenROAD flow, both corners timed
+flow:
+	sh flow/run.sh $(BUILD)/flow
 
 clean:
 	rm -rf $(BUILD)
