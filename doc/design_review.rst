@@ -170,8 +170,15 @@ Review of the layout, model, sequencer bench and flow plan
        last clear fails on correct logic, or can never catch the missing
        clear_code comparison.
      - high
-     - The sequencer's bench is not built yet.
-     - Pending (``logic_bench``, ``logic_checks``, ``fault_logic``).
+     - The bench ``logic`` runs tdc_seq around esd_tdc_model in Icarus. Its
+       scoreboard counts a burst from its first peak plus three clock edges,
+       resets on a power cycle of VDD, predicts a clear from the code two
+       edges before the request, and takes a burst from then until 20 ns
+       after rst falls as lost by design. Bursts start 2 to 14 ns after a
+       clock edge, so the first peak and the trip of either polarity fall
+       between the same two edges.
+     - Directed cases (a) to (d) of the bench, rows ``logic_bench`` and
+       ``logic_checks``, and fault ``logic_clear_compare``.
    * - T3
      - MIM capacitors drawn with the tap on the top plate fail LVS against a
        schematic that lists VDD first, and unlabelled inner nets cannot be

@@ -1,0 +1,12 @@
+// Stand-in reset test that ends in a fatal error
+`timescale 1ns / 1ps
+
+module reset_tb;
+
+    initial begin
+        $display("unknown_after_reset = 0");
+        $display("reset_tb done");
+        $fatal(1, "reset_tb: stand-in fatal error");
+    end
+
+endmodule

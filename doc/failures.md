@@ -175,6 +175,28 @@ Newton iteration. Fix: the read benches keep the configuration's
 `reltol=1e-4`, under which every run made so far passed. The cause inside
 the device model is not found.
 
+**Model lags moved by the first sample of a burst.** Bisecting channel 1 of
+esd_tdc_model in Icarus with bursts sampled every 20 ps gave 1.035 V for a
+positive-first burst and 0.964 V for a negative-first one. Cause: the lags
+and the filtered rail were advanced over each interval with the value sampled
+at its end, so the first sample after a quiet stretch pulled every lag about
+3% of the amplitude toward the burst. Fix: the model advances them with the
+value held over the interval and then takes the new one. Both polarities then
+gave 1.000 V within 0.1%.
+
+**Reset test without a reset edge.** The first run of the reset test gave
+`unknown_after_reset = 6`, with clr unknown on every edge and code unknown on
+the first two. Cause: rst_n was low from its declaration and the clock was
+unknown, so the asynchronous reset of tdc_seq saw no edge. Fix: rst_n starts
+unknown and falls 1 ns later, as a reset pin does at power-on, and the test
+then gives 0.
+
+**Sequencer bench stalled on a stand-in.** With the stand-in whose fill is one
+channel short, the bench hung until its time limit in directed case (a).
+Cause: the case timed a burst from the predicted fall of rst, which did not
+exist because the clear was predicted refused. Fix: the burst is timed from
+the request.
+
 ## Crossings outside CI
 
 The powerup and arming decks were run once on the final cells at two
