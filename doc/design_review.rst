@@ -195,8 +195,15 @@ Review of the layout, model, sequencer bench and flow plan
      - The stock flow's metrics give one slack for both corners and no
        derate.
      - medium
-     - The flow is not built yet.
-     - Pending (``flow_setup_slow`` to ``flow_route``).
+     - flow/run.sh runs the stock flow with CORNERS of slow and fast, then
+       loads 6_final.odb with both corners' Liberty and the final SPEF in
+       OpenROAD and times each corner alone. This OpenROAD has no corner
+       option on ``report_worst_slack``, so each corner is reported by
+       ``report_checks -scenes`` and the reader requires the worse of the two
+       to equal ``report_worst_slack``. The derate is read back from
+       6_final.sdc, and the reader fails on a missing corner, figure or report.
+     - Bench ``flow`` (rows ``flow_setup_slow`` to ``flow_route``) and
+       tests/test_flow_figures.py on typed-out reports.
    * - T5
      - A model with a fixed V_on is flat against burst frequency, while the
        transistors move 5 to 7% between 125 and 500 MHz.
