@@ -116,16 +116,19 @@ module esd_tdc_model (
     end
 
     // Lag, share and latch of each channel
-    // Each lag is the exact step response over dt with v held, so a quiet input may be sampled rarely.
+    // Each lag is the exact step response over dt with the previous v held, so a quiet input may be
+    // sampled rarely. Holding the new v instead would pull every lag onto the first sample of a burst.
     always @(vdd, vss) begin
-        v = vdd - vss;
         dt = $realtime - last_time;
         last_time = $realtime;
         rail = rail + (v - rail) * (1.0 - $exp(-dt / tau_rail));
-        por = rail < v_por;
         for (int k = 0; k < 4; k++) begin
             lag_n[k] = lag_n[k] + (v - lag_n[k]) * (1.0 - $exp(-dt / tau_n[k]));
             lag_p[k] = lag_p[k] + (v - lag_p[k]) * (1.0 - $exp(-dt / tau_p[k]));
+        end
+        v = vdd - vss;
+        por = rail < v_por;
+        for (int k = 0; k < 4; k++) begin
             if (rst || por) state[k] = 1'b0;
             else if (s_n[k] * (v - lag_n[k]) > von_n[k] || s_p[k] * (v - lag_p[k]) > von_p[k]) state[k] = 1'b1;
         end
