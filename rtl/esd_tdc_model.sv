@@ -61,23 +61,19 @@ module esd_tdc_model (
         stem = name.substr(0, name.len() - 2);
         channel = digit.atoi() - 1;
         if (channel < 0 || channel > 3) stem = "";
-        case (stem)
-            "s_n": s_n[channel] = value;
-            "s_p": s_p[channel] = value;
-            "von_n": von_n[channel] = value;
-            "von_p": von_p[channel] = value;
-            "tau_n": tau_n[channel] = value;
-            "tau_p": tau_p[channel] = value;
-            default:
-                case (name)
-                    "tau_rail": tau_rail = value;
-                    "v_por": v_por = value;
-                    "clear_delay": clear_delay = value;
-                    "clear_min": clear_min = value;
-                    "release_delay": release_delay = value;
-                    default: $fatal(1, "esd_tdc_model: unknown parameter %s", name);
-                endcase
-        endcase
+        // Compare with == because Icarus 13 mismatches string case labels of unequal length.
+        if (stem == "s_n") s_n[channel] = value;
+        else if (stem == "s_p") s_p[channel] = value;
+        else if (stem == "von_n") von_n[channel] = value;
+        else if (stem == "von_p") von_p[channel] = value;
+        else if (stem == "tau_n") tau_n[channel] = value;
+        else if (stem == "tau_p") tau_p[channel] = value;
+        else if (name == "tau_rail") tau_rail = value;
+        else if (name == "v_por") v_por = value;
+        else if (name == "clear_delay") clear_delay = value;
+        else if (name == "clear_min") clear_min = value;
+        else if (name == "release_delay") release_delay = value;
+        else $fatal(1, "esd_tdc_model: unknown parameter %s", name);
     endtask
 
     // Start unpowered and clear
