@@ -1,0 +1,114 @@
+// Model trip points under the benches' burst
+`timescale 1ns / 1ps
+
+module model_trip;
+
+    localparam real PI = 3.141592653589793;
+    localparam real FREQUENCY = 0.25;
+    localparam real DAMPING = 0.05;
+    localparam real START = 5.0;
+    localparam real SAMPLE = 0.02;
+    localparam int SAMPLES = 2250;
+
+    real nominal[4] = '{1.0, 1.2, 1.45, 1.75};
+    real supply = 3.3;
+    int steps = 14;
+    real low[4];
+    real high[4];
+    real drive[4];
+    real offset[4];
+    real peak[4];
+    logic [3:0] fired;
+    real vdd1, vdd2, vdd3, vdd4;
+    real vss = 0.0;
+    logic clr = 1'b0;
+    logic [3:0] code1, code2, code3, code4;
+
+    // One model a channel, each on its own supply, as in the trip deck
+    esd_tdc_model model1 (.vdd(vdd1), .vss(vss), .clr(clr), .code_raw(code1));
+    esd_tdc_model model2 (.vdd(vdd2), .vss(vss), .clr(clr), .code_raw(code2));
+    esd_tdc_model model3 (.vdd(vdd3), .vss(vss), .clr(clr), .code_raw(code3));
+    esd_tdc_model model4 (.vdd(vdd4), .vss(vss), .clr(clr), .code_raw(code4));
+
+    // Damped sine of the SIN source, 250 MHz with 5e7 per second
+    function automatic real burst(input real amplitude, input real t);
+        if (t < START) return 0.0;
+        return amplitude * $exp(-(t - START) * DAMPING) * $sin(2.0 * PI * FREQUENCY * (t - START));
+    endfunction
+
+    task automatic apply_supplies;
+        vdd1 = supply + offset[0];
+        vdd2 = supply + offset[1];
+        vdd3 = supply + offset[2];
+        vdd4 = supply + offset[3];
+    endtask
+
+    task automatic clear_all;
+        clr = 1'b1;
+        #1000;
+        clr = 1'b0;
+        #2000;
+        if ({code1[0], code2[1], code3[2], code4[3]} != 4'b0000) begin
+            $display("error: a channel is still set after a clear");
+            $fatal(1);
+        end
+    endtask
+
+    // Sample the burst every 20 ps for 45 ns and read each copy's own channel
+    task automatic run_trial(input string group);
+        for (int k = 0; k < 4; k++) peak[k] = 0.0;
+        for (int n = 0; n < SAMPLES; n++) begin
+            for (int k = 0; k < 4; k++) begin
+                offset[k] = burst(drive[k], n * SAMPLE);
+                if (offset[k] > peak[k]) peak[k] = offset[k];
+            end
+            apply_supplies();
+            #(SAMPLE);
+        end
+        fired = {code4[3], code3[2], code2[1], code1[0]};
+        for (int k = 0; k < 4; k++) $display("trial %s %0d %.6f %0d", group, k + 1, peak[k], fired[k]);
+        for (int k = 0; k < 4; k++) offset[k] = 0.0;
+        apply_supplies();
+        clear_all();
+    endtask
+
+    initial begin
+        real gain;
+        int sign;
+
+        if (!$value$plusargs("vdd=%f", supply)) begin
+            $display("error: no +vdd given");
+            $fatal(1);
+        end
+        void'($value$plusargs("steps=%d", steps));
+
+        // Ramp the supplies in 10 us and let the lags settle
+        for (int n = 0; n <= 1000; n++) begin
+            for (int k = 0; k < 4; k++) offset[k] = supply * (n / 1000.0 - 1.0);
+            apply_supplies();
+            #10;
+        end
+        #10000;
+        clear_all();
+
+        // Bisect every copy's burst amplitude, first peak up and then down
+        for (int polarity = 0; polarity < 2; polarity++) begin
+            sign = polarity == 0 ? 1 : -1;
+            gain = polarity == 0 ? 1.052 : 1.164;
+            for (int k = 0; k < 4; k++) begin
+                low[k] = 0.5 * nominal[k] * gain;
+                high[k] = 1.6 * nominal[k] * gain;
+            end
+            for (int step = 0; step < steps; step++) begin
+                for (int k = 0; k < 4; k++) drive[k] = sign * (low[k] + high[k]) / 2;
+                run_trial(polarity == 0 ? "model_pos" : "model_neg");
+                for (int k = 0; k < 4; k++) begin
+                    if (fired[k]) high[k] = (low[k] + high[k]) / 2;
+                    else low[k] = (low[k] + high[k]) / 2;
+                end
+            end
+        end
+        $finish;
+    end
+
+endmodule
