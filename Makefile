@@ -4,7 +4,7 @@ CONFIG := signoff/esd_tdc.toml
 BUILD := build
 JOBS ?= 4
 
-.PHONY: all rtl layout layout-png rules ladder test signoff crossings mismatch clean
+.PHONY: all rtl layout layout-png rules ladder test signoff crossings mismatch transfer clean
 
 all: rtl layout
 
@@ -58,6 +58,10 @@ mismatch: layout
 	tail -n 12 $(BUILD)/mismatch.log
 	python3 scripts/trip_stats.py $(BUILD)/mismatch/spec/trip > $(BUILD)/mismatch_stats.md
 	cat $(BUILD)/mismatch_stats.md
+
+# Model transfer curves at three corners, checked against the transistors at tt, outside CI
+transfer: layout
+	python3 scripts/transfer.py --corners tt ss_cold ff_hot --out $(BUILD)/transfer
 
 clean:
 	rm -rf $(BUILD)
