@@ -42,9 +42,10 @@ First review
    * - R3
      - A V_on taken from a step puts the model 7 to 14% off.
      - high
-     - The model is not built yet. Its V_on will come from the benches' own
-       250 MHz damped burst on the isolated sensing path.
-     - ``model_agreement``, pending.
+     - The model bench takes V_on from a bisection of the peak gate drive of
+       the benches' own 250 MHz damped burst, applied to the gate of each
+       isolated sensing path, and the share from a small step.
+     - ``model`` bench (``model_agreement``, 1.1% at tt).
    * - R4
      - A deep trough after a set erases the latch at ss_cold.
      - medium
@@ -161,10 +162,12 @@ Review of the layout, model, sequencer bench and flow plan
        ``nout`` instead of ``gdn`` sets the channel with no burst. C_NU of
        channel 2 returned to VSS was tried first and was not caught: the
        ``powerup`` bench at tt still gave code 0, because the bleeder lifts
-       ``nout`` with vddf during the 10 us ramp. The divider slip that moves
-       the model comes with the model.
-     - Fault ``circuit_pulldown_gate`` (row ``vdd_pos_clear`` at every
-       corner). The model's fault is pending (``fault_circuit_model``).
+       ``nout`` with vddf during the 10 us ramp. The slip that moves the model
+       types C_NB of channel 4 with channel 1's value, which raises s_n from
+       0.49 to 0.77 and lowers the trip point from 1.78 to 1.12 V at tt.
+     - Faults ``circuit_pulldown_gate`` (row ``vdd_pos_clear`` at every
+       corner) and ``circuit_divider_share`` (row ``trip_ch4`` at every
+       corner).
    * - T2
      - A scoreboard that predicts the code from the largest burst since the
        last clear fails on correct logic, or can never catch the missing
@@ -194,5 +197,6 @@ Review of the layout, model, sequencer bench and flow plan
      - A model with a fixed V_on is flat against burst frequency, while the
        transistors move 5 to 7% between 125 and 500 MHz.
      - medium
-     - The model is not built yet.
-     - Pending (``model_agreement``).
+     - The model keeps a fixed V_on, so its trip point is flat against burst
+       frequency. The transistor run at 125 and 500 MHz is not made yet.
+     - Not covered. ``model_agreement`` judges the model at 250 MHz only.

@@ -201,6 +201,28 @@ crossings (ss with wcs passives at -20 C and 3.6 V, ff with bcs passives at
 85 C and 3.0 V, ff with wcs passives at -20 C and 3.6 V, ss with bcs passives
 at 85 C and 3.0 V). Every row was met there (doc/corners.md).
 
+## Model
+
+**Model trip points 3.5% off with exact parameters.** With its nominal
+parameters, which put channel 1 at exactly 1.0 V, the model tripped at 1.035 V
+for a first peak up and 0.964 V for a first peak down (benches/model_trip.sv).
+Cause: each lag was advanced over the quiet time before a sample with the new
+sample held, so the first sample of a burst, after microseconds without an
+event, pulled every lag onto itself. Fix: the lags and the rail are advanced
+with the previous sample held, and the new sample is taken after that. The
+same run then gave 1.0007 and 0.9992 V.
+
+**Parameter file ignored in Icarus.** A parameter file with channel 1 at
+1.2 V left it tripping at every amplitude, with `%cmp/u operand width
+mismatch` from vvp. Cause: Icarus 13 compares a string against case labels
+of unequal length as vectors of different widths. Fix: the model compares the
+names with `==`.
+
+**Bisection of the clear stopped after one step.** The clear deck made its
+bisection vectors after its first transient, in that transient's plot, so
+`destroy all` in the loop removed them, including the length of the next
+transient. Fix: every vector is made before the first analysis.
+
 ## Planted faults
 
 **C_NU returned to VSS was not caught.** The first circuit fault tried, C_NU of
@@ -210,3 +232,9 @@ patched copy). Cause: the weak bleeder lifts nout with vddf during the 10 us
 ramp, and por holds q low until vddf passes about 1 V. Fix: the planted fault
 takes the gate of XMDN in channel 3 from nout instead of gdn, which sets the
 channel with no burst and fails `vdd_pos_clear`.
+
+**Divider slip in channel 4.** C_NB of channel 4 typed with channel 1's value
+(w=13.27u l=13.27u) raised s_n of channel 4 from 0.49 to 0.77 in the model
+bench and lowered the trip point of channel 4 to 1.12 V in the trip bench at
+tt (both on a patched copy), under the 1.3125 V limit of `trip_ch4`. The model
+followed within 0.6%. This is the planted fault `circuit_divider_share`.

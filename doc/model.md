@@ -1,0 +1,76 @@
+# Real-number model and its bench
+
+The model (rtl/esd_tdc_model.sv) gives each channel two lagged copies of VDD minus VSS, one for each sensing path. A path fires when its share of the rise above its lag exceeds its switching drive, s·(v − L) > V_on, and the channel then holds its bit until rst. rst follows CLR through the glitch filter of the shifter, and every bit is held low while the filtered rail is below the power-on level. The parameters are read from a file given with `+model_params=FILE`, one `name value` line each.
+
+## Model bench
+
+The command bench `model` (benches/model.py) measures every parameter on the transistors at the corner that signoff gives it, with channel 1 from its extracted layout. It writes its decks, logs and model_params.txt into its own run folder and runs at most three ngspice processes at once.
+
+| Parameter | Unit | Block run |
+| --- | --- | --- |
+| s_n1 to s_n4, s_p1 to s_p4 | | a 20 mV step of VDD with a 50 ps edge on the whole IP at rest, with yn and VDD minus xp extrapolated back to the edge |
+| tau_n1 to tau_n4, tau_p1 to tau_p4 | ns | the decay of the same responses, fitted from 5 ns to 1 us |
+| tau_rail | ns | the decay of VDD minus vddf after the same step |
+| von_n1 to von_n4, von_p1 to von_p4 | V | 8 bisection steps of the peak gate drive of the benches' burst (250 MHz, 20 ns decay, first peak up), with the other path's gate held at its rail |
+| clear_delay, release_delay | ns | one 1 us clear through a kit buffer, from CLR at half VDDL to rst at half vddf |
+| clear_min | ns | 7 bisection steps of the width of CLR that still raises rst |
+| v_por | V | vddf at which por falls on a 10 us ramp of vddf alone |
+
+For V_on, a SIN source is placed on the flattened inner net (for example `xnmos.xch2.yn`). ngspice joins a top-level node of that name to the net inside the instance, which the bench relies on. A source that did not reach the gate would leave every step clear, and the bisection would then fail as out of bracket. The source is stimulus on the gate, and nothing stands between the blocks.
+
+The bench then bisects the trip points of the transistors in its own deck (four copies of the IP on the board network, 7 steps of each polarity, as in the trip bench) and those of the model in Icarus (benches/model_trip.sv, 14 steps, the same burst sampled every 20 ps). It prints every parameter, the 16 trip points and `trip_error_pct`, the largest of the eight |model/transistor − 1|. Any failed simulation, error line or missing trial makes it exit non-zero.
+
+## Results
+
+These figures come from `make transfer`, which runs the model bench at each corner.
+
+| Parameter | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| s_n1, s_n2, s_n3, s_n4 | 0.853, 0.713, 0.592, 0.491 | 0.854, 0.714, 0.593, 0.491 | 0.851, 0.712, 0.592, 0.491 |
+| s_p1, s_p2, s_p3, s_p4 | 0.873, 0.723, 0.590, 0.478 | 0.873, 0.724, 0.590, 0.478 | 0.872, 0.722, 0.589, 0.478 |
+| von_n1, von_n2 to von_n4 (V) | 0.889, 0.870 | 0.975, 0.955 | 0.803, 0.772 |
+| von_p1, von_p2 to von_p4 (V) | 0.995, 0.936 | 1.092, 1.041 | 0.873, 0.818 |
+| tau_n (ns) | 1020 to 1025 | 1560 to 1565 | 602 to 606 |
+| tau_p (ns) | 1004 to 1011 | 1534 to 1542 | 594 to 598 |
+| tau_rail (ns) | 180 | 264 | 115 |
+| v_por (V) | 0.978 | 0.957 | 1.000 |
+| clear_delay, clear_min, release_delay (ns) | 147.2, 144.2, 4.3 | 149.0, 144.2, 5.8 | 156.6, 153.1, 3.7 |
+| trip_error_pct | 1.11 | 0.84 | 2.18 |
+
+The locked row judges tt only. Channel 1 has a higher V_on than the other channels, which share one sensing design. It is the extracted channel, and the cause of the 2% was not traced further.
+
+| Trip point at tt (V) | Channel 1 | Channel 2 | Channel 3 | Channel 4 |
+| --- | --- | --- | --- | --- |
+| model, first peak up | 1.043 | 1.220 | 1.469 | 1.773 |
+| transistors, first peak up | 1.036 | 1.222 | 1.474 | 1.793 |
+| model, first peak down | 1.042 | 1.218 | 1.467 | 1.770 |
+| transistors, first peak down | 1.037 | 1.223 | 1.476 | 1.780 |
+
+The transistor bisection resolves 0.86% of nominal, so about half of each difference is its own step.
+
+## Transfer curve
+
+`make transfer` runs the model bench at tt, ss_cold and ff_hot, then the model alone (scripts/model_transfer.sv) from 0.5 to 2.5 V in 10 mV steps of each polarity, and writes build/transfer/transfer_CORNER.csv. The code steps up at these amplitudes, the same for both polarities:
+
+| Corner | 0001 | 0011 | 0111 | 1111 |
+| --- | --- | --- | --- | --- |
+| tt | 1.05 V | 1.22 V | 1.47 V | 1.78 V |
+| ss_cold | 1.15 V | 1.34 V | 1.62 V | 1.95 V |
+| ff_hot | 0.95 V | 1.09 V | 1.31 V | 1.58 V |
+
+It then runs benches/transfer_check.sp at tt (corners/transfer.toml) at 0.9, 1.1, 1.6 and 2.275 V of each polarity, runs the model at the amplitudes that reached the pins, and fails if a bit differs more than 10% away from that channel's transistor trip point. Every code agreed:
+
+| Burst | Amplitude (V) | Transistors | Model |
+| --- | --- | --- | --- |
+| first peak up | 0.899 | 0000 | 0000 |
+| first peak up | 1.099 | 0001 | 0001 |
+| first peak up | 1.594 | 0111 | 0111 |
+| first peak up | 2.266 | 1111 | 1111 |
+| first peak down | 0.900 | 0000 | 0000 |
+| first peak down | 1.100 | 0001 | 0001 |
+| first peak down | 1.596 | 0111 | 0111 |
+| first peak down | 2.269 | 1111 | 1111 |
+
+## Limits of the model
+
+V_on is fixed, so the model's trip point does not move with burst frequency, while the transistors trip 5 to 7% lower at 125 MHz and higher at 500 MHz. The comparison is made at 250 MHz only, and the transistor run at the other frequencies has not been made. The model also ignores the ripple of vddf and the burst's effect on the source of the sensing PMOS, which the isolated V_on run holds at DC.
