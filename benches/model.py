@@ -20,6 +20,8 @@ VON_STEPS = 8
 TRIP_STEPS = 7
 CLEAR_STEPS = 7
 MODEL_STEPS = 14
+
+# Middle of the 50 ps edge of the step deck
 STEP_EDGE = 10.025e-9
 
 PARAMETERS = (

@@ -237,4 +237,6 @@ channel with no burst and fails `vdd_pos_clear`.
 (w=13.27u l=13.27u) raised s_n of channel 4 from 0.49 to 0.77 in the model
 bench and lowered the trip point of channel 4 to 1.12 V in the trip bench at
 tt (both on a patched copy), under the 1.3125 V limit of `trip_ch4`. The model
-followed within 0.6%. This is the planted fault `circuit_divider_share`.
+followed within 0.6%. The fault run of `signoff run --only faults` put channel 4
+at 1.00 to 1.24 V over the three corners. This is the planted fault
+`circuit_divider_share`.
