@@ -4,7 +4,7 @@ CONFIG := signoff/esd_tdc.toml
 BUILD := build
 JOBS ?= 4
 
-.PHONY: all rtl layout layout-png rules ladder test signoff crossings mismatch flow plots clean
+.PHONY: all rtl layout layout-png rules ladder test signoff crossings mismatch flow plots transfer clean
 
 all: rtl layout
 
@@ -85,6 +85,10 @@ plots: rtl layout layout-png
 # Sequencer through the stock OpenROAD flow, both corners timed
 flow:
 	sh flow/run.sh $(BUILD)/flow
+
+# Model transfer curves at three corners, checked against the transistors at tt, outside CI
+transfer: layout
+	python3 scripts/transfer.py --corners tt ss_cold ff_hot --out $(BUILD)/transfer
 
 clean:
 	rm -rf $(BUILD)
