@@ -76,8 +76,8 @@ mismatch: layout
 	python3 scripts/trip_stats.py $(BUILD)/mismatch/spec/trip > $(BUILD)/mismatch_stats.md
 	cat $(BUILD)/mismatch_stats.md
 
-# Runs and plots of the datasheet, outside CI
-plots: rtl layout layout-png
+# Runs and plots of the datasheet, outside CI (the model's curves take the tt parameters of make transfer)
+plots: rtl layout layout-png transfer
 	python3 scripts/plots.py run --build $(BUILD) --jobs $(JOBS)
 	python3 -m pip install --quiet --disable-pip-version-check matplotlib
 	python3 scripts/plots.py draw --build $(BUILD) --out doc

@@ -4,14 +4,14 @@
 module model_trip;
 
     localparam real PI = 3.141592653589793;
-    localparam real FREQUENCY = 0.25;
-    localparam real DAMPING = 0.05;
     localparam real START = 5.0;
     localparam real SAMPLE = 0.02;
     localparam int SAMPLES = 2250;
 
     real nominal[4] = '{1.0, 1.2, 1.45, 1.75};
     real supply = 3.3;
+    real frequency = 0.25;  // GHz, the benches' 250 MHz burst unless +frequency is given
+    real damping = 0.05;    // per ns, the benches' 5e7 per second unless +damping is given
     int steps = 14;
     real low[4];
     real high[4];
@@ -30,10 +30,10 @@ module model_trip;
     esd_tdc_model model3 (.vdd(vdd3), .vss(vss), .clr(clr), .code_raw(code3));
     esd_tdc_model model4 (.vdd(vdd4), .vss(vss), .clr(clr), .code_raw(code4));
 
-    // Damped sine of the SIN source, 250 MHz with 5e7 per second
+    // Damped sine of the SIN source
     function automatic real burst(input real amplitude, input real t);
         if (t < START) return 0.0;
-        return amplitude * $exp(-(t - START) * DAMPING) * $sin(2.0 * PI * FREQUENCY * (t - START));
+        return amplitude * $exp(-(t - START) * damping) * $sin(2.0 * PI * frequency * (t - START));
     endfunction
 
     task automatic apply_supplies;
@@ -81,6 +81,12 @@ module model_trip;
             $fatal(1);
         end
         void'($value$plusargs("steps=%d", steps));
+        void'($value$plusargs("frequency=%f", frequency));
+        void'($value$plusargs("damping=%f", damping));
+        if (!(frequency > 0.0) || !(damping > 0.0)) begin
+            $display("error: +frequency and +damping must be positive");
+            $fatal(1);
+        end
 
         // Ramp the supplies in 10 us and let the lags settle
         for (int n = 0; n <= 1000; n++) begin
@@ -94,7 +100,9 @@ module model_trip;
         // Bisect every copy's burst amplitude, first peak up and then down
         for (int polarity = 0; polarity < 2; polarity++) begin
             sign = polarity == 0 ? 1 : -1;
-            gain = polarity == 0 ? 1.052 : 1.164;
+            // Drive over the rise that reaches the pins: the first rise comes after one quarter
+            // period for a burst that rises first and after three for one that dips first
+            gain = $exp((polarity == 0 ? 1 : 3) * damping / (4.0 * frequency));
             for (int k = 0; k < 4; k++) begin
                 low[k] = 0.5 * nominal[k] * gain;
                 high[k] = 1.6 * nominal[k] * gain;

@@ -2,6 +2,8 @@
 """Datasheet plots."""
 
 import argparse
+import csv
+import importlib.util
 import re
 import subprocess
 import sys
@@ -26,6 +28,125 @@ RUNS = [
     ("quiescent_ff", MAIN, "quiescent", "ff_hot", []),
     ("powerup_wave", PLOTS, "powerup_wave", "tt", []),
 ]
+
+
+# Model parameters at tt, written by the model bench that make transfer runs
+MODEL_PARAMS = Path("transfer") / "model_tt" / "spec" / "model" / "tt" / "model_params.txt"
+TRANSFER_CORNERS = ["tt", "ss_cold", "ff_hot"]
+
+# Burst shapes of the model's curve: (x on the plot, frequency in GHz, damping per ns)
+MODEL_SHAPES = {
+    "frequency": [(f, f / 1000, 0.05) for f in (125, 150, 177, 210, 250, 300, 354, 420, 500)],
+    "decay": [(d, 0.25, 1 / d) for d in (8, 10, 12, 16, 20, 25, 30, 40, 50)],
+}
+
+
+def model_bench():
+    """The model bench's own readers of trial lines (benches/model.py)."""
+    path = Path(__file__).resolve().parents[1] / "benches" / "model.py"
+    spec = importlib.util.spec_from_file_location("model_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def run_model_shapes(build):
+    """Bisect the model's trip points at every burst shape of MODEL_SHAPES with the tt parameters.
+
+    Writes build/datasheet/model_shape.csv with the trip point of each channel, mean of both
+    polarities, as the transistor decks report it.
+    """
+    bench = model_bench()
+    params = Path(build) / MODEL_PARAMS
+    if not params.is_file():
+        raise OSError(f"{params} is missing: run make transfer first")
+    folder = Path(build) / "datasheet" / "model_shape"
+    folder.mkdir(parents=True, exist_ok=True)
+    binary = folder / "model_trip.vvp"
+    root = Path(__file__).resolve().parents[1]
+    subprocess.run(["iverilog", "-g2012", "-s", "model_trip", "-o", str(binary),
+                    str(root / "benches/model_trip.sv"), str(root / "rtl/esd_tdc_model.sv")], check=True)
+
+    def one(job):
+        key, x, frequency, damping = job
+        log = folder / f"{key}_{x}.log"
+        with open(log, "w") as handle:
+            subprocess.run(["vvp", "-n", str(binary), f"+model_params={params}", "+vdd=3.3",
+                            f"+steps={bench.MODEL_STEPS}", f"+frequency={frequency}", f"+damping={damping}"],
+                           stdout=handle, stderr=subprocess.STDOUT, check=True)
+        text = log.read_text()
+        try:
+            bench.check_log(text, log.name)
+            trips = bench.trip_points(bench.read_trials(text, log.name), "model", log.name)
+        except bench.BenchError as error:
+            raise ValueError(str(error)) from None
+        return [key, x] + [f"{(trips[('pos', k)] + trips[('neg', k)]) / 2:.5f}" for k in range(1, 5)]
+
+    jobs = [(key, x, f, d) for key, shapes in MODEL_SHAPES.items() for x, f, d in shapes]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        rows = list(pool.map(one, jobs))
+    with open(folder.parent / "model_shape.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["shape", "x", "ch1_v", "ch2_v", "ch3_v", "ch4_v"])
+        writer.writerows(rows)
+    print(f"plots: wrote {folder.parent / 'model_shape.csv'}", flush=True)
+
+
+def read_model_shape(path):
+    """Return {shape: [[(x, trip)] for each channel]} from the model shape table."""
+    curves = {}
+    with open(path, newline="") as handle:
+        rows = list(csv.reader(handle))
+    if not rows or rows[0] != ["shape", "x", "ch1_v", "ch2_v", "ch3_v", "ch4_v"]:
+        raise ValueError(f"{path}: not a model shape table")
+    for number, row in enumerate(rows[1:], 2):
+        if len(row) != 6 or row[0] not in MODEL_SHAPES:
+            raise ValueError(f"{path}: line {number} is unreadable: {row}")
+        try:
+            x, trips = float(row[1]), [float(value) for value in row[2:]]
+        except ValueError:
+            raise ValueError(f"{path}: line {number} has no number: {row}") from None
+        channels = curves.setdefault(row[0], [[] for _ in range(4)])
+        for k in range(4):
+            channels[k].append((x, trips[k]))
+    for shape in MODEL_SHAPES:
+        if len(curves.get(shape, [[]])[0]) != len(MODEL_SHAPES[shape]):
+            raise ValueError(f"{path}: {shape} does not have {len(MODEL_SHAPES[shape])} points")
+    return {shape: [sorted(points) for points in channels] for shape, channels in curves.items()}
+
+
+def read_transfer(path):
+    """Return {polarity: [(peak at the pins, count of set bits)]} from a transfer table."""
+    curves = {"pos": [], "neg": []}
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise ValueError(f"{path}: no points")
+    for number, row in enumerate(rows, 2):
+        try:
+            bits = [int(row[f"ch{k}"]) for k in range(1, 5)]
+            peak = float(row["peak_v"])
+            polarity = row["polarity"]
+        except (KeyError, TypeError, ValueError):
+            raise ValueError(f"{path}: line {number} is unreadable") from None
+        if polarity not in curves or any(bit not in (0, 1) for bit in bits):
+            raise ValueError(f"{path}: line {number} is unreadable")
+        curves[polarity].append((peak, sum(bits)))
+    return {polarity: sorted(points) for polarity, points in curves.items()}
+
+
+def transfer(build, axes):
+    """The model's code against the peak rise at the pins at three corners."""
+    for n, corner in enumerate(TRANSFER_CORNERS):
+        curves = read_transfer(Path(build) / "transfer" / f"transfer_{corner}.csv")
+        for polarity, style in (("pos", "-"), ("neg", "--")):
+            points = curves[polarity]
+            axes.step([x for x, _ in points], [y for _, y in points], style, where="post", color=f"C{n}",
+                      label=f"{corner}, {'rises' if polarity == 'pos' else 'dips'} first")
+    axes.set_xlabel("Peak rise of VDD at the pins (V)")
+    axes.set_ylabel("Channels set")
+    axes.set_yticks(range(5))
+    axes.grid(True, alpha=0.3)
 
 
 def run_log(build, folder, bench, where):
@@ -93,6 +214,7 @@ def run_all(build, jobs):
     # fails on any figure that a run did not print.
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         list(pool.map(one, RUNS))
+    run_model_shapes(build)
     return 0
 
 
@@ -194,13 +316,22 @@ def draw(build, out):
     print(f"plots: wrote {out / 'trip_temperature_supply.png'}")
 
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.4), sharey=True)
-    trip_shape(build, left, right)
+    trip_shape(build, left, right, read_model_shape(Path(build) / "datasheet" / "model_shape.csv"))
     figure.legend(*left.get_legend_handles_labels(), loc="upper center", ncol=4, fontsize=7,
                   bbox_to_anchor=(0.5, 0.93))
-    figure.suptitle("Trip point against burst shape at tt, mean of both polarities", fontsize=8)
+    figure.suptitle("Trip point against burst shape at tt, mean of both polarities: "
+                    "dots transistors (schematic, channel 1 extracted), lines the model", fontsize=8)
     figure.tight_layout(rect=(0, 0, 1, 0.86))
     figure.savefig(out / "trip_shape.png", dpi=90)
     print(f"plots: wrote {out / 'trip_shape.png'}")
+
+    figure, axes = plt.subplots(figsize=(6, 3.2))
+    transfer(build, axes)
+    axes.legend(fontsize=7)
+    axes.set_title("Model code against the burst at 3.3 V (ss_cold 3.0 V, ff_hot 3.6 V)", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out / "transfer.png", dpi=90)
+    print(f"plots: wrote {out / 'transfer.png'}")
 
     figure, axes = plt.subplots(figsize=(6, 3.2))
     powerup(build, axes)
@@ -219,7 +350,7 @@ def draw(build, out):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("action", choices=["run", "draw"])
+    parser.add_argument("action", choices=["run", "model", "draw"])
     parser.add_argument("--build", default="build")
     parser.add_argument("--out", default="doc")
     parser.add_argument("--jobs", type=int, default=2)
@@ -227,8 +358,10 @@ def main():
     try:
         if arguments.action == "run":
             return run_all(arguments.build, arguments.jobs)
+        if arguments.action == "model":
+            return run_model_shapes(arguments.build) or 0
         draw(arguments.build, arguments.out)
-    except (OSError, ValueError, KeyError) as error:
+    except (OSError, ValueError, KeyError, subprocess.CalledProcessError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
     return 0
