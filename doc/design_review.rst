@@ -212,5 +212,10 @@ Review of the layout, model, sequencer bench and flow plan
        transistors move 5 to 7% between 125 and 500 MHz.
      - medium
      - The model keeps a fixed V_on, so its trip point is flat against burst
-       frequency. The transistor run at 125 and 500 MHz is not made yet.
-     - Not covered. ``model_agreement`` judges the model at 250 MHz only.
+       frequency and decay. The trip bench runs on the transistors at 125 and
+       500 MHz and at 8 and 50 ns decay, and the model is bisected at nine
+       frequencies and nine decays with the tt parameters. The datasheet shows
+       both. At 125 MHz the model reads channel 1 8.5% high.
+     - ``make plots`` (decks of ``corners/shape.toml`` at tt, and
+       ``scripts/plots.py model``), outside CI. ``model_agreement`` judges the
+       model at 250 MHz only.

@@ -236,6 +236,17 @@ bisection vectors after its first transient, in that transient's plot, so
 `destroy all` in the loop removed them, including the length of the next
 transient. Fix: every vector is made before the first analysis.
 
+**Model flat against burst shape.** The model's trip point moved by less than
+0.04% from 125 to 500 MHz and from 8 to 50 ns decay (`scripts/plots.py model`
+with the tt parameters of `make transfer`), while the transistors at tt moved
+channel 1 from 0.961 V at 125 MHz to 1.085 V at 500 MHz, and from 1.055 V at
+8 ns decay to 0.992 V at 50 ns (`make plots`, commit b999afb). The model is
+then 8.5% high at 125 MHz, 3.9% low at 500 MHz and 5.1% high at 50 ns decay on
+channel 1. Cause: V_on is one fixed drive, taken at 250 MHz, while the sensing
+inverter needs time to move nout, so a slower or longer first peak fires it at a
+lower drive. No fix is built. The model is judged at the benches' burst only,
+and the datasheet gives the transistor figures beside the model's line.
+
 ## Planted faults
 
 **C_NU returned to VSS was not caught.** The first circuit fault tried, C_NU of

@@ -22,7 +22,7 @@ The bench then bisects the trip points of the transistors in its own deck (four 
 
 ## Results
 
-These figures come from `make transfer`, which runs the model bench at each corner.
+These figures come from `make transfer` on commit b999afb, which runs the model bench at each corner on the transistors (channel 1 extracted, the rest schematic).
 
 | Parameter | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
@@ -35,7 +35,7 @@ These figures come from `make transfer`, which runs the model bench at each corn
 | tau_rail (ns) | 180 | 264 | 115 |
 | v_por (V) | 0.978 | 0.957 | 1.000 |
 | clear_delay, clear_min, release_delay (ns) | 147.2, 144.2, 4.3 | 149.0, 144.2, 5.8 | 156.6, 153.1, 3.7 |
-| trip_error_pct | 1.11 | 0.84 | 2.18 |
+| trip_error_pct | 1.11 | 0.84 | 2.17 |
 
 The locked row judges tt only. Channel 1 has a higher V_on than the other channels, which share one sensing design. It is the extracted channel, and the cause of the 2% was not traced further.
 
@@ -73,4 +73,14 @@ It then runs benches/transfer_check.sp at tt (corners/transfer.toml) at 0.9, 1.1
 
 ## Limits of the model
 
-V_on is fixed, so the model's trip point does not move with burst frequency, while the transistors trip 5 to 7% lower at 125 MHz and higher at 500 MHz. The comparison is made at 250 MHz only, and the transistor run at the other frequencies has not been made. The model also ignores the ripple of vddf and the burst's effect on the source of the sensing PMOS, which the isolated V_on run holds at DC.
+V_on is fixed, so the model's trip point is flat against burst shape. `scripts/plots.py model` bisects the model with the tt parameters at nine frequencies from 125 to 500 MHz and nine decays from 8 to 50 ns, and every point stays within 0.04% of the 250 MHz figure. The transistors move (trip decks of corners/shape.toml at tt, `make plots` on commit b999afb, mean of both polarities):
+
+| Burst | Channel 1 | Channel 2 | Channel 3 | Channel 4 | Model, channel 1 |
+| --- | --- | --- | --- | --- | --- |
+| 125 MHz, 20 ns decay | 0.961 | 1.126 | 1.366 | 1.649 | 1.042 |
+| 250 MHz, 20 ns decay | 1.040 | 1.221 | 1.473 | 1.791 | 1.043 |
+| 500 MHz, 20 ns decay | 1.086 | 1.276 | 1.540 | 1.869 | 1.043 |
+| 250 MHz, 8 ns decay | 1.055 | 1.224 | 1.490 | 1.811 | 1.043 |
+| 250 MHz, 50 ns decay | 0.992 | 1.159 | 1.405 | 1.701 | 1.043 |
+
+A slower or longer first peak gives the sensing inverter more time to move nout, so it fires at a lower drive. The model does not hold nout as a charge node, and at 125 MHz it reads 8.5% above the transistors. The model also ignores the ripple of vddf and the burst's effect on the source of the sensing PMOS, which the isolated V_on run holds at DC.

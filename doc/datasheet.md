@@ -1,0 +1,221 @@
+# ESD transient-to-digital converter, IHP SG13G2
+
+The converter records the largest rise of a 3.3 V supply (VDD minus VSS)
+during a system-level ESD burst as a 4-bit thermometer code. Its four channels
+trip at 1.0, 1.2, 1.45 and 1.75 V. Each channel compares the supply with copies
+of VDD and VSS lagged by about 1 us through a capacitive divider, so a fast
+burst sets it while a slow ramp of the supply does not. A set channel holds its
+bit in a latch on a filtered rail until it is cleared. The code is read and
+cleared from the 1.2 V domain through the sequencer tdc_seq. The analog part
+draws only leakage, so it can stay powered in a power-gated domain.
+
+You use it by watching `event_flag`, reading `code`, choosing a partial or a
+full recovery from it, and then clearing it with the code that you read.
+
+## Pins and ports
+
+Analog macro esd_tdc (ip/esd_tdc.spice):
+
+| Pin | Direction | Level | Function |
+| --- | --- | --- | --- |
+| VDD | supply | 3.0 to 3.6 V, power-gated, ramp of 10 us or longer | monitored supply |
+| VSS | ground | 0 V | monitored ground, shared with the 1.2 V domain |
+| VDDL | supply | 1.08 to 1.32 V, always on | clear input, code outputs and power-on hold |
+| CLR | input | VDDL | clears every channel, see the timing below |
+| CODE1 to CODE4 | output | VDDL | latch states, CODE1 is the 1.0 V channel, low while VDD is off |
+
+Sequencer tdc_seq (rtl/tdc_seq.sv), in the 1.2 V domain with a 50 MHz clock:
+
+| Port | Direction | Width | Function |
+| --- | --- | --- | --- |
+| clk | input | 1 | sequencer clock, 50 MHz (20 ns) |
+| rst_n | input | 1 | asynchronous reset, active low |
+| code_raw | input | 4 | CODE1 to CODE4 of the macro |
+| clear_req | input | 1 | clear request, sampled on the rising edge of clk |
+| clear_code | input | 4 | the code that the firmware read |
+| clr | output | 1 | to CLR of the macro |
+| code | output | 4 | synchronised and filled code |
+| event_flag | output | 1 | code is not 0000 and no clear is running |
+| busy | output | 1 | a clear or the arming wait after it is running |
+
+| Parameter | Default | Function |
+| --- | --- | --- |
+| CLEAR_CYCLES | 64 | clock cycles of clr high (1.28 us at 50 MHz) |
+| ARM_CYCLES | 32 | clock cycles of busy after clr falls (0.64 us at 50 MHz) |
+
+The code is passed through two flip-flops and filled below the highest channel
+set, so a read never shows a gap such as 0101. A channel that sets reaches
+`code` on the third rising edge of clk after it trips. The flag is named
+`event_flag` because `event` is a SystemVerilog keyword.
+
+## Read and clear
+
+1. Wait for `event_flag` high. It rises three clock edges after the first
+   channel sets.
+2. Read `code` and choose the recovery (0001 to 1111 in rising severity).
+3. Drive `clear_code` with the code that you read and hold `clear_req` high
+   over one rising edge of clk.
+4. If `busy` rises on that edge, the clear is running. Drop `clear_req` and
+   wait until `busy` falls (96 cycles, 1.92 us). `event_flag` then shows any
+   burst that arrived after the clear.
+5. If `busy` stays low, the clear was refused because the code grew after
+   your read. Go back to step 2.
+
+The sequencer accepts a request only if `clear_code` equals both the present
+code and the next one, so a larger burst between the read and the clear is
+never erased unread. A burst that arrives from two clock edges before the
+request until 20 ns after rst of the macro falls is cleared with the rest and
+is lost. That window is about 1.35 us long with the default parameters.
+
+| Timing | Value | Source |
+| --- | --- | --- |
+| CLR high that always clears | 1 us or longer | design figure, the sequencer gives 1.28 us |
+| CLR high that is ignored | 50 ns or shorter | design figure of the glitch filter |
+| shortest CLR that raises rst | 144.2 / 144.2 / 153.1 ns | model bench, tt / ss_cold / ff_hot |
+| CLR rise to rst rise | 147.2 / 149.0 / 156.6 ns | model bench, tt / ss_cold / ff_hot |
+| CLR fall to rst fall | 4.3 / 5.8 / 3.7 ns | model bench, tt / ss_cold / ff_hot |
+| channel 1 sets on a 1.3 V burst after rst falls | 5 us | row `arming`, every corner |
+| channel bit to `code` | 3 rising edges of clk | sequencer |
+
+The model bench figures come from `make transfer` on commit b999afb, on
+transistors with channel 1 extracted. The shifter's figures there are taken
+from CLR at half VDDL to rst at half vddf. Widths between 50 ns and 1 us are
+not guaranteed to clear.
+
+## Power-up
+
+The macro needs no reset during the power-up of VDD. The power-on hold `por`
+of the shifter, a VDDL inverter on the filtered rail vddf, holds every latch
+clear until vddf passes about 1 V (0.978 V at tt from the model bench), and
+CODE1 to CODE4 stay low while VDD is off, because the code buffers run on
+VDDL. A ramp from 0 V to the supply in 10 us, followed by 10 us of 100 mV
+ripple at 100 MHz, leaves code 0000 at every corner (row `powerup_clear`),
+also after a set state is gated off and powered again (row
+`powerup_regated`).
+
+![Power-up at tt](powerup.png)
+
+The waveform comes from benches/powerup_wave.sp at tt (`make plots`, commit
+b999afb, channel 1 extracted and the rest schematic). It is the powerup
+bench's ramp and ripple, with VDDL on from the start.
+
+## Electrical characteristics
+
+Corners are tt (3.3 V, VDDL 1.2 V, 27 C), ss_cold (3.0 V, VDDL 1.08 V, -20 C,
+wcs passives) and ff_hot (3.6 V, VDDL 1.32 V, 85 C, bcs passives). A trip point
+is the largest rise of VDD minus VSS at the pins, above its DC value, at which
+the channel sets, for a damped sine of 250 MHz with a 20 ns decay on VDD
+through 5 Ohm. The trip bench bisects it in 7 steps (0.86% of nominal each)
+for a burst whose first peak rises and one whose first peak dips, and each cell
+gives the lower and the higher of the two. Channel 1 runs from its extracted
+layout in every bench, and the other blocks from the schematic with junction
+areas and estimated wire loads.
+
+@CI_TABLE@
+
+The model rows come from the model bench (rtl/esd_tdc_model.sv with the
+parameters that the bench measures at the same corner). Its trip points are
+compared with the transistors' own in the same run.
+
+### Trip point against temperature and supply
+
+![Trip point against temperature and supply at tt](trip_temperature_supply.png)
+
+| Trip point at tt (V) | -20 C | 27 C | 85 C | 3.0 V | 3.6 V |
+| --- | --- | --- | --- | --- | --- |
+| channel 1 | 1.061 | 1.035 to 1.044 | 1.001 | 1.035 | 1.044 |
+| channel 2 | 1.251 to 1.252 | 1.221 | 1.169 | 1.210 to 1.211 | 1.221 to 1.231 |
+| channel 3 | 1.510 to 1.523 | 1.473 | 1.411 | 1.461 | 1.473 to 1.486 |
+| channel 4 | 1.836 | 1.791 | 1.716 | 1.776 | 1.791 |
+
+These are trip bench runs at tt (`make plots`, commit b999afb), with the
+temperature or the supply moved alone. The trip point falls by about 6% from
+-20 to 85 C, and moves by at most 1.7% (two bisection steps) over the supply
+range.
+
+### Trip point against burst shape
+
+![Trip point against burst frequency and decay at tt](trip_shape.png)
+
+| Trip point at tt (V), mean of both polarities | Channel 1 | Channel 2 | Channel 3 | Channel 4 |
+| --- | --- | --- | --- | --- |
+| 125 MHz, 20 ns decay | 0.961 | 1.126 | 1.366 | 1.649 |
+| 250 MHz, 20 ns decay | 1.040 | 1.221 | 1.473 | 1.791 |
+| 500 MHz, 20 ns decay | 1.086 | 1.276 | 1.540 | 1.869 |
+| 250 MHz, 8 ns decay | 1.055 | 1.224 | 1.490 | 1.811 |
+| 250 MHz, 50 ns decay | 0.992 | 1.159 | 1.405 | 1.701 |
+| model, every shape above | 1.042 to 1.043 | 1.219 | 1.468 | 1.771 to 1.772 |
+
+The transistor rows come from the trip decks of corners/shape.toml at tt and
+the model row from `scripts/plots.py model` with the tt parameters, both in
+`make plots` on commit b999afb. A slower or longer first peak gives the sensing
+inverter more time to switch, so the channel trips at a lower amplitude. The
+model holds one switching drive, taken at 250 MHz, so its line is flat. It
+reads channel 1 8.5% high at 125 MHz, and 3.9% low at 500 MHz. Use the model
+at the 250 MHz burst, and the transistor rows for other burst shapes.
+
+### Code against amplitude
+
+![Model code against amplitude at three corners](transfer.png)
+
+| Model code steps (V at the pins) | 0001 | 0011 | 0111 | 1111 |
+| --- | --- | --- | --- | --- |
+| tt, 3.3 V | 1.05 | 1.22 | 1.47 | 1.78 |
+| ss_cold, 3.0 V | 1.15 | 1.34 | 1.62 | 1.95 |
+| ff_hot, 3.6 V | 0.95 | 1.09 | 1.31 | 1.58 |
+
+The curves are the model's, in 10 mV steps from 0.5 to 2.5 V of each polarity
+(`make transfer`, commit b999afb), with the parameters that the model bench
+measured at each corner. Both polarities step at the same amplitudes, so the
+dashed lines lie under the solid ones. The same run checked the model against
+the transistors at tt at 0.9, 1.1, 1.6 and 2.27 V of each polarity, and every
+code agreed (doc/model.md).
+
+### Quiescent current
+
+![Quiescent current against temperature](quiescent.png)
+
+| Quiescent current (uA), clock stopped | -20 C | 27 C | 85 C |
+| --- | --- | --- | --- |
+| tt, every latch clear | 0.0055 | 0.0147 | 0.117 |
+| tt, every latch set | 0.0056 | 0.0152 | 0.122 |
+| ff_hot, 3.6 V, every latch clear / set | | | 0.780 / 0.815 |
+
+The quiescent bench holds the whole IP as transistors, the sequencer included
+as the kit's standard cells synthesised at build time, with the clock stopped
+(`make plots`, commit b999afb). The analog part draws 8.8 pA at tt and 1.8 nA
+at ff_hot from VDD, and the rest flows from VDDL, almost all of it the
+sequencer's leakage.
+
+## Integration
+
+- Place the macro's VSS on the same ground as the 1.2 V logic, since CLR and
+  CODE1 to CODE4 are referred to VSS. A burst on VSS is measured against the
+  lagged VSS, as one on VDD is.
+- The chip's rail clamp must keep VDD minus VSS below 6 V. The largest burst in
+  the benches, 2.275 V on 3.6 V, stays under that.
+- The thresholds are not trimmed. Over the corners of this datasheet they stay
+  within 25% of nominal, and over the 10 mismatch samples of CI within about
+  two bisection steps of the nominal sample.
+- Overstress: in the 2.275 V burst on 3.6 V, no device sees more than
+  @VDS_FF@ V from drain to source (@VDS_WHERE@). The gate oxide sees more. The
+  PMOS cascode of channel 1 (XMPC, gate on VSS) reaches @VGS_FF@ V from gate to
+  source and @VGD_FF@ V from gate to drain at ff_hot, and the sensing NMOS of
+  channel 1 (XMNS) reaches 5.60 V from gate to drain in a burst that dips
+  first. These peaks last about 1 ns. Every 3.3 V gate on the chip sees the
+  same rail peak, which the rail clamp bounds.
+- Route CODE1 to CODE4 to the sequencer through its two synchronising
+  flip-flops only. The outputs change at any time during a burst.
+- The sequencer closes timing in the stock OpenROAD flow for the kit at 50 MHz
+  with a 5% derate, at the slow (1.08 V, 125 C) and the fast (1.32 V, -40 C)
+  libraries: @FLOW@.
+
+## Layout of channel 1
+
+![Layout of channel 1](tdc_ch1_layout.png)
+
+Channel 1 is drawn from the kit's PCells by layout/tdc_ch1.py, about 78 by
+75 um (5,802 um2). It passes the kit's DRC and LVS in `signoff run
+signoff/tdc_ch1.toml`, and its extracted netlist carries 158 fF of wiring
+capacitance. The other three channels, the rail, the shifter and the buffers
+are not drawn.
