@@ -69,8 +69,7 @@ is lost. That window is about 1.35 us long with the default parameters.
 
 | Timing | Value | Source |
 | --- | --- | --- |
-| CLR high that always clears | 1 us or longer | design figure, the sequencer gives 1.28 us |
-| CLR high that is ignored | 50 ns or shorter | design figure of the glitch filter |
+| CLR high in every bench that clears | 1.28 us (64 cycles) | rows `read_clear` and `arming`, every corner |
 | shortest CLR that raises rst | 144.2 / 144.2 / 153.1 ns | model bench, tt / ss_cold / ff_hot |
 | CLR rise to rst rise | 147.2 / 149.0 / 156.6 ns | model bench, tt / ss_cold / ff_hot |
 | CLR fall to rst fall | 4.3 / 5.8 / 3.7 ns | model bench, tt / ss_cold / ff_hot |
@@ -79,8 +78,10 @@ is lost. That window is about 1.35 us long with the default parameters.
 
 The model bench figures come from `make transfer` on commit b999afb, on
 transistors with channel 1 extracted. The shifter's figures there are taken
-from CLR at half VDDL to rst at half vddf. Widths between 50 ns and 1 us are
-not guaranteed to clear.
+from CLR at half VDDL to rst at half vddf. In that bisection every
+shorter CLR pulse left rst low, so a glitch on CLR does not clear the code. Widths between the shortest
+figure and 1.28 us were not run through a whole clear, so drive CLR only from
+the sequencer.
 
 ## Power-up
 
@@ -111,11 +112,38 @@ gives the lower and the higher of the two. Channel 1 runs from its extracted
 layout in every bench, and the other blocks from the schematic with junction
 areas and estimated wire loads.
 
-@CI_TABLE@
+| Figure | Limit | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- | --- |
+| trip point, channel 1 (V) | 0.75 to 1.25 | 1.035 to 1.044 | 1.138 | 0.924 |
+| trip point, channel 2 (V) | 0.90 to 1.50 | 1.221 | 1.344 | 1.077 |
+| trip point, channel 3 (V) | 1.0875 to 1.8125 | 1.473 | 1.622 | 1.300 |
+| trip point, channel 4 (V) | 1.3125 to 2.1875 | 1.791 | 1.956 | 1.581 to 1.582 |
+| trip points under 10 mismatch samples, channels 1 to 4 (V) | as above | 1.035 to 1.044, 1.210 to 1.221, 1.461 to 1.473, 1.776 to 1.791 | not run | not run |
+| channels set by a burst at 0.7 times nominal, four burst cases | none | none | none | none |
+| channels set by a burst at 1.3 times nominal, four burst cases | every one | every one | every one | every one |
+| code after a 10 us ramp of VDD and 10 us of ripple | 0000 | 0000 | 0000 | 0000 |
+| code after a set state is gated off and VDD ramps again | 0000 | 0000 | 0000 | 0000 |
+| channel 1 after a 1.3 V burst 5 us after a clear | set | set | set | set |
+| correct reads through the sequencer, bench `readclear` | 4 | 4 | 4 | 4 |
+| correct reads of the code ladder, bench `ladder` | 20 at tt | 20 | not run | not run |
+| quiescent current, every latch clear or set (uA) | 0.2 at tt, 2 at ff_hot (stretch) | 0.0147 to 0.0152 | not run | 0.780 to 0.815 |
+| peak drain-source voltage, 2.275 V burst (V) | 5.3 | 3.97 | 3.93 | 4.17 |
+| peak gate-source voltage, 2.275 V burst (V) | none | 5.56 | 5.25 | 5.86 |
+| peak gate-drain voltage, 2.275 V burst (V) | none | 5.55 | 5.24 | 5.85 |
+| largest model trip error against the transistors (%) | 10 at tt | 1.11 | 0.84 | 2.17 |
 
-The model rows come from the model bench (rtl/esd_tdc_model.sv with the
-parameters that the bench measures at the same corner). Its trip points are
-compared with the transistors' own in the same run.
+Every figure in this table comes from the CI run (`.ci/run` on a clean clone
+of commit 0272c21, `signoff run signoff/esd_tdc.toml`) on the transistors,
+with channel 1 from its extracted layout and the other blocks from the
+schematic, except the model error at ss_cold and ff_hot, which comes from the
+model bench in `make transfer` on commit b999afb, since CI judges it at tt only.
+The ladder runs at tt only, and the quiescent current at tt and ff_hot. The
+10 mismatch samples stay within one bisection step of each other.
+
+The model error is the largest of |model/transistor - 1| over the eight trip
+points of the model bench, which runs rtl/esd_tdc_model.sv with the
+parameters that it measures at the same corner and bisects the transistors'
+trip points in the same run (doc/model.md).
 
 ### Trip point against temperature and supply
 
@@ -194,21 +222,27 @@ sequencer's leakage.
   lagged VSS, as one on VDD is.
 - The chip's rail clamp must keep VDD minus VSS below 6 V. The largest burst in
   the benches, 2.275 V on 3.6 V, stays under that.
-- The thresholds are not trimmed. Over the corners of this datasheet they stay
-  within 25% of nominal, and over the 10 mismatch samples of CI within about
-  two bisection steps of the nominal sample.
-- Overstress: in the 2.275 V burst on 3.6 V, no device sees more than
-  @VDS_FF@ V from drain to source (@VDS_WHERE@). The gate oxide sees more. The
-  PMOS cascode of channel 1 (XMPC, gate on VSS) reaches @VGS_FF@ V from gate to
-  source and @VGD_FF@ V from gate to drain at ff_hot, and the sensing NMOS of
-  channel 1 (XMNS) reaches 5.60 V from gate to drain in a burst that dips
-  first. These peaks last about 1 ns. Every 3.3 V gate on the chip sees the
-  same rail peak, which the rail clamp bounds.
-- Route CODE1 to CODE4 to the sequencer through its two synchronising
-  flip-flops only. The outputs change at any time during a burst.
-- The sequencer closes timing in the stock OpenROAD flow for the kit at 50 MHz
-  with a 5% derate, at the slow (1.08 V, 125 C) and the fast (1.32 V, -40 C)
-  libraries: @FLOW@.
+- The thresholds are not trimmed. Over the three corners they stay within 25%
+  of nominal, and the 10 mismatch samples of CI at tt lie within one bisection
+  step of each other.
+- In the 2.275 V burst on 3.6 V, no device sees more than 4.17 V from drain to
+  source (the inverter PMOS XMIP of channel 1 at ff_hot). The gate oxide sees
+  more. The PMOS cascode of channel 1 (XMPC, gate on VSS) reaches 5.86 V from
+  gate to source and 5.85 V from gate to drain at ff_hot, and the sensing NMOS
+  of channel 1 (XMNS) reaches 5.60 V from gate to drain in a burst that dips
+  first. The PMOS cascodes of channels 2 and 3 reach 5.72 and 5.05 V from gate
+  to source. These figures come from the burst benches of the CI run on commit
+  0272c21. Every 3.3 V gate on the chip sees the same rail peak, which the
+  rail clamp bounds.
+- Route CODE1 to CODE4 into the sequencer's synchronising flip-flops only,
+  because they change at any time during a burst.
+- The sequencer closes timing in the kit's stock OpenROAD flow at 50 MHz with
+  a 5% derate, on the slow (1.08 V, 125 C) and the fast (1.32 V, -40 C)
+  libraries. The CI run on commit 0272c21 gave a setup slack of 14.54 ns
+  (slow) and 15.38 ns (fast), a hold slack of 0.268 ns (slow) and 0.113 ns
+  (fast), and no routing violation. Its bench `logic` runs it around the model
+  in Icarus with 0 failures in 175 checks, and its reset test leaves no unknown
+  output.
 
 ## Layout of channel 1
 
