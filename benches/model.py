@@ -43,8 +43,9 @@ COMMON = """\
 
 STEP_DECK = """\
 Divider shares and lags from a small fast step on VDD
-Vsupply supply 0 PWL(0 {vdd} 10n {vdd} 10.05n {vdd+0.02})
+Vsupply supply board PWL(0 {vdd} 10n {vdd} 10.05n {vdd+0.02})
 Rvdd supply vdd 5
+Rvss board 0 5
 Vvddl vddl 0 {vddl}
 Vclear clr 0 0
 Xdut vdd 0 vddl clr code1 code2 code3 code4 esd_tdc
@@ -161,8 +162,9 @@ end
 
 CLEAR_DECK = """\
 Clear delay, release and shortest clear through the shifter
-Vsupply supply 0 {vdd}
+Vsupply supply board {vdd}
 Rvdd supply vdd 5
+Rvss board 0 5
 Vvddl vddl 0 {vddl}
 Vclear clear 0 PULSE(0 {vddl} 20n 1n 1n 1u 10u)
 Rclear clear clear_in 1k

@@ -3,6 +3,16 @@
 compose trip values 1.0 1.2 1.45 1.75
 let steps = 7
 let max_step = 150p * 250meg / burst_frequency
+let reached = 0
+let failed = 0
+
+* Read 40 ns into the benches' burst, or two decay times for a slower decay
+* The later peaks of a slowly decaying burst can still set a channel, so the read waits until the
+* envelope has fallen to the same 14% as the benches' burst at 40 ns.
+let stop = 45n
+if 5n + 2 / burst_damping gt stop
+  let stop = 5n + 2 / burst_damping
+end
 let half_logic = logic_level / 2
 compose low values 0 0 0 0
 compose high values 0 0 0 0
@@ -35,11 +45,17 @@ foreach polarity 1 -1
       let drive = $polarity * (low[$k - 1] + high[$k - 1]) / 2
       alter @v.xb{$k}.vburst_vdd[sin] = [ 0 $&drive $&burst_frequency 5n $&burst_damping ]
     end
-    * Read 40 ns into the burst, when every latch has settled
-    * Reading at 55 ns gave the same trip points at tt.
+    * Reading at 55 ns in place of 45 ns gave the same trip points at tt.
+    * A transient that stops short leaves reached below stop, and the polarity then prints no figure.
     destroy all
-    tran 20p 45n 0 $&max_step
+    let reached = 0
+    tran 20p $&stop 0 $&max_step
     let last = length(time) - 1
+    let reached = time[last]
+    if reached lt stop * 0.999
+      echo "error: the transient of step $&trial stopped at $&reached s"
+      let failed = failed + 1
+    end
     foreach k 1 2 3 4
       let pin = vecmax(v(vdd$k)) - v(vdd$k)[0]
       let middle = (low[$k - 1] + high[$k - 1]) / 2
@@ -58,7 +74,7 @@ foreach polarity 1 -1
 
   * Report the pin amplitude midway between the last clear and the last set run
   let result = (low_pin + high_pin) / 2
-  let bad = 0
+  let bad = failed
   foreach k 1 2 3 4
     if low_seen[$k - 1] * high_seen[$k - 1] = 0
       echo "error: channel $k trip point is outside the bracket for polarity $polarity"

@@ -181,7 +181,11 @@ Review of the layout, model, sequencer bench and flow plan
        clock edge, so the first peak and the trip of either polarity fall
        between the same two edges.
      - Directed cases (a) to (d) of the bench, rows ``logic_bench`` and
-       ``logic_checks``, and fault ``logic_clear_compare``.
+       ``logic_checks``, and fault ``logic_clear_compare``. On a scratch copy
+       with that fault patched in, the bench gave 56 failures: 3 in case (d),
+       4 in case (e) and the rest in the random rounds. Cases (a) to (c) gave
+       none, because none of them moves the code between a read and its
+       clear.
    * - T3
      - MIM capacitors drawn with the tap on the top plate fail LVS against a
        schematic that lists VDD first, and unlabelled inner nets cannot be
