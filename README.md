@@ -89,7 +89,7 @@ with a range gives the lower and the higher of the two.
 | quiescent current with the sequencer, clear and set (uA) | 0.2 at tt, 2 at ff_hot | 0.0147 to 0.0152 | not run | 0.780 to 0.815 |
 | correct reads, read_clear | 4 | 4 | 4 | 4 |
 | correct reads, code_ladder | 20 at tt | 20 | not run | not run |
-| model trip error against the transistors (%) | 10 at tt | 1.106 | 0.84, from `make transfer` on commit b999afb | 2.17, from `make transfer` on commit b999afb |
+| model trip error against the transistors (%) | 10 at tt | 1.106 | 0.84, from `make transfer` on commit f4bdd2b | 2.18, from `make transfer` on commit f4bdd2b |
 | sequencer bench failures, in 175 checks (Icarus, model) | 0, at least 64 checks | 0 | no corner | no corner |
 | unknown outputs after reset (Icarus) | 0 | 0 | no corner | no corner |
 | setup slack, slow and fast libraries (ns) | 0 or more | 14.54 and 15.38 | | |

@@ -76,7 +76,7 @@ is lost. That window is about 1.35 us long with the default parameters.
 | channel 1 sets on a 1.3 V burst after rst falls | 5 us | row `arming`, every corner |
 | channel bit to `code` | 3 rising edges of clk | sequencer |
 
-The model bench figures come from `make transfer` on commit b999afb, on
+The model bench figures come from `make transfer` on commit f4bdd2b, on
 transistors with channel 1 extracted. The shifter's figures there are taken
 from CLR at half VDDL to rst at half vddf. In that bisection every
 shorter CLR pulse left rst low, so a glitch on CLR does not clear the code. Widths between the shortest
@@ -130,13 +130,13 @@ areas and estimated wire loads.
 | peak drain-source voltage, 2.275 V burst (V) | 5.3 | 3.97 | 3.93 | 4.17 |
 | peak gate-source voltage, 2.275 V burst (V) | none | 5.56 | 5.25 | 5.86 |
 | peak gate-drain voltage, 2.275 V burst (V) | none | 5.55 | 5.24 | 5.85 |
-| largest model trip error against the transistors (%) | 10 at tt | 1.11 | 0.84 | 2.17 |
+| largest model trip error against the transistors (%) | 10 at tt | @CI_MODEL@ | 0.84 | 2.18 |
 
 Every figure in this table comes from the CI run (`.ci/run` on a clean clone
 of commit 0272c21, `signoff run signoff/esd_tdc.toml`) on the transistors,
 with channel 1 from its extracted layout and the other blocks from the
 schematic, except the model error at ss_cold and ff_hot, which comes from the
-model bench in `make transfer` on commit b999afb, since CI judges it at tt only.
+model bench in `make transfer` on commit f4bdd2b, since CI judges it at tt only.
 The ladder runs at tt only, and the quiescent current at tt and ff_hot. The
 10 mismatch samples stay within one bisection step of each other.
 
@@ -172,11 +172,13 @@ range.
 | 500 MHz, 20 ns decay | 1.086 | 1.276 | 1.540 | 1.869 |
 | 250 MHz, 8 ns decay | 1.055 | 1.224 | 1.490 | 1.811 |
 | 250 MHz, 50 ns decay | 0.992 | 1.159 | 1.405 | 1.701 |
-| model, every shape above | 1.042 to 1.043 | 1.219 | 1.468 | 1.771 to 1.772 |
+| model, every shape above | 1.042 to 1.043 | 1.219 | 1.468 | 1.771 |
 
-The transistor rows come from the trip decks of corners/shape.toml at tt and
-the model row from `scripts/plots.py model` with the tt parameters, both in
-`make plots` on commit b999afb. A slower or longer first peak gives the sensing
+The transistor rows come from the trip decks of corners/shape.toml at tt, in
+`make plots` on commit b999afb (the 50 ns row run again on commit f4bdd2b,
+which reads it after 105 ns in place of 45 ns, with the same figures). The
+model row comes from `scripts/plots.py model` with the tt parameters of
+`make transfer` on commit f4bdd2b. A slower or longer first peak gives the sensing
 inverter more time to switch, so the channel trips at a lower amplitude. The
 model holds one switching drive, taken at 250 MHz, so its line is flat. It
 reads channel 1 8.5% high at 125 MHz, and 3.9% low at 500 MHz. Use the model
@@ -193,7 +195,7 @@ at the 250 MHz burst, and the transistor rows for other burst shapes.
 | ff_hot, 3.6 V | 0.95 | 1.09 | 1.31 | 1.58 |
 
 The curves are the model's, in 10 mV steps from 0.5 to 2.5 V of each polarity
-(`make transfer`, commit b999afb), with the parameters that the model bench
+(`make transfer`, commit f4bdd2b), with the parameters that the model bench
 measured at each corner. Both polarities step at the same amplitudes, so the
 dashed lines lie under the solid ones. The same run checked the model against
 the transistors at tt at 0.9, 1.1, 1.6 and 2.27 V of each polarity, and every

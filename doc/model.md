@@ -22,11 +22,11 @@ The bench then bisects the trip points of the transistors in its own deck (four 
 
 ## Results
 
-These figures come from `make transfer` on commit b999afb, which runs the model bench at each corner on the transistors (channel 1 extracted, the rest schematic).
+These figures come from `make transfer` on commit f4bdd2b, which runs the model bench at each corner on the transistors (channel 1 extracted, the rest schematic).
 
 | Parameter | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| s_n1, s_n2, s_n3, s_n4 | 0.853, 0.713, 0.592, 0.491 | 0.854, 0.714, 0.593, 0.491 | 0.851, 0.712, 0.592, 0.491 |
+| s_n1, s_n2, s_n3, s_n4 | 0.853, 0.713, 0.592, 0.491 | 0.854, 0.714, 0.593, 0.491 | 0.851, 0.712, 0.592, 0.490 |
 | s_p1, s_p2, s_p3, s_p4 | 0.873, 0.723, 0.590, 0.478 | 0.873, 0.724, 0.590, 0.478 | 0.872, 0.722, 0.589, 0.478 |
 | von_n1, von_n2 to von_n4 (V) | 0.889, 0.870 | 0.975, 0.955 | 0.803, 0.772 |
 | von_p1, von_p2 to von_p4 (V) | 0.995, 0.936 | 1.092, 1.041 | 0.873, 0.818 |
@@ -35,7 +35,7 @@ These figures come from `make transfer` on commit b999afb, which runs the model 
 | tau_rail (ns) | 180 | 264 | 115 |
 | v_por (V) | 0.978 | 0.957 | 1.000 |
 | clear_delay, clear_min, release_delay (ns) | 147.2, 144.2, 4.3 | 149.0, 144.2, 5.8 | 156.6, 153.1, 3.7 |
-| trip_error_pct | 1.11 | 0.84 | 2.17 |
+| trip_error_pct | 1.11 | 0.84 | 2.18 |
 
 The locked row judges tt only. Channel 1 has a higher V_on than the other channels, which share one sensing design. It is the extracted channel, and the cause of the 2% was not traced further.
 
@@ -73,7 +73,7 @@ It then runs benches/transfer_check.sp at tt (corners/transfer.toml) at 0.9, 1.1
 
 ## Limits of the model
 
-V_on is fixed, so the model's trip point is flat against burst shape. `scripts/plots.py model` bisects the model with the tt parameters at nine frequencies from 125 to 500 MHz and nine decays from 8 to 50 ns, and every point stays within 0.04% of the 250 MHz figure. The transistors move (trip decks of corners/shape.toml at tt, `make plots` on commit b999afb, mean of both polarities):
+V_on is fixed, so the model's trip point is flat against burst shape. `scripts/plots.py model` bisects the model with the tt parameters of `make transfer` on commit f4bdd2b at nine frequencies from 125 to 500 MHz and nine decays from 8 to 50 ns, and every point stays within 0.04% of the 250 MHz figure. The transistors move (trip decks of corners/shape.toml at tt, `make plots` on commit b999afb, the 50 ns row run again on commit f4bdd2b with a read after 105 ns and the same figures, mean of both polarities):
 
 | Burst | Channel 1 | Channel 2 | Channel 3 | Channel 4 | Model, channel 1 |
 | --- | --- | --- | --- | --- | --- |
