@@ -60,7 +60,7 @@ clear therefore leaves `event_flag` high for another read. The flag is named
 The datasheet (doc/datasheet.md) is the user guide, with the read-and-clear
 sequence, the electrical tables and the curves. Every figure below comes from
 the `signoff run` of each configuration that `.ci/run` made on a clean clone of
-commit 0272c21, unless the row names another run. Channel 1 runs from its
+commit ebb20b7, unless the row names another run. Channel 1 runs from its
 extracted layout (Magic, capacitance only) in every bench. The other blocks are
 simulated from the schematic, with junction areas and estimated wire loads.
 Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, wcs passives) and ff_hot
@@ -89,7 +89,7 @@ with a range gives the lower and the higher of the two.
 | quiescent current with the sequencer, clear and set (uA) | 0.2 at tt, 2 at ff_hot | 0.0147 to 0.0152 | not run | 0.780 to 0.815 |
 | correct reads, read_clear | 4 | 4 | 4 | 4 |
 | correct reads, code_ladder | 20 at tt | 20 | not run | not run |
-| model trip error against the transistors (%) | 10 at tt | 1.106 | 0.84, from `make transfer` on commit f4bdd2b | 2.18, from `make transfer` on commit f4bdd2b |
+| model trip error against the transistors (%) | 10 at tt | 1.113 | 0.84, from `make transfer` on commit f4bdd2b | 2.18, from `make transfer` on commit f4bdd2b |
 | sequencer bench failures, in 175 checks (Icarus, model) | 0, at least 64 checks | 0 | no corner | no corner |
 | unknown outputs after reset (Icarus) | 0 | 0 | no corner | no corner |
 | setup slack, slow and fast libraries (ns) | 0 or more | 14.54 and 15.38 | | |
@@ -155,7 +155,7 @@ fails `trip_ch4`. The sequencer's clear taken without the clear_code comparison
 fails `logic_bench`. The divider tap of channel 1 landed on a bottom plate in
 the layout script fails `lvs`.
 
-The whole CI run took 44.1 minutes of CPU (43.5 user, 0.6 system) and 607 s
+The whole CI run took 48.1 minutes of CPU (47.5 user, 0.7 system) and 627 s
 of wall time on 8 cores. `signoff/pending` is empty, and both configurations
 end with SIGNOFF PASS.
 

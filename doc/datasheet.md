@@ -130,10 +130,10 @@ areas and estimated wire loads.
 | peak drain-source voltage, 2.275 V burst (V) | 5.3 | 3.97 | 3.93 | 4.17 |
 | peak gate-source voltage, 2.275 V burst (V) | none | 5.56 | 5.25 | 5.86 |
 | peak gate-drain voltage, 2.275 V burst (V) | none | 5.55 | 5.24 | 5.85 |
-| largest model trip error against the transistors (%) | 10 at tt | @CI_MODEL@ | 0.84 | 2.18 |
+| largest model trip error against the transistors (%) | 10 at tt | 1.11 | 0.84 | 2.18 |
 
 Every figure in this table comes from the CI run (`.ci/run` on a clean clone
-of commit 0272c21, `signoff run signoff/esd_tdc.toml`) on the transistors,
+of commit ebb20b7, `signoff run signoff/esd_tdc.toml`) on the transistors,
 with channel 1 from its extracted layout and the other blocks from the
 schematic, except the model error at ss_cold and ff_hot, which comes from the
 model bench in `make transfer` on commit f4bdd2b, since CI judges it at tt only.
@@ -234,13 +234,13 @@ sequencer's leakage.
   of channel 1 (XMNS) reaches 5.60 V from gate to drain in a burst that dips
   first. The PMOS cascodes of channels 2 and 3 reach 5.72 and 5.05 V from gate
   to source. These figures come from the burst benches of the CI run on commit
-  0272c21. Every 3.3 V gate on the chip sees the same rail peak, which the
+  ebb20b7. Every 3.3 V gate on the chip sees the same rail peak, which the
   rail clamp bounds.
 - Route CODE1 to CODE4 into the sequencer's synchronising flip-flops only,
   because they change at any time during a burst.
 - The sequencer closes timing in the kit's stock OpenROAD flow at 50 MHz with
   a 5% derate, on the slow (1.08 V, 125 C) and the fast (1.32 V, -40 C)
-  libraries. The CI run on commit 0272c21 gave a setup slack of 14.54 ns
+  libraries. The CI run on commit ebb20b7 gave a setup slack of 14.54 ns
   (slow) and 15.38 ns (fast), a hold slack of 0.268 ns (slow) and 0.113 ns
   (fast), and no routing violation. Its bench `logic` runs it around the model
   in Icarus with 0 failures in 175 checks, and its reset test leaves no unknown
