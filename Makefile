@@ -35,22 +35,33 @@ $(BUILD)/rtl/tdc_seq.spice: $(BUILD)/rtl/tdc_seq_cells.v scripts/netlist_spice.p
 		--liberty $(TYPICAL_LIB) > $@.tmp
 	mv $@.tmp $@
 
-# Channel 1 drawn from the kit's PCells
+# Analog leaves drawn from the kit's PCells
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-layout: $(BUILD)/gds/tdc_ch1.gds
+CHANNELS := tdc_ch1
+SMALL_CELLS :=
+LEAVES := $(CHANNELS) $(SMALL_CELLS)
+LEAF_GDS := $(LEAVES:%=$(BUILD)/gds/%.gds)
+
+layout: $(LEAF_GDS)
 
 $(BUILD)/gds/tdc_ch1.gds: layout/tdc_ch1.py
 	mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/tdc_ch1.py -rd out=$@
+
+$(BUILD)/gds/%.gds: layout/%.py
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< -rd out=$@
 
 # Picture of the layout for the documents
 layout-png: $(BUILD)/gds/tdc_ch1.gds layout/plot_layout.py
 	klayout -zz -r layout/plot_layout.py -rd gds=$< -rd png=doc/tdc_ch1_layout.png \
 		-rd lyp=$(KLAYOUT_PATH)/tech/sg13g2.lyp
 
-# Own check of LU.b and wide-metal spacing on channel 1
+# Own check of LU.b and wide-metal spacing on every drawn leaf
 rules: layout
-	python3 layout/rules.py $(BUILD)/gds/tdc_ch1.gds
+	@status=0; for gds in $(LEAF_GDS); do \
+		echo "rules: $$gds"; python3 layout/rules.py $$gds || status=1; \
+	done; exit $$status
 
 # Main job: the code ladder at typical
 ladder: rtl layout

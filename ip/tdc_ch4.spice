@@ -33,9 +33,4 @@ XMAP qa q vddf vddf sg13_hv_pmos w=0.5u l=0.6u   ; qa rises first on power-up, s
 XMR q rst vss vss sg13_hv_nmos w=1u l=0.45u      ; clear, several times XMQP
 XMPO q por vss vss sg13_hv_nmos w=0.5u l=0.45u   ; holds q low while vddf is down, gate at VDDL level
 
-* wiring
-Cw_q q vss 15f       ; estimated wire load, q to its code buffer
-Cw_rst rst vss 8f    ; estimated wire load, share of the rst line
-Cw_por por vss 8f    ; estimated wire load, share of the por line
-
 .ends tdc_ch4

@@ -41,7 +41,4 @@ XMN_KL por pok vss vss sg13_hv_nmos w=0.3u l=4u         ; weak keeper, low side
 XMP_K pok por vddl vddl sg13_hv_pmos w=1u l=0.4u        ; keeper inverter, minimum size
 XMN_K pok por vss vss sg13_hv_nmos w=0.5u l=0.45u       ; keeper inverter, minimum size
 
-Cw_rst rst vss 5f ; estimated wire load
-Cw_por por vss 5f ; estimated wire load
-
 .ends tdc_lshift

@@ -11,6 +11,4 @@ XMN_N n a vss vss sg13_hv_nmos w=0.3u l=0.45u      ; minimum, q swings well past
 XMP_Y y n vddl vddl sg13_hv_pmos w=1.2u l=0.4u     ; drives one standard-cell input and the wire
 XMN_Y y n vss vss sg13_hv_nmos w=0.6u l=0.45u      ; balanced against XMP_Y
 
-Cw_y y vss 10f ; estimated wire load
-
 .ends tdc_obuf

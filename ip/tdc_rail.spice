@@ -8,6 +8,4 @@
 XR_F vdd vddf vss rhigh w=0.5u l=37u          ; 120 kOhm
 XC_F vddf vss cap_cmim w=25.8u l=25.8u        ; 1 pF, tau near 0.17 us with the load
 
-Cw_vddf vddf vss 20f ; estimated wire load
-
 .ends tdc_rail
