@@ -17,8 +17,9 @@ module esd_tdc_model (
     real tau_n[4] = '{1.0e3, 1.0e3, 1.0e3, 1.0e3};
     real tau_p[4] = '{1.0e3, 1.0e3, 1.0e3, 1.0e3};
     real tau_rail = 170.0;
-    real v_por = 1.05;
-    real clear_delay = 120.0;
+    // Power-on level and clear delay at tt from the model bench (make transfer, commit f4bdd2b)
+    real v_por = 0.978;
+    real clear_delay = 147.2;
     real clear_min = 100.0;
     real release_delay = 3.0;
 
