@@ -4,7 +4,7 @@ CONFIG := signoff/esd_tdc.toml
 BUILD := build
 JOBS ?= 4
 
-.PHONY: all rtl layout layout-png rules ladder test signoff crossings mismatch flow plots transfer clean
+.PHONY: all rtl layout layout-png layout-sheet rules ladder test signoff crossings mismatch flow plots transfer clean
 
 all: rtl layout
 
@@ -56,6 +56,13 @@ $(BUILD)/gds/%.gds: layout/%.py
 layout-png: $(BUILD)/gds/tdc_ch1.gds layout/plot_layout.py
 	klayout -zz -r layout/plot_layout.py -rd gds=$< -rd png=doc/tdc_ch1_layout.png \
 		-rd lyp=$(KLAYOUT_PATH)/tech/sg13g2.lyp
+
+# Sheet of every drawn leaf, each with its name and size
+LEAF_SHEET := doc/leaves_layout.png
+
+layout-sheet: $(LEAF_GDS) layout/plot_sheet.py
+	klayout -zz -r layout/plot_sheet.py -rd gds="$(LEAF_GDS)" -rd png=$(LEAF_SHEET) \
+		-rd lyp=$(KLAYOUT_PATH)/tech/sg13g2.lyp -rd command="make layout-sheet"
 
 # Own check of LU.b and wide-metal spacing on every drawn leaf
 rules: layout
