@@ -27,9 +27,5 @@ export CTS_BUF_DISTANCE = 100
 export HOLD_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT = 100
 
-# Tracks on the cells' own grid, and lighter layer adjustment
-export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
-export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
-
 # Fill without decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
