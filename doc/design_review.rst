@@ -223,3 +223,69 @@ Review of the layout, model, sequencer bench and flow plan
      - ``make plots`` (decks of ``corners/shape.toml`` at tt, and
        ``scripts/plots.py model``), outside CI. ``model_agreement`` judges the
        model at 250 MHz only.
+
+Review of the plan for the drawn blocks and the macro
+-----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 32 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - Once ``signoff/esd_tdc.toml`` lists the drawn macro, its flat
+       extraction names channel 1's latch node ``xch1_qa``. signoff renames
+       a deck's probes only for a copy of the flat cell at the deck's own top
+       level, so the latch ``.ic`` lines, the saved nodes and the peak probes
+       inside the board subcircuit point at nothing, and the model bench is
+       never renamed.
+     - high
+     - Open until the macro is drawn. The leaves are extracted one by one
+       today, and each extracted leaf keeps its labelled inner nets under
+       their own names inside its subcircuit, so the benches probe them as
+       before.
+     - Pending (``drawn_macro`` in ``signoff/pending``). Today every bench of
+       ``signoff/esd_tdc.toml`` runs on the seven extracted leaves and reads
+       the inner nets there.
+   * - L2
+     - A patch to the schematic of a drawn channel alone changes no simulated
+       figure, so the circuit faults in channels 3 and 4 would no longer be
+       caught.
+     - medium
+     - Each circuit fault is one patch that types the same slip into the
+       schematic and into the matching line of ``layout/tdc_ch.py``, with
+       ``build = "make layout"``, so LVS still matches and the named row
+       fails on the rebuilt, re-extracted channel.
+     - The faults check of ``signoff/esd_tdc.toml``
+       (``circuit_pulldown_gate``, ``circuit_divider_share``).
+   * - L3
+     - The CI budget rested on one clean-clone run, and nine configurations
+       run one after another.
+     - medium
+     - ``.ci/run`` runs the configurations side by side, up to four at once,
+       prints each log and verdict in order, and prints its CPU and wall
+       time. The faults are aimed at short benches.
+     - The CPU and wall time that ``.ci/run`` prints, recorded in the README.
+   * - L4
+     - A self-test step injected through a MIM on the quiet side of a
+       divider reaches the gate only as (1 - s) times the step, too little to
+       trip channels 1 and 2, and a MIM beside the divider moves channel 4
+       past its limit at ss_cold.
+     - medium
+     - Open until the self-test is built. It will drive each tap node
+       directly through a small switch for much less than the lag, which
+       reopens each channel's layout and recentring.
+     - Pending, with the self-test's own rows when it is built.
+   * - L5
+     - Straps on TopMetal2 fall outside a LEF that covers Metal1 to
+       TopMetal1, and LU.b goes unmeasured outside channel 1.
+     - medium-low
+     - ``make rules`` runs ``layout/rules.py`` on every drawn leaf in CI. The
+       LEF, with every metal of the macro under a pin or OBS, comes with the
+       macro.
+     - ``make rules`` in ``.ci/run`` for the leaves. The LEF part is pending
+       until the macro is drawn.
