@@ -38,7 +38,7 @@ $(BUILD)/rtl/tdc_seq.spice: $(BUILD)/rtl/tdc_seq_cells.v scripts/netlist_spice.p
 # Analog leaves drawn from the kit's PCells
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CHANNELS := tdc_ch1
-SMALL_CELLS :=
+SMALL_CELLS := tdc_rail tdc_lshift tdc_obuf
 LEAVES := $(CHANNELS) $(SMALL_CELLS)
 LEAF_GDS := $(LEAVES:%=$(BUILD)/gds/%.gds)
 
