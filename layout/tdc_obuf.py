@@ -97,11 +97,12 @@ rect("ThickGateOx", 0.6, N_ROW - 0.52, mn_y.activ.right + 0.4, mp_y.activ.top + 
 rect("Metal1", 0.3, PAD_Y - 0.13, gate_n + 0.13, PAD_Y + 0.13)
 rect("Metal1", drain_n - 0.1, PAD_Y - 0.13, gate_y + 0.13, PAD_Y + 0.13)
 
-# Port labels
+# Port and net labels
 label("Metal1", 2.5, 0.5, "vss")
 label("Metal1", 2.5, VDDL_ROW + 0.5, "vddl")
 label("Metal1", 0.4, PAD_Y, "a")
 label("Metal1", drain_y, N_ROW + 0.3, "y")
+label("Metal1", (drain_n + gate_y) / 2, PAD_Y, "n")
 
 ly.write(out)
 print("wrote %s: %s" % (out, top.dbbox()))

@@ -1,0 +1,292 @@
+# Clear shifter layout
+
+import pya
+
+ly = pya.Layout()
+ly.dbu = 0.001
+top = ly.create_cell("tdc_lshift")
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
+    "Metal2": (10, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "NWell": (31, 0), "ThickGateOx": (44, 0), "Via3": (49, 0), "Metal4": (50, 0),
+    "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+GRID = 0.005
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(name, x1, y1, x2, y2):
+    box = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+    top.shapes(ly.layer(*LAYERS[name])).insert(box)
+
+
+def square(name, x, y, size):
+    rect(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def label(name, x, y, text):
+    number, _ = LAYERS[name]
+    top.shapes(ly.layer(number, 25)).insert(pya.DText(text, pya.DTrans(snap(x), snap(y))))
+
+
+def place(pcell, params, trans):
+    cell = ly.create_cell(pcell, "SG13_dev", params)
+    if cell is None:
+        raise RuntimeError("PCell %s did not load" % pcell)
+    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+    return cell
+
+
+def boxes(cell, name, trans):
+    region = pya.Region(cell.begin_shapes_rec(ly.layer(*LAYERS[name]))).merged()
+    found = [trans * pg.bbox().to_dtype(ly.dbu) for pg in region.each()]
+    return sorted(found, key=lambda b: (b.left, b.bottom))
+
+
+def stack(x, y, low, high):
+    """Draw a via stack from metal low up to metal high, centred at x, y."""
+    first, last = METALS.index(low), METALS.index(high)
+    for level in range(first, last + 1):
+        name = METALS[level]
+        size = {"Metal5": 0.62 if last == 5 else 0.4, "TopMetal1": 1.64}.get(name, 0.4)
+        square(name, x, y, size)
+        if level < last:
+            square(VIAS[level], x, y, 0.42 if level == 4 else 0.19)
+
+
+class Mos:
+    """One single-finger PCell transistor with its lower-left active corner at x, y.
+
+    A flipped device faces its gate head and pins downwards, a mirrored one is
+    drawn as the mirror image about its own vertical axis.
+    """
+
+    def __init__(self, kind, w, l, x, y, flip=False, mirror=False):
+        params = {"w": "%gu" % w, "l": "%gu" % l, "ng": "1"}
+        width = 0.68 + l
+        code = {(False, False): pya.DTrans.R0, (True, False): pya.DTrans.M0,
+                (False, True): pya.DTrans.M90, (True, True): pya.DTrans.R180}[(flip, mirror)]
+        trans = pya.DTrans(code, snap(x + (width if mirror else 0)), snap(y + (w if flip else 0)))
+        cell = place(kind, params, trans)
+        self.strips = boxes(cell, "Metal1", trans)
+        self.poly = boxes(cell, "GatPoly", trans)[0]
+        self.activ = boxes(cell, "Activ", trans)[0]
+        self.sign = -1 if flip else 1
+        self.inner = self.activ.bottom if flip else self.activ.top
+        if len(self.strips) != 2 or abs(self.activ.width() - width) > 0.001:
+            raise RuntimeError("unexpected %s geometry" % kind)
+
+    def gate(self, side="right"):
+        """Draw the gate head on the inner side; return the Via1 point beside the device."""
+        s, e = self.sign, self.inner
+        rect("GatPoly", self.poly.left, e + s * 0.1, self.poly.right, e + s * 0.6)
+        square("Cont", self.poly.center().x, e + s * 0.4, 0.16)
+        if side == "right":
+            rect("Metal1", self.poly.left, e + s * 0.27, self.activ.right + 0.65, e + s * 0.53)
+            return (self.activ.right + 0.4, e + s * 0.4)
+        rect("Metal1", self.activ.left - 0.65, e + s * 0.27, self.poly.right, e + s * 0.53)
+        return (self.activ.left - 0.4, e + s * 0.4)
+
+    def pin(self, index):
+        """Return the Via1 point on a strip, padded outwards for Metal1 area."""
+        strip = self.strips[index]
+        x = strip.center().x
+        if self.activ.height() < 0.6:
+            far = self.activ.top + 0.35 if self.sign < 0 else self.activ.bottom - 0.35
+            rect("Metal1", x - 0.11, far, x + 0.11, self.inner)
+        return (x, self.inner - self.sign * 0.15)
+
+    def to_rail(self, index, rail_edge):
+        strip = self.strips[index]
+        edge = rail_edge - self.sign * 0.05
+        rect("Metal1", strip.left, edge, strip.right, self.inner - self.sign * self.activ.height())
+
+
+# Tracks on Metal3 in the channel between the rows, stubs on Metal2
+tracks = {}
+
+
+def up(net, x, y):
+    """Run Metal2 from a Metal1 point at x, y to the net's track."""
+    track_y = TRACK_Y[net]
+    square("Via1", x, y, 0.19)
+    rect("Metal1", x - 0.11, y - 0.145, x + 0.11, y + 0.145)
+    rect("Metal2", x - 0.12, min(y, track_y) - 0.145, x + 0.12, max(y, track_y) + 0.145)
+    # Pins of one net that lie closer than a via pitch share one Via2
+    if all(abs(x - other) > 0.4 for other in tracks.get(net, [])):
+        square("Via2", x, track_y, 0.19)
+    tracks.setdefault(net, []).append(x)
+
+
+def draw_tracks():
+    for net, xs in tracks.items():
+        y = TRACK_Y[net]
+        rect("Metal3", min(xs) - 0.2, y - 0.12, max(xs) + 0.2, y + 0.12)
+        if len(xs) < 2:
+            raise RuntimeError("track %s has one end only" % net)
+
+
+def row_oxide(devices, margin_x, below, above):
+    left = min(d.activ.left for d in devices) - margin_x
+    right = max(d.activ.right for d in devices) + margin_x
+    rect("ThickGateOx", left, min(d.activ.bottom for d in devices) - below,
+         right, max(d.activ.top for d in devices) + above)
+
+
+# Floor plan: NMOS row on the bottom tie, flipped PMOS row under the well ties,
+# one routing channel between them, XMP_LIM above the vddf tie
+N_ROW = 1.9
+P_ROW = 13.4
+WELL_TIE = 15.4
+LIM_ROW = 17.4
+TOP_TIE = 19.2
+LEFT = -30.5
+RIGHT = 34.6
+ORDER = ["clr", "clrb", "pok", "por", "vddf", "rst", "db", "d", "ab", "a"]
+TRACK_Y = {net: 6.9 + 0.6 * k for k, net in enumerate(ORDER)}
+
+# Substrate ties along the bottom and the top
+place("ptap1", {"w": "%gu" % round(RIGHT - LEFT + 0.3, 3), "l": "1u"}, pya.DTrans(LEFT - 0.3, 0))
+place("ptap1", {"w": "%gu" % round(RIGHT + 8.0, 3), "l": "1u"}, pya.DTrans(-8.0, TOP_TIE))
+
+# NMOS row on VDDL signals: XMN_CLRB XMN_K XMN_KL XMN_POR
+mn_clrb = Mos("nmosHV", 0.6, 0.45, LEFT, N_ROW)
+mn_k = Mos("nmosHV", 0.5, 0.45, LEFT + 2.7, N_ROW)
+mn_kl = Mos("nmosHV", 0.3, 4, LEFT + 5.4, N_ROW)
+mn_por = Mos("nmosHV", 0.3, 10, LEFT + 11.6, N_ROW)
+
+# NMOS row on vddf: XMN_D, the mirrored pair XMN_A and XMN_AB about x = 0, XMN_DB XMN_FB XMN_RST
+mn_d = Mos("nmosHV", 1, 0.45, -4.13, N_ROW)
+mn_a = Mos("nmosHV", 4, 0.45, -1.63, N_ROW)
+mn_ab = Mos("nmosHV", 4, 0.45, 0.5, N_ROW, mirror=True)
+mn_db = Mos("nmosHV", 0.3, 10, 3.3, N_ROW)
+mn_fb = Mos("nmosHV", 0.3, 2, 15.5, N_ROW)
+mn_rst = Mos("nmosHV", 2, 0.45, 19.7, N_ROW)
+nmos = [mn_clrb, mn_k, mn_kl, mn_por, mn_d, mn_a, mn_ab, mn_db, mn_fb, mn_rst]
+row_oxide(nmos, 0.27, 0.52, 0.62)
+for device in nmos:
+    device.to_rail(0 if device is not mn_ab else 1, 0.97)
+
+# PMOS row in the VDDL well: XMP_CLRB XMP_K XMP_KH XMP_POR
+mp_clrb = Mos("pmosHV", 1, 0.4, LEFT, P_ROW, flip=True)
+mp_k = Mos("pmosHV", 1, 0.4, LEFT + 2.7, P_ROW, flip=True)
+mp_kh = Mos("pmosHV", 0.3, 10, LEFT + 5.4, P_ROW, flip=True)
+mp_por = Mos("pmosHV", 1, 0.4, LEFT + 17.6, P_ROW, flip=True)
+
+# PMOS row in the vddf well: XMP_D, the mirrored pair XMP_A and XMP_AB, XMP_DB XMP_RST
+mp_d = Mos("pmosHV", 0.3, 0.4, -7.68, P_ROW, flip=True)
+mp_a = Mos("pmosHV", 0.3, 4, -5.18, P_ROW, flip=True)
+mp_ab = Mos("pmosHV", 0.3, 4, 0.5, P_ROW, flip=True, mirror=True)
+mp_db = Mos("pmosHV", 1, 0.4, 6.7, P_ROW, flip=True)
+mp_rst = Mos("pmosHV", 1, 0.4, 9.3, P_ROW, flip=True)
+pmos = [mp_clrb, mp_k, mp_kh, mp_por, mp_d, mp_a, mp_ab, mp_db, mp_rst]
+row_oxide(pmos, 0.62, 0.62, 0.62)
+
+# Wells and their ties, 2 um of p-well between the VDDL and vddf wells
+place("ntap1", {"w": "19.3u", "l": "1u"}, pya.DTrans(LEFT - 0.3, WELL_TIE))
+rect("NWell", LEFT - 0.7, P_ROW - 0.8, LEFT + 19.5, WELL_TIE + 1.3)
+place("ntap1", {"w": "42.1u", "l": "1u"}, pya.DTrans(-8.8, WELL_TIE))
+rect("NWell", -9.1, P_ROW - 0.8, RIGHT - 0.9, LIM_ROW + 1.0)
+for device in [mp_clrb, mp_k, mp_kh, mp_por, mp_a, mp_db, mp_rst]:
+    device.to_rail(0, WELL_TIE + 0.03)
+mp_ab.to_rail(1, WELL_TIE + 0.03)
+
+# XMP_LIM above the vddf tie, drain (left) over the source of XMP_D, gate to the top tie
+lim = Mos("pmosHV", 0.3, 40, -7.68, LIM_ROW)
+row_oxide([lim], 0.62, 0.62, 0.62)
+lim.to_rail(1, WELL_TIE + 0.97)
+lim.gate()
+rect("Metal1", 10.0, LIM_ROW + 0.3 + 0.3, 10.5, TOP_TIE + 0.5)
+
+# Node m: source of XMP_D straight up to the drain of XMP_LIM on Metal2
+m_x, m_low = mp_d.pin(0)
+_, m_high = lim.pin(0)
+for y in [m_low, m_high]:
+    square("Via1", m_x, y, 0.19)
+    rect("Metal1", m_x - 0.11, y - 0.145, m_x + 0.11, y + 0.145)
+rect("Metal2", m_x - 0.12, m_low - 0.145, m_x + 0.12, m_high + 0.145)
+
+# Clear inverter XMP_CLRB XMN_CLRB
+up("clrb", *mn_clrb.pin(1))
+up("clr", *mn_clrb.gate())
+up("clrb", *mp_clrb.pin(1))
+up("clr", *mp_clrb.gate())
+
+# Power-on hold latch
+up("pok", *mn_k.pin(1))
+up("por", *mn_k.gate())
+up("pok", *mp_k.pin(1))
+up("por", *mp_k.gate())
+up("por", *mn_kl.pin(1))
+up("pok", *mn_kl.gate())
+up("por", *mp_kh.pin(1))
+up("pok", *mp_kh.gate())
+up("por", *mn_por.pin(1))
+up("vddf", *mn_por.gate())
+up("por", *mp_por.pin(1))
+up("vddf", *mp_por.gate())
+
+# vddf from its well tie down to the channel
+up("vddf", -8.6, WELL_TIE + 0.5)
+
+# Cross-coupled pair: drains straight up to the PMOS drains, gates from the outer sides.
+# Everything is mirrored about x = 0 but the two tracks where a and ab cross, one pitch apart.
+up("a", *mn_a.pin(1))
+up("a", *mp_a.pin(1))
+up("ab", *mn_ab.pin(0))
+up("ab", *mp_ab.pin(0))
+up("clr", *mn_a.gate("left"))
+up("clrb", *mn_ab.gate("right"))
+up("ab", *mp_a.gate("left"))
+up("a", *mp_ab.gate("right"))
+
+# Glitch filter switch XMP_D XMN_D
+up("a", *mn_d.gate("left"))
+up("d", *mn_d.pin(1))
+up("a", *mp_d.gate("left"))
+up("d", *mp_d.pin(1))
+
+# rst driver
+up("db", *mn_db.pin(1))
+up("d", *mn_db.gate())
+up("db", *mp_db.pin(1))
+up("d", *mp_db.gate())
+up("db", *mn_fb.pin(1))
+up("rst", *mn_fb.gate())
+up("rst", *mn_rst.pin(1))
+up("db", *mn_rst.gate())
+up("rst", *mp_rst.pin(1))
+up("db", *mp_rst.gate())
+
+# XC_D d vss, top plate on d through a stack beside the plate
+cap_x, cap_y = 23.2, TRACK_Y["d"] - 2.5
+d_x = cap_x - 1.4
+tracks["d"].append(d_x)
+stack(d_x, TRACK_Y["d"], "Metal3", "TopMetal1")
+rect("TopMetal1", d_x - 0.82, TRACK_Y["d"] - 0.82, cap_x + 1.0, TRACK_Y["d"] + 0.82)
+place("cmim", {"w": "5u", "l": "5u"}, pya.DTrans(cap_x, cap_y))
+stack(cap_x - 0.2, 0.5, "Metal1", "Metal5")
+rect("Metal5", cap_x - 0.51, 0.19, cap_x + 0.2, cap_y)
+draw_tracks()
+
+# Bottom and top ties joined on Metal2 along the right edge
+for y in [0.5, TOP_TIE + 0.5]:
+    square("Via1", RIGHT - 0.4, y, 0.19)
+rect("Metal2", RIGHT - 0.52, 0.355, RIGHT - 0.28, TOP_TIE + 0.645)
+
+# Port and net labels
+label("Metal1", 0.0, 0.5, "vss")
+label("Metal1", LEFT + 1.0, WELL_TIE + 0.5, "vddl")
+label("Metal1", 0.0, WELL_TIE + 0.5, "vddf")
+for net in ["clr", "rst", "por", "clrb", "pok", "a", "ab", "d", "db"]:
+    label("Metal3", min(tracks[net]) + 0.05, TRACK_Y[net], net)
+label("Metal2", m_x, (m_low + m_high) / 2, "m")
+
+ly.write(out)
+print("wrote %s: %s" % (out, top.dbbox()))
