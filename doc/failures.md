@@ -142,6 +142,14 @@ joined on Metal1.
 **Salicide block spacing of the side-by-side resistors.** A 0.41 um gap
 between the two rhigh bodies broke Sal.b (0.42 um). Fix: 0.46 um.
 
+## Layout of the rail, shifter and buffer
+
+**TopMetal1 neck at the corner of the rail's plate.** The first tdc_rail
+failed TM1.a in the kit's DRC. Cause: the 25.8 um cmim insets its TopMetal1
+0.3 um from the MIM, and the 1.64 um lead from the vddf stack met the plate
+0.4 um below its lower edge, so only 1.24 um of metal joined them across the
+corner. Fix: the lead reaches 1.7 um above the plate's lower edge.
+
 ## Sequencer and read benches
 
 **Clear race on a partly synchronised code.** Comparing clear_code with the
