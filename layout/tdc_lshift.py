@@ -288,5 +288,8 @@ for net in ["clr", "rst", "por", "clrb", "pok", "a", "ab", "d", "db"]:
     label("Metal3", min(tracks[net]) + 0.05, TRACK_Y[net], net)
 label("Metal2", m_x, (m_low + m_high) / 2, "m")
 
+# Move the origin to the lower-left corner of the cell
+top.transform(pya.DTrans(-top.dbbox().left, 0))
+
 ly.write(out)
 print("wrote %s: %s" % (out, top.dbbox()))
