@@ -79,7 +79,8 @@ rect("Metal1", 0.3, end_y - 0.13, RES_X + 0.48, end_y + 0.13)
 vddf_x = CAP_X - 2.0
 rect("Metal1", RES_X + 0.7, end_y - 0.13, vddf_x + 0.2, end_y + 0.13)
 stack(vddf_x, end_y, "Metal1", "TopMetal1")
-# Keep the strap as tall as the plate's minimum width where it meets the plate's corner
+# Run the lead 1.7 um past the plate's lower edge, because the plate's TopMetal1 is inset
+# and a shorter join across its corner is narrower than TM1.a allows
 rect("TopMetal1", vddf_x - 0.82, end_y - 0.82, CAP_X + 0.3, CAP_Y + 0.3 + 1.7)
 
 # Port labels
