@@ -37,16 +37,16 @@ $(BUILD)/rtl/tdc_seq.spice: $(BUILD)/rtl/tdc_seq_cells.v scripts/netlist_spice.p
 
 # Analog leaves drawn from the kit's PCells
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-CHANNELS := tdc_ch1
+CHANNELS := tdc_ch1 tdc_ch2 tdc_ch3 tdc_ch4
 SMALL_CELLS :=
 LEAVES := $(CHANNELS) $(SMALL_CELLS)
 LEAF_GDS := $(LEAVES:%=$(BUILD)/gds/%.gds)
 
 layout: $(LEAF_GDS)
 
-$(BUILD)/gds/tdc_ch1.gds: layout/tdc_ch1.py
+$(BUILD)/gds/tdc_ch%.gds: layout/tdc_ch.py
 	mkdir -p $(dir $@)
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/tdc_ch1.py -rd out=$@
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< -rd channel=$* -rd out=$@
 
 $(BUILD)/gds/%.gds: layout/%.py
 	mkdir -p $(dir $@)

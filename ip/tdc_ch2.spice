@@ -3,7 +3,7 @@
 .subckt tdc_ch2 vdd vddf vss rst por q
 
 * PMOS sensing path on VDD
-XRP xp vdd vss rhigh w=0.5u l=154u             ; 500 kOhm lag, tau near 1 us with the 2 pF divider
+XRP xp vdd vss rhigh w=0.5u l=16.51u b=8      ; 500 kOhm lag, tau near 1 us with the 2 pF divider, l and b of the bent PCell as drawn
 XCPT xp vdd cap_cmim w=18.94u l=18.94u         ; 538 fF, s_p = 0.721 from the ratio, trips about 5% above the NMOS path
 XCPB xp vss cap_cmim w=31.01u l=31.01u         ; 1.44 pF
 XMPS pm xp vdd vdd sg13_hv_pmos w=16u l=0.5u   ; sensing device, 8 um2 for matching
@@ -13,7 +13,7 @@ XMPB bm vddf vss vss sg13_hv_nmos w=0.3u l=20u   ; weak bleeder
 XMDP qa bm vss vss sg13_hv_nmos w=2u l=0.45u     ; pull-down onto qa, outruns XMAP within one half-cycle
 
 * NMOS sensing path on vddf
-XRN yn vss vss rhigh w=0.5u l=154u             ; 500 kOhm lag to VSS
+XRN yn vss vss rhigh w=0.5u l=16.51u b=8      ; 500 kOhm lag to VSS, l and b of the bent PCell as drawn
 XCNT yn vdd cap_cmim w=31.05u l=31.05u         ; 1.45 pF, s_n = 0.723, sets the trip point
 XCNB yn vss cap_cmim w=19.22u l=19.22u         ; 554 fF
 XMNS nout yn vss vss sg13_hv_nmos w=16u l=0.6u   ; sensing device, 9.6 um2 for matching

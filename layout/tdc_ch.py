@@ -1,10 +1,26 @@
-# Channel 1 layout
+# Channel layout
 
 import pya
 
+# Divider plates of each channel (square MIM sides, um) and where sizes force a change
+# Channel 1 keeps its lag resistors between its unequal plates. The nearly equal plates of
+# channels 2 to 4 fill the divider area, so their resistors sit beside the transistors.
+DIVIDERS = {
+    1: {"XCNT": 34.02, "XCNB": 13.27, "XCPT": 12.6, "XCPB": 34.08,
+        "cap_x": 26.5, "gap_n": 2.73, "gap_p": 2.42, "lags": "divider"},
+    2: {"XCNT": 31.05, "XCNB": 19.22, "XCPT": 18.94, "XCPB": 31.01,
+        "cap_x": 25.1, "gap_n": 2.0, "gap_p": 2.0, "lags": "beside"},
+    3: {"XCNT": 28.28, "XCNB": 23.09, "XCPT": 23.18, "XCPB": 27.98,
+        "cap_x": 25.1, "gap_n": 2.0, "gap_p": 2.0, "lags": "beside"},
+    4: {"XCNT": 25.74, "XCNB": 25.90, "XCPT": 26.20, "XCPB": 25.17,
+        "cap_x": 25.1, "gap_n": 2.0, "gap_p": 2.0, "lags": "beside"},
+}
+number = int(globals().get("channel", "1"))
+divider = DIVIDERS[number]
+
 ly = pya.Layout()
 ly.dbu = 0.001
-top = ly.create_cell("tdc_ch1")
+top = ly.create_cell("tdc_ch%d" % number)
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
@@ -171,7 +187,7 @@ def chain(specs, kind, x, y):
 
 
 # Floor plan
-CAP_X = 26.5
+CAP_X = divider["cap_x"]
 RING_RIGHT = 24.6
 SPINE_X = {"vss": 2.4, "vddf": 3.0, "nout": 3.75, "gdn": 4.35, "qa": 4.95,
            "q": 5.55, "np": 6.15, "bm": 6.75}
@@ -297,40 +313,73 @@ xp_x, xp_y = mps.gate()
 stack(xp_x, xp_y, "Metal1", "TopMetal1")
 rect("TopMetal1", xp_x - 0.82, xp_y - 0.82, CAP_X + 1.6, xp_y + 0.82)
 
-# Divider capacitors: yn row below, xp row above, top plates on TopMetal1
-place("cmim", {"w": "13.27u", "l": "13.27u"}, CAP_X + 0.6, 0.6)      # XCNB yn vss
-place("cmim", {"w": "34.02u", "l": "34.02u"}, CAP_X + 16.6, 0.6)     # XCNT yn vdd
-place("cmim", {"w": "34.08u", "l": "34.08u"}, CAP_X + 0.6, 37.1)     # XCPB xp vss
-place("cmim", {"w": "12.6u", "l": "12.6u"}, CAP_X + 37.1, 37.1)      # XCPT xp vdd
-rect("TopMetal1", CAP_X + 13.0, 5.0, CAP_X + 17.8, 8.0)
-rect("TopMetal1", CAP_X + 34.0, 41.0, CAP_X + 38.5, 44.0)
+# Divider capacitors: yn row below, xp row top-aligned above, top plates on TopMetal1
+PLATE_TOP = 71.18
+plates = {}
+
+
+def plate(name, x, y):
+    size = divider[name]
+    place("cmim", {"w": "%gu" % size, "l": "%gu" % size}, CAP_X + x, y)
+    plates[name] = pya.DBox(x, y, x + size, y + size)
+    return plates[name]
+
+
+cnb = plate("XCNB", 0.6, 0.6)                                          # XCNB yn vss
+cnt = plate("XCNT", cnb.right + divider["gap_n"], 0.6)                  # XCNT yn vdd
+cpb = plate("XCPB", 0.6, PLATE_TOP - divider["XCPB"])                   # XCPB xp vss
+xcpt_y = cpb.bottom if divider["lags"] == "divider" else PLATE_TOP - divider["XCPT"]
+cpt = plate("XCPT", cpb.right + divider["gap_p"], xcpt_y)               # XCPT xp vdd
+rect("TopMetal1", CAP_X + cnb.right - 0.87, 5.0, CAP_X + cnt.left + 1.2, 8.0)
+rect("TopMetal1", CAP_X + cpb.right - 0.68, cpt.bottom + 3.9, CAP_X + cpt.left + 1.4, cpt.bottom + 6.9)
 label("TopMetal1", CAP_X + 7.0, 7.0, "yn")
 label("TopMetal1", CAP_X + 17.0, 54.0, "xp")
 
-# Bottom plates: vss strip on the left, vdd between the right-hand plates and along the top
-rect("Metal5", 25.0, 0.0, CAP_X, 71.78)
+# Bottom plates: vss strip on the left, vdd from XCNT up through XCPT and along the top
+rect("Metal5", CAP_X - 1.5, 0.0, CAP_X, PLATE_TOP + 0.6)
 stack(RING_RIGHT - 0.5, 0.5, "Metal1", "Metal5")
 rect("Metal5", RING_RIGHT - 0.7, 0.2, 25.2, 0.8)
-rect("Metal5", CAP_X + 39.5, 35.0, CAP_X + 50.3, 36.7)
-rect("Metal5", CAP_X + 45.5, 50.0, CAP_X + 50.3, 74.6)
-rect("Metal5", 0.2, 72.6, CAP_X + 50.3, 74.6)
+rect("Metal5", CAP_X + max(cnt.left, cpt.left) + 2.4, cnt.top + 0.38,
+     CAP_X + min(cnt.right, cpt.right) + 0.6, cpt.bottom - 0.4)
+rect("Metal5", CAP_X + cpt.right - 4.2, cpt.top + 0.3, CAP_X + cpt.right + 0.6, 74.6)
+rect("Metal5", 0.2, 72.6, CAP_X + cpt.right + 0.6, 74.6)
 rect("Metal5", 0.2, 62.2, 1.6, 74.6)
 stack(0.9, 62.5, "Metal1", "Metal5")
 label("Metal5", 12.0, 73.6, "vdd")
 
 # Lag resistors side by side, 9 stripes of the PCell's l each
-rn_x, rp_x, res_y = CAP_X + 1.505, CAP_X + 8.305, 16.18
-for x in [rn_x, rp_x]:
-    place("rhigh", {"w": "0.5u", "l": "16.51u", "b": "8", "ps": "0.18u"}, x, res_y)
-low_y, high_y = res_y - 0.28, res_y + 18.07
-stack(rn_x + 0.25, low_y, "Metal1", "TopMetal1")                       # XRN yn
-rect("TopMetal1", rn_x - 0.57, 12.5, rn_x + 1.07, low_y + 0.82)
-stack(rn_x + 5.69, high_y, "Metal1", "Metal5")                         # XRN vss
-rect("Metal5", rn_x + 5.49, high_y, rn_x + 5.89, 36.6)
-stack(rp_x + 0.25, low_y, "Metal1", "Metal5")                          # XRP vdd
-rect("Metal5", rp_x + 0.05, low_y - 0.2, CAP_X + 16.3, low_y + 0.2)
-stack(rp_x + 5.69, high_y, "Metal1", "TopMetal1")                      # XRP xp
-rect("TopMetal1", rp_x + 4.87, high_y - 0.82, rp_x + 6.51, 38.5)
+RESISTOR = {"w": "0.5u", "l": "16.51u", "b": "8", "ps": "0.18u"}
+if divider["lags"] == "divider":
+    # Between the plates: yn and xp straight onto XCNB and XCPB
+    rn_x, rp_x, res_y = CAP_X + 1.505, CAP_X + 8.305, 16.18
+    for x in [rn_x, rp_x]:
+        place("rhigh", RESISTOR, x, res_y)
+    low_y, high_y = res_y - 0.28, res_y + 18.07
+    stack(rn_x + 0.25, low_y, "Metal1", "TopMetal1")                   # XRN yn
+    rect("TopMetal1", rn_x - 0.57, cnb.top - 1.37, rn_x + 1.07, low_y + 0.82)
+    stack(rn_x + 5.69, high_y, "Metal1", "Metal5")                     # XRN vss
+    rect("Metal5", rn_x + 5.49, high_y, rn_x + 5.89, cpb.bottom - 0.5)
+    stack(rp_x + 0.25, low_y, "Metal1", "Metal5")                      # XRP vdd
+    rect("Metal5", rp_x + 0.05, low_y - 0.2, CAP_X + cnt.left - 0.3, low_y + 0.2)
+    stack(rp_x + 5.69, high_y, "Metal1", "TopMetal1")                  # XRP xp
+    rect("TopMetal1", rp_x + 4.87, high_y - 0.82, rp_x + 6.51, cpb.bottom + 1.4)
+else:
+    # Beside the transistors: XRP left with vdd below and xp above, XRN right
+    rp_x, rn_x, res_y = 9.3, 16.1, 40.3
+    for x in [rp_x, rn_x]:
+        place("rhigh", RESISTOR, x, res_y)
+    low_y, high_y = res_y - 0.28, res_y + 18.07
+    stack(rp_x + 0.25, low_y, "Metal1", "Metal5")                      # XRP vdd
+    rect("Metal5", rp_x + 0.05, low_y - 0.2, rp_x + 0.45, 73.0)
+    stack(rp_x + 5.69, high_y, "Metal1", "TopMetal1")                  # XRP xp
+    rect("TopMetal1", rp_x + 4.87, high_y - 0.82, rp_x + 6.51, 69.22)
+    rect("TopMetal1", rp_x + 4.87, 67.58, 22.6, 69.22)
+    stack(rn_x + 0.25, low_y, "Metal1", "TopMetal1")                   # XRN yn
+    rect("TopMetal1", rn_x - 0.57, 34.0, rn_x + 1.07, low_y + 0.82)
+    rect("TopMetal1", rn_x - 0.57, 34.0, CAP_X + 3.24, 35.64)
+    rect("TopMetal1", CAP_X + 1.6, cnb.top - 1.0, CAP_X + 3.24, 35.64)
+    stack(rn_x + 5.69, high_y, "Metal1", "Metal5")                     # XRN vss
+    rect("Metal5", rn_x + 5.49, high_y - 0.2, CAP_X - 1.3, high_y + 0.2)
 
 # XCNU nout vddf, bottom plate on the vddf spine
 cnu_x, cnu_y = SPINE_X["nout"] - 1.385, 45.6
