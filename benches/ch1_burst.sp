@@ -1,128 +1,11 @@
-Channel 1 alone, burst at 0.7 and 1.3 V on either rail with either first sign
-.include ip/tdc_rail.spice
-.include ip/tdc_lshift.spice
-.include ip/tdc_obuf.spice
+Drawn channel 1 alone, bursts at 0.7 and 1.3 times 1.0 V on either rail with either first sign
+.csparam channel=1
+.csparam nominal=1.0
+.include benches/ch_burst.inc
 
-* One copy of channel 1 with its neighbours, supply, ground return and burst sources
-* Vburst_vdd is in series with VDD, Vburst_vss in series with the board ground.
-* A positive Vburst_vss lifts the VSS pin (node 0) above the board.
-.subckt ch1_board vdd vddl clear code
-Vsupply supply board {vdd}
-Vburst_vdd burst_vdd supply SIN(0 0 250meg 5n 5e7)
-Rvdd burst_vdd vdd 5
-Vburst_vss burst_vss board SIN(0 0 250meg 5n 5e7)
-Rvss burst_vss 0 5
-
-Xrail vdd 0 vddf tdc_rail
-Xlshift vddf vddl 0 clr rst por tdc_lshift
-Xch1 vdd vddf 0 rst por q tdc_ch1
-Xobuf vddl 0 q code tdc_obuf
-
-* Top-level wires of channel 1, estimated as in the IP
-Cw_q q 0 15f
-Cw_rst rst 0 8f
-Cw_por por 0 8f
-
-* Clear driver and code load on VDDL
-Rclear clear clear_in 1k
-Xclear clr clear_in vddl 0 sg13g2_buf_1
-Xload load code vddl 0 sg13g2_inv_1
-.ends ch1_board
-
-Vvddl vddl 0 {vddl}
-Vclear clear 0 0
-.csparam logic_level={vddl}
-
-* One copy for each case: vdd_pos, vdd_neg, vss_pos, vss_neg
-Xb1 vdd1 vddl clear code1 ch1_board
-Xb2 vdd2 vddl clear code2 ch1_board
-Xb3 vdd3 vddl clear code3 ch1_board
-Xb4 vdd4 vddl clear code4 ch1_board
-.save v(vdd1) v(vdd2) v(vdd3) v(vdd4) v(code1) v(code2) v(code3) v(code4)
-
-.nodeset v(xb1.rst)=0 v(xb1.por)=0 v(xb1.vddf)={vdd}
-.nodeset v(xb2.rst)=0 v(xb2.por)=0 v(xb2.vddf)={vdd}
-.nodeset v(xb3.rst)=0 v(xb3.por)=0 v(xb3.vddf)={vdd}
-.nodeset v(xb4.rst)=0 v(xb4.por)=0 v(xb4.vddf)={vdd}
-
-* Start every latch clear
-.ic v(xb1.xch1.qa)={vdd} v(xb1.q)=0 v(xb2.xch1.qa)={vdd} v(xb2.q)=0
-.ic v(xb3.xch1.qa)={vdd} v(xb3.q)=0 v(xb4.xch1.qa)={vdd} v(xb4.q)=0
-
-.control
-compose on_vdd values 1 1 0 0
-compose negative values 0 1 0 1
-let polarity = 1 - 2 * negative
-compose amplitude values 0 0 0 0
-compose error values 0 0 0 0
-compose state values 0 0 0 0
-let half_logic = logic_level / 2
-
-* Guess the source to pin gain from the sign of the first rise
-* A burst that dips first reaches its largest rise half a period later, 10% lower.
-let rises_first = (polarity * (2 * on_vdd - 1)) gt 0
-let gain = 1.052 + 0.112 * (1 - rises_first)
-let worst = 1
-let unresolved = 0
-let judged = 0
-let pin = 0
-
-foreach level 0.7 1.3
-  if $level = 0.7
-    set tag = "0p7"
-  else
-    set tag = "1p3"
-  end
-  let target = $level
-
-  * Trim each copy's source until its pin amplitude is within 0.8%, at most 4 runs
-  let trial = 0
-  while trial lt 4
-    let trial = trial + 1
-    foreach k 1 2 3 4
-      let drive = target * gain[$k - 1] * polarity[$k - 1]
-      let drive_vdd = drive * on_vdd[$k - 1]
-      let drive_vss = drive * (1 - on_vdd[$k - 1])
-      alter @v.xb{$k}.vburst_vdd[sin] = [ 0 $&drive_vdd 250meg 5n 5e7 ]
-      alter @v.xb{$k}.vburst_vss[sin] = [ 0 $&drive_vss 250meg 5n 5e7 ]
-    end
-    echo ch1_burst: source gains $&gain
-    destroy all
-    tran 20p 100n 0 150p
-    let last = length(time) - 1
-    let unresolved = 0
-    foreach k 1 2 3 4
-      let amplitude[$k - 1] = vecmax(v(vdd$k)) - v(vdd$k)[0]
-      let error[$k - 1] = amplitude[$k - 1] / target - 1
-      let gain[$k - 1] = gain[$k - 1] * target / amplitude[$k - 1]
-      let code = v(code$k)[last]
-      let state[$k - 1] = code gt half_logic
-      let unresolved = unresolved + (abs(code - half_logic) lt half_logic / 2)
-    end
-    let worst = vecmax(abs(error))
-    echo ch1_burst: trial $&trial at $level V, amplitudes $&amplitude
-    if worst lt 0.008
-      break
-    end
-  end
-
-  * Judge the last run only, and only if every amplitude held
-  if worst gt 0.01
-    echo "error: amplitude missed its target by $&worst at $level V"
-  else
-    if unresolved gt 0
-      echo "error: a code output is between logic levels at $level V"
-    else
-      let k = 0
-      foreach case vdd_pos vdd_neg vss_pos vss_neg
-        let pin = amplitude[k]
-        let judged = state[k]
-        echo "amplitude_{$case}_{$tag}_v = $&pin"
-        echo "{$case}_set_at_$tag = $&judged"
-        let k = k + 1
-      end
-    end
-  end
-end
-.endc
+* One copy of the channel for each board
+Xc1 vdd1 vddf1 0 rst1 por1 q1 tdc_ch1
+Xc2 vdd2 vddf2 0 rst2 por2 q2 tdc_ch1
+Xc3 vdd3 vddf3 0 rst3 por3 q3 tdc_ch1
+Xc4 vdd4 vddf4 0 rst4 por4 q4 tdc_ch1
 .end

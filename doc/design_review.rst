@@ -134,11 +134,13 @@ Second review
      - The drawn channel gets one bench where the binding row needs four burst
        cases.
      - medium
-     - ``signoff/tdc_ch1.toml`` runs the bench ``ch1_burst``, which holds
-       channel 1 alone with the schematic rail, shifter and code buffer and
-       drives all four burst cases at 0.7 and 1.3 V at the pins.
-     - Rows ``ch1_vdd_pos_clear`` to ``ch1_vss_neg_set`` of
-       ``signoff/tdc_ch1.toml`` at every corner, on the extracted channel.
+     - ``signoff/tdc_ch1.toml`` to ``signoff/tdc_ch4.toml`` run the benches
+       ``ch1_burst`` to ``ch4_burst``, which share one board
+       (``benches/ch_burst.inc``). Each holds channel N alone with the
+       schematic rail, shifter and code buffer and drives all four burst cases
+       at 0.7 and 1.3 times its nominal trip point at the pins.
+     - Rows ``chN_vdd_pos_clear`` to ``chN_vss_neg_set`` of
+       ``signoff/tdc_chN.toml`` at every corner, on the extracted channel.
 
 Review of the layout, model, sequencer bench and flow plan
 ----------------------------------------------------------
@@ -192,12 +194,12 @@ Review of the layout, model, sequencer bench and flow plan
        probed in the extracted netlist.
      - medium
      - Every MIM of the four channels lists its top plate first (``XCNT yn
-       vdd``, ``XCPT xp vdd``, ``XCNU nout vddf``). The layout of channel 1
-       draws them so and labels ``qa``, ``q``, ``nout``, ``gdn``, ``yn``,
+       vdd``, ``XCPT xp vdd``, ``XCNU nout vddf``). The layout of every
+       channel (``layout/tdc_ch.py``) draws them so and labels ``qa``, ``q``, ``nout``, ``gdn``, ``yn``,
        ``xp``, ``pm``, ``np`` and ``bm`` in the top cell.
-     - ``lvs`` of ``signoff/tdc_ch1.toml``, and every bench of
-       ``signoff/esd_tdc.toml``, which probe these nets on the extracted
-       channel.
+     - ``lvs`` of ``signoff/tdc_ch1.toml`` to ``signoff/tdc_ch4.toml``, and
+       every bench of ``signoff/esd_tdc.toml``, which probe these nets on the
+       extracted channels.
    * - T4
      - The stock flow's metrics give one slack for both corners and no
        derate.

@@ -1,0 +1,77 @@
+"""Burst bench of each drawn channel on a stand-in channel with a known trip point."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tests"))
+from kit_deck import MODELS, STDCELLS, run  # noqa: E402
+
+STANDIN = ROOT / "tests/cases/standin_tdc_ch1.spice"
+CASES = ["vdd_pos", "vdd_neg", "vss_pos", "vss_neg"]
+NOMINAL = {1: 1.0, 2: 1.2, 3: 1.45, 4: 1.75}
+
+
+def expand(path):
+    """Inline the deck's includes, with project paths made absolute."""
+    lines = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            lines.extend(expand(ROOT / words[1]))
+        else:
+            lines.append(line)
+    return lines
+
+
+def run_bench(tmp_path, channel, trip, clamp=100.0, standin=STANDIN):
+    """Run benches/chN_burst.sp with the stand-in named as channel N; return its figures and log."""
+    deck = expand(ROOT / f"benches/ch{channel}_burst.sp")
+    cell = tmp_path / "standin.spice"
+    if standin.exists():
+        cell.write_text(standin.read_text().replace("tdc_ch1", f"tdc_ch{channel}"))
+    header = [
+        f".lib {MODELS}/cornerMOSlv.lib mos_tt",
+        f".lib {MODELS}/cornerMOShv.lib mos_tt",
+        f".lib {MODELS}/cornerRES.lib res_typ",
+        f".lib {MODELS}/cornerCAP.lib cap_typ",
+        ".option seed=1 method=gear reltol=1e-4",
+        ".temp 27",
+        f".param vdd=3.3 vddl=1.2 trip1={trip} clamp={clamp}",
+        f".include {STDCELLS}",
+        f".include {cell}",
+    ]
+    print(f"running ch{channel}_burst with a stand-in trip point of {trip:.4f} V")
+    return run(tmp_path, deck, header)
+
+
+# A trip point 2% above 0.7 times nominal, 2% below 1.3 times and 2% above 1.3 times each gives
+# one known pair of bits, so a pin amplitude 2% off in the wrong direction flips a judged bit.
+@pytest.mark.parametrize("channel", [1, 2, 3, 4])
+@pytest.mark.parametrize("factor, expected", [
+    (0.7 * 1.02, (0, 1)), (1.3 * 0.98, (0, 1)), (1.3 * 1.02, (0, 0)), (0.7 * 0.98, (1, 1))])
+def test_bench_judges_known_trip_point(tmp_path, channel, factor, expected):
+    nominal = NOMINAL[channel]
+    figures, log = run_bench(tmp_path, channel, factor * nominal)
+    for case in CASES:
+        for tag, level, bit in (("0p7", 0.7, expected[0]), ("1p3", 1.3, expected[1])):
+            assert figures.get(f"{case}_set_at_{tag}") == [bit], log[-2000:]
+            pin = figures[f"amplitude_{case}_{tag}_v"][0]
+            assert pin == pytest.approx(level * nominal, rel=0.01)
+
+
+@pytest.mark.parametrize("channel", [1, 4])
+def test_unreachable_amplitude_prints_no_figure(tmp_path, channel):
+    nominal = NOMINAL[channel]
+    figures, log = run_bench(tmp_path, channel, nominal, clamp=nominal)
+    assert "error: amplitude missed its target" in log
+    assert figures.get("vdd_pos_set_at_0p7") == [0], log[-2000:]
+    assert not any(name.endswith("_set_at_1p3") for name in figures)
+
+
+@pytest.mark.parametrize("channel", [1, 3])
+def test_missing_cell_prints_no_figure(tmp_path, channel):
+    figures, log = run_bench(tmp_path, channel, NOMINAL[channel], standin=tmp_path / "missing.spice")
+    assert not any(name.endswith(("_set_at_0p7", "_set_at_1p3")) for name in figures), log[-2000:]
