@@ -4,8 +4,8 @@
 
 * PMOS sensing path on VDD
 XRP xp vdd vss rhigh w=0.5u l=16.51u b=8      ; 500 kOhm lag, tau near 1 us with the 2 pF divider, l and b of the bent PCell
-XCPT xp vdd cap_cmim w=12.60u l=12.60u         ; 238 fF, s_p = 0.871 from the ratio, trips about 5% above the NMOS path
-XCPB xp vss cap_cmim w=34.08u l=34.08u         ; 1.74 pF
+XCPT xp vdd cap_cmim w=8.97u l=8.97u           ; 122 fF, s_p = 0.939 from the plate ratio, moved with s_n, so the PMOS path stays about 5% above the NMOS path (model bench on the extraction, tt)
+XCPB xp vss cap_cmim w=35.21u l=35.21u         ; 1.87 pF
 XMPS pm xp vdd vdd sg13_hv_pmos w=16u l=0.5u   ; sensing device, 8 um2 for matching
 XMPC np vss pm vdd sg13_hv_pmos w=16u l=0.5u   ; cascode, keeps XMPS under 5.3 V in a 2.275 V burst
 XMBC np vddf bm vss sg13_hv_nmos w=0.3u l=0.45u  ; cascode, limits bm and the gate of XMDP to vddf
@@ -14,8 +14,8 @@ XMDP qa bm vss vss sg13_hv_nmos w=2u l=0.45u     ; pull-down onto qa, outruns XM
 
 * NMOS sensing path on vddf
 XRN yn vss vss rhigh w=0.5u l=16.51u b=8      ; 500 kOhm lag to VSS, l and b of the bent PCell
-XCNT yn vdd cap_cmim w=34.02u l=34.02u         ; 1.74 pF, s_n = 0.868, sets the trip point
-XCNB yn vss cap_cmim w=13.27u l=13.27u         ; 264 fF
+XCNT yn vdd cap_cmim w=34.68u l=34.68u         ; 1.81 pF, s_n = 0.901 from the plate ratio, sets the trip point, raised 3.9% over the first cut because the wiring of the drawn channel lowers the share (trip bench on the extraction, tt)
+XCNB yn vss cap_cmim w=11.43u l=11.43u         ; 198 fF
 XMNS nout yn vss vss sg13_hv_nmos w=16u l=0.6u   ; sensing device, 9.6 um2 for matching
 XMNB nout vss vddf vddf sg13_hv_pmos w=0.3u l=20u  ; weak bleeder
 XCNU nout vddf cap_cmim w=3.65u l=3.65u        ; 20 fF, about twice nout to VSS, so nout follows vddf up

@@ -4,8 +4,8 @@
 
 * PMOS sensing path on VDD
 XRP xp vdd vss rhigh w=0.5u l=16.51u b=8      ; 500 kOhm lag, tau near 1 us with the 2 pF divider, l and b of the bent PCell as drawn
-XCPT xp vdd cap_cmim w=18.94u l=18.94u         ; 538 fF, s_p = 0.721 from the ratio, trips about 5% above the NMOS path
-XCPB xp vss cap_cmim w=31.01u l=31.01u         ; 1.44 pF
+XCPT xp vdd cap_cmim w=16.40u l=16.40u         ; 406 fF, s_p = 0.796 from the plate ratio, moved with s_n, so the PMOS path stays about 5% above the NMOS path (model bench on the extraction, tt)
+XCPB xp vss cap_cmim w=32.43u l=32.43u         ; 1.58 pF
 XMPS pm xp vdd vdd sg13_hv_pmos w=16u l=0.5u   ; sensing device, 8 um2 for matching
 XMPC np vss pm vdd sg13_hv_pmos w=16u l=0.5u   ; cascode, keeps XMPS under 5.3 V in a 2.275 V burst
 XMBC np vddf bm vss sg13_hv_nmos w=0.3u l=0.45u  ; cascode, limits bm and the gate of XMDP to vddf
@@ -14,8 +14,8 @@ XMDP qa bm vss vss sg13_hv_nmos w=2u l=0.45u     ; pull-down onto qa, outruns XM
 
 * NMOS sensing path on vddf
 XRN yn vss vss rhigh w=0.5u l=16.51u b=8      ; 500 kOhm lag to VSS, l and b of the bent PCell as drawn
-XCNT yn vdd cap_cmim w=31.05u l=31.05u         ; 1.45 pF, s_n = 0.723, sets the trip point
-XCNB yn vss cap_cmim w=19.22u l=19.22u         ; 554 fF
+XCNT yn vdd cap_cmim w=31.84u l=31.84u         ; 1.53 pF, s_n = 0.760 from the plate ratio, sets the trip point, raised 5.1% over the first cut because the wiring of the drawn channel lowers the share (trip bench on the extraction, tt)
+XCNB yn vss cap_cmim w=17.89u l=17.89u         ; 483 fF
 XMNS nout yn vss vss sg13_hv_nmos w=16u l=0.6u   ; sensing device, 9.6 um2 for matching
 XMNB nout vss vddf vddf sg13_hv_pmos w=0.3u l=20u  ; weak bleeder
 XCNU nout vddf cap_cmim w=3.65u l=3.65u        ; 20 fF, about twice nout to VSS, so nout follows vddf up

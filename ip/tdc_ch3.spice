@@ -4,8 +4,8 @@
 
 * PMOS sensing path on VDD
 XRP xp vdd vss rhigh w=0.5u l=16.51u b=8      ; 500 kOhm lag, tau near 1 us with the 2 pF divider, l and b of the bent PCell as drawn
-XCPT xp vdd cap_cmim w=23.18u l=23.18u         ; 806 fF, s_p = 0.587 from the ratio, trips about 5% above the NMOS path
-XCPB xp vss cap_cmim w=27.98u l=27.98u         ; 1.17 pF
+XCPT xp vdd cap_cmim w=21.28u l=21.28u         ; 683 fF, s_p = 0.657 from the plate ratio, moved with s_n, so the PMOS path stays about 5% above the NMOS path (model bench on the extraction, tt)
+XCPB xp vss cap_cmim w=29.45u l=29.45u         ; 1.31 pF
 XMPS pm xp vdd vdd sg13_hv_pmos w=16u l=0.5u   ; sensing device, 8 um2 for matching
 XMPC np vss pm vdd sg13_hv_pmos w=16u l=0.5u   ; cascode, keeps XMPS under 5.3 V in a 2.275 V burst
 XMBC np vddf bm vss sg13_hv_nmos w=0.3u l=0.45u  ; cascode, limits bm and the gate of XMDP to vddf
@@ -14,8 +14,8 @@ XMDP qa bm vss vss sg13_hv_nmos w=2u l=0.45u     ; pull-down onto qa, outruns XM
 
 * NMOS sensing path on vddf
 XRN yn vss vss rhigh w=0.5u l=16.51u b=8      ; 500 kOhm lag to VSS, l and b of the bent PCell as drawn
-XCNT yn vdd cap_cmim w=28.28u l=28.28u         ; 1.20 pF, s_n = 0.600, sets the trip point
-XCNB yn vss cap_cmim w=23.09u l=23.09u         ; 800 fF
+XCNT yn vdd cap_cmim w=28.98u l=28.98u         ; 1.26 pF, s_n = 0.630 from the plate ratio, sets the trip point, raised 5.0% over the first cut because the wiring of the drawn channel lowers the share (trip bench on the extraction, tt)
+XCNB yn vss cap_cmim w=22.21u l=22.21u         ; 743 fF
 XMNS nout yn vss vss sg13_hv_nmos w=16u l=0.6u   ; sensing device, 9.6 um2 for matching
 XMNB nout vss vddf vddf sg13_hv_pmos w=0.3u l=20u  ; weak bleeder
 XCNU nout vddf cap_cmim w=3.65u l=3.65u        ; 20 fF, about twice nout to VSS, so nout follows vddf up

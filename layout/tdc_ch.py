@@ -2,18 +2,20 @@
 
 import pya
 
-# Divider plates of each channel (square MIM sides, um) and where sizes force a change
-# Channel 1 keeps its lag resistors between its unequal plates. The nearly equal plates of
-# channels 2 to 4 fill the divider area, so their resistors sit beside the transistors.
+# Divider plates of each channel: square MIM sides, then where sizes force a change
+# (cap_x: left edge of the divider area, cnt_x and cpt_x: left edges of XCNT and XCPT
+# from cap_x, top: top edge of the xp row). Channel 1 keeps its lag resistors between its
+# unequal plates. The nearly equal plates of channels 2 to 4 fill the divider area, so their
+# resistors sit beside the transistors.
 DIVIDERS = {
-    1: {"XCNT": 34.02, "XCNB": 13.27, "XCPT": 12.6, "XCPB": 34.08,
-        "cap_x": 26.5, "gap_n": 2.73, "gap_p": 2.42, "lags": "divider"},
-    2: {"XCNT": 31.05, "XCNB": 19.22, "XCPT": 18.94, "XCPB": 31.01,
-        "cap_x": 25.1, "gap_n": 2.0, "gap_p": 2.0, "lags": "beside"},
-    3: {"XCNT": 28.28, "XCNB": 23.09, "XCPT": 23.18, "XCPB": 27.98,
-        "cap_x": 25.1, "gap_n": 2.0, "gap_p": 2.0, "lags": "beside"},
-    4: {"XCNT": 25.74, "XCNB": 25.90, "XCPT": 26.20, "XCPB": 25.17,
-        "cap_x": 25.1, "gap_n": 2.0, "gap_p": 2.0, "lags": "beside"},
+    1: {"XCNT": 34.68, "XCNB": 11.43, "XCPT": 8.97, "XCPB": 35.21,
+        "cap_x": 26.5, "cnt_x": 16.6, "cpt_x": 38.0, "top": 72.4, "lags": "divider"},
+    2: {"XCNT": 31.84, "XCNB": 17.89, "XCPT": 16.40, "XCPB": 32.43,
+        "cap_x": 25.1, "cnt_x": 20.49, "cpt_x": 35.03, "top": 71.18, "lags": "beside"},
+    3: {"XCNT": 28.98, "XCNB": 22.21, "XCPT": 21.28, "XCPB": 29.45,
+        "cap_x": 25.1, "cnt_x": 24.81, "cpt_x": 32.05, "top": 71.18, "lags": "beside"},
+    4: {"XCNT": 26.46, "XCNB": 25.16, "XCPT": 24.58, "XCPB": 26.76,
+        "cap_x": 25.1, "cnt_x": 27.76, "cpt_x": 29.36, "top": 71.18, "lags": "beside"},
 }
 number = int(globals().get("channel", "1"))
 divider = DIVIDERS[number]
@@ -314,7 +316,7 @@ stack(xp_x, xp_y, "Metal1", "TopMetal1")
 rect("TopMetal1", xp_x - 0.82, xp_y - 0.82, CAP_X + 1.6, xp_y + 0.82)
 
 # Divider capacitors: yn row below, xp row top-aligned above, top plates on TopMetal1
-PLATE_TOP = 71.18
+TOP = divider["top"]
 plates = {}
 
 
@@ -326,26 +328,26 @@ def plate(name, x, y):
 
 
 cnb = plate("XCNB", 0.6, 0.6)                                          # XCNB yn vss
-cnt = plate("XCNT", cnb.right + divider["gap_n"], 0.6)                  # XCNT yn vdd
-cpb = plate("XCPB", 0.6, PLATE_TOP - divider["XCPB"])                   # XCPB xp vss
-xcpt_y = cpb.bottom if divider["lags"] == "divider" else PLATE_TOP - divider["XCPT"]
-cpt = plate("XCPT", cpb.right + divider["gap_p"], xcpt_y)               # XCPT xp vdd
+cnt = plate("XCNT", divider["cnt_x"], 0.6)                              # XCNT yn vdd
+cpb = plate("XCPB", 0.6, TOP - divider["XCPB"])                         # XCPB xp vss
+xcpt_y = cpb.bottom if divider["lags"] == "divider" else TOP - divider["XCPT"]
+cpt = plate("XCPT", divider["cpt_x"], xcpt_y)                           # XCPT xp vdd
 rect("TopMetal1", CAP_X + cnb.right - 0.87, 5.0, CAP_X + cnt.left + 1.2, 8.0)
 rect("TopMetal1", CAP_X + cpb.right - 0.68, cpt.bottom + 3.9, CAP_X + cpt.left + 1.4, cpt.bottom + 6.9)
 label("TopMetal1", CAP_X + 7.0, 7.0, "yn")
 label("TopMetal1", CAP_X + 17.0, 54.0, "xp")
 
 # Bottom plates: vss strip on the left, vdd from XCNT up through XCPT and along the top
-rect("Metal5", CAP_X - 1.5, 0.0, CAP_X, PLATE_TOP + 0.6)
+rect("Metal5", CAP_X - 1.5, 0.0, CAP_X, TOP + 0.6)
 stack(RING_RIGHT - 0.5, 0.5, "Metal1", "Metal5")
 rect("Metal5", RING_RIGHT - 0.7, 0.2, 25.2, 0.8)
 rect("Metal5", CAP_X + max(cnt.left, cpt.left) + 2.4, cnt.top + 0.38,
      CAP_X + min(cnt.right, cpt.right) + 0.6, cpt.bottom - 0.4)
-rect("Metal5", CAP_X + cpt.right - 4.2, cpt.top + 0.3, CAP_X + cpt.right + 0.6, 74.6)
-rect("Metal5", 0.2, 72.6, CAP_X + cpt.right + 0.6, 74.6)
-rect("Metal5", 0.2, 62.2, 1.6, 74.6)
+rect("Metal5", CAP_X + cpt.right - 4.2, cpt.top + 0.3, CAP_X + cpt.right + 0.6, TOP + 3.42)
+rect("Metal5", 0.2, TOP + 1.42, CAP_X + cpt.right + 0.6, TOP + 3.42)
+rect("Metal5", 0.2, 62.2, 1.6, TOP + 3.42)
 stack(0.9, 62.5, "Metal1", "Metal5")
-label("Metal5", 12.0, 73.6, "vdd")
+label("Metal5", 12.0, TOP + 2.42, "vdd")
 
 # Lag resistors side by side, 9 stripes of the PCell's l each
 RESISTOR = {"w": "0.5u", "l": "16.51u", "b": "8", "ps": "0.18u"}
@@ -370,7 +372,7 @@ else:
         place("rhigh", RESISTOR, x, res_y)
     low_y, high_y = res_y - 0.28, res_y + 18.07
     stack(rp_x + 0.25, low_y, "Metal1", "Metal5")                      # XRP vdd
-    rect("Metal5", rp_x + 0.05, low_y - 0.2, rp_x + 0.45, 73.0)
+    rect("Metal5", rp_x + 0.05, low_y - 0.2, rp_x + 0.45, TOP + 1.82)
     stack(rp_x + 5.69, high_y, "Metal1", "TopMetal1")                  # XRP xp
     rect("TopMetal1", rp_x + 4.87, high_y - 0.82, rp_x + 6.51, 69.22)
     rect("TopMetal1", rp_x + 4.87, 67.58, 22.6, 69.22)

@@ -125,15 +125,15 @@ overlaps the plate by 0.5 to 1 um.
 **Thin TopMetal1 slivers beside a MIM top plate.** The cmim PCell insets its
 TopMetal1 from the MIM edge by an amount that depends on the size (0.335 um at
 13.27 um, 0.03 um at 34.08 um, none at 12.6 and 34.02 um), so a lead drawn to
-the MIM edge left a sliver below the minimum width (TM1.a). Fix: the script
-reads the placed plate's TopMetal1 box and aligns each lead with it.
+the MIM edge left a sliver below the minimum width (TM1.a). Fix: each lead
+ends inside the plate's TopMetal1 rather than at the MIM edge.
 
 **Bent lag resistors failed LVS.** signoff counts a bent rhigh as
 (b + 1) l + b (2 w + ps), which gave 158.03 um against the schematic's
 straight 154 um, 2.6% apart. Fix: XRP and XRN of channel 1 are written with
 the PCell's own l=16.51u and b=8. The kit model's effective length is then
-154.01 um, so the resistance is unchanged within 0.01%. Channels 2 to 4 keep
-the straight form, which simulates the same.
+154.01 um, so the resistance is unchanged within 0.01%. Channels 2 to 4 use
+the same bent PCell and the same l and b in their schematics.
 
 **n-well taps joined only through the well.** LVS reported a PMOS source that
 reached its net only through the n-well. Fix: the ntap1 bars of each well are
@@ -141,6 +141,27 @@ joined on Metal1.
 
 **Salicide block spacing of the side-by-side resistors.** A 0.41 um gap
 between the two rhigh bodies broke Sal.b (0.42 um). Fix: 0.46 um.
+
+## Layout of channels 2 to 4 and recentring
+
+**Every extracted channel tripped 3.5 to 5.7% high.** With all four channels
+drawn by layout/tdc_ch.py and extracted, the trip bench at tt gave 1.035 to
+1.044 V, 1.261 to 1.262 V, 1.522 to 1.523 V and 1.850 V, against 1.003 to
+1.010 V, 1.221 V, 1.473 V and 1.791 V on the schematic. Cause: the wiring and
+the plate and gate capacitance on yn add to C_NB, so the model bench on the
+extraction read s_n of 0.852, 0.710, 0.589 and 0.489 against plate ratios of
+0.868, 0.723, 0.600 and 0.497. Fix: C_NT is raised and C_NB lowered by the
+trip excess of each channel (3.9, 5.1, 5.0 and 5.7%), with their sum kept near
+2 pF, in the schematic and in the layout table. The next trip run at tt gave
+1.000 to 1.001 V, 1.199 V, 1.447 to 1.460 V and 1.744 to 1.760 V.
+
+**PMOS backup 8 to 13% above the NMOS path.** On the same first extraction,
+V_on/s of the PMOS path in the model bench lay 7.8, 8.7, 10.5 and 12.8% above
+that of the NMOS path in channels 1 to 4, more than the 5% backup margin.
+Fix: C_PB is raised and C_PT lowered by that excess as well as by the NMOS
+path's. The model bench then gave 3.4, 4.6, 4.9 and 5.7%, and a second step
+on channel 1 alone (C_PT 7.84 to 8.97 um, C_PB 35.48 to 35.21 um) put its
+PMOS path 5.0% above, with the trip points unchanged (trip bench, tt).
 
 ## Sequencer and read benches
 
