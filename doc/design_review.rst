@@ -165,8 +165,11 @@ Review of the layout, model, sequencer bench and flow plan
        channel 2 returned to VSS was tried first and was not caught: the
        ``powerup`` bench at tt still gave code 0, because the bleeder lifts
        ``nout`` with vddf during the 10 us ramp. The slip that moves the model
-       types C_NB of channel 4 with channel 1's value, which raises s_n from
-       0.49 to 0.77 and lowers the trip point from 1.78 to 1.12 V at tt.
+       types C_NB of channel 4 with channel 1's value, which raises the plate
+       ratio s_n from 0.525 to 0.842 and lowers the trip point from 1.74 to
+       1.76 V to 1.09 V at tt. Since channels 3 and 4 are drawn, each circuit
+       fault types its slip into the schematic and into the layout script,
+       and rebuilds the layout.
      - Faults ``circuit_pulldown_gate`` (row ``vdd_pos_clear`` at every
        corner) and ``circuit_divider_share`` (row ``trip_ch4`` at every
        corner).

@@ -280,11 +280,14 @@ channel with no burst and fails `vdd_pos_clear`.
 
 **Divider slip in channel 4.** C_NB of channel 4 typed with channel 1's value
 (w=13.27u l=13.27u) raised s_n of channel 4 from 0.49 to 0.77 in the model
-bench and lowered the trip point of channel 4 to 1.12 V in the trip bench at
-tt (both on a patched copy), under the 1.3125 V limit of `trip_ch4`. The model
-followed within 0.6%. The fault run of `signoff run --only faults` put channel 4
-at 1.00 to 1.24 V over the three corners. This is the planted fault
-`circuit_divider_share`.
+bench and lowered the trip point of channel 4 to 1.12 V in the trip bench at tt
+(both on a patched copy), under the 1.3125 V limit of `trip_ch4`. The model
+followed within 0.6%. The fault run of `signoff run --only faults` put channel
+4 at 1.00 to 1.24 V over the three corners. This is the planted fault
+`circuit_divider_share`. Once channel 4 was drawn and recentred, the patch
+types the slip into the layout table too, with channel 1's recentred value
+(w=11.43u l=11.43u), and the trip bench at tt on a patched copy put channel 4
+at 1.09 V.
 
 ## Sequencer flow
 
