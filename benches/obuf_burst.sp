@@ -1,12 +1,13 @@
-Channel 1 read through the drawn code buffer, burst at 0.7 and 1.3 V on either rail with either first sign
-.include ip/tdc_rail.spice
-.include ip/tdc_lshift.spice
+Channel 1 read through the drawn code buffer, bursts at 0.7 and 1.3 V on either rail with either first sign
+.csparam channel=1
+.csparam nominal=1.0
+.csparam case_names=0
 .include ip/tdc_ch1.spice
-.include benches/ch1_board.inc
+.include benches/ch_burst.inc
 
-.control
-set bench_name = obuf_burst
-let case_names = 0
-.include benches/ch1_cases.inc
-.endc
+* One copy of channel 1 from its schematic for each board
+Xc1 vdd1 vddf1 0 rst1 por1 q1 tdc_ch1
+Xc2 vdd2 vddf2 0 rst2 por2 q2 tdc_ch1
+Xc3 vdd3 vddf3 0 rst3 por3 q3 tdc_ch1
+Xc4 vdd4 vddf4 0 rst4 por4 q4 tdc_ch1
 .end

@@ -134,11 +134,13 @@ Second review
      - The drawn channel gets one bench where the binding row needs four burst
        cases.
      - medium
-     - ``signoff/tdc_ch1.toml`` runs the bench ``ch1_burst``, which holds
-       channel 1 alone with the schematic rail, shifter and code buffer and
-       drives all four burst cases at 0.7 and 1.3 V at the pins.
-     - Rows ``ch1_vdd_pos_clear`` to ``ch1_vss_neg_set`` of
-       ``signoff/tdc_ch1.toml`` at every corner, on the extracted channel.
+     - ``signoff/tdc_ch1.toml`` to ``signoff/tdc_ch4.toml`` run the benches
+       ``ch1_burst`` to ``ch4_burst``, which share one board
+       (``benches/ch_burst.inc``). Each holds channel N alone with the
+       schematic rail, shifter and code buffer and drives all four burst cases
+       at 0.7 and 1.3 times its nominal trip point at the pins.
+     - Rows ``chN_vdd_pos_clear`` to ``chN_vss_neg_set`` of
+       ``signoff/tdc_chN.toml`` at every corner, on the extracted channel.
 
 Review of the layout, model, sequencer bench and flow plan
 ----------------------------------------------------------
@@ -163,8 +165,11 @@ Review of the layout, model, sequencer bench and flow plan
        channel 2 returned to VSS was tried first and was not caught: the
        ``powerup`` bench at tt still gave code 0, because the bleeder lifts
        ``nout`` with vddf during the 10 us ramp. The slip that moves the model
-       types C_NB of channel 4 with channel 1's value, which raises s_n from
-       0.49 to 0.77 and lowers the trip point from 1.78 to 1.12 V at tt.
+       types C_NB of channel 4 with channel 1's value, which raises the plate
+       ratio s_n from 0.525 to 0.842 and lowers the trip point from 1.74 to
+       1.76 V to 1.09 V at tt. Since channels 3 and 4 are drawn, each circuit
+       fault types its slip into the schematic and into the layout script,
+       and rebuilds the layout.
      - Faults ``circuit_pulldown_gate`` (row ``vdd_pos_clear`` at every
        corner) and ``circuit_divider_share`` (row ``trip_ch4`` at every
        corner).
@@ -192,12 +197,12 @@ Review of the layout, model, sequencer bench and flow plan
        probed in the extracted netlist.
      - medium
      - Every MIM of the four channels lists its top plate first (``XCNT yn
-       vdd``, ``XCPT xp vdd``, ``XCNU nout vddf``). The layout of channel 1
-       draws them so and labels ``qa``, ``q``, ``nout``, ``gdn``, ``yn``,
+       vdd``, ``XCPT xp vdd``, ``XCNU nout vddf``). The layout of every
+       channel (``layout/tdc_ch.py``) draws them so and labels ``qa``, ``q``, ``nout``, ``gdn``, ``yn``,
        ``xp``, ``pm``, ``np`` and ``bm`` in the top cell.
-     - ``lvs`` of ``signoff/tdc_ch1.toml``, and every bench of
-       ``signoff/esd_tdc.toml``, which probe these nets on the extracted
-       channel.
+     - ``lvs`` of ``signoff/tdc_ch1.toml`` to ``signoff/tdc_ch4.toml``, and
+       every bench of ``signoff/esd_tdc.toml``, which probe these nets on the
+       extracted channels.
    * - T4
      - The stock flow's metrics give one slack for both corners and no
        derate.
