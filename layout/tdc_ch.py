@@ -317,14 +317,13 @@ rect("TopMetal1", xp_x - 0.82, xp_y - 0.82, CAP_X + 1.6, xp_y + 0.82)
 
 # Divider capacitors: yn row below, xp row top-aligned above, top plates on TopMetal1
 TOP = divider["top"]
-plates = {}
 
 
 def plate(name, x, y):
+    """Place a divider MIM at x, y from the divider area; return its box there."""
     size = divider[name]
     place("cmim", {"w": "%gu" % size, "l": "%gu" % size}, CAP_X + x, y)
-    plates[name] = pya.DBox(x, y, x + size, y + size)
-    return plates[name]
+    return pya.DBox(x, y, x + size, y + size)
 
 
 cnb = plate("XCNB", 0.6, 0.6)                                          # XCNB yn vss
