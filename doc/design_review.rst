@@ -266,7 +266,12 @@ Review of the plan for the drawn blocks and the macro
        ``build = "make layout"``, so LVS still matches and the named row
        fails on the rebuilt, re-extracted channel.
      - The faults check of ``signoff/esd_tdc.toml``
-       (``circuit_pulldown_gate``, ``circuit_divider_share``).
+       (``circuit_pulldown_gate``, ``circuit_divider_share``). Run once on
+       the drawn channels before it was relied on (``signoff run
+       signoff/esd_tdc.toml --only faults``): the pull-down slip set channel
+       3 at 0.7 times its trip point at every corner, and the share slip put
+       channel 4 at 0.98 to 1.20 V, below its 1.3125 V limit. Under each
+       slip the rebuilt channel still passed DRC and LVS.
    * - L3
      - The CI budget rested on one clean-clone run, and nine configurations
        run one after another.
@@ -284,7 +289,8 @@ Review of the plan for the drawn blocks and the macro
      - Open until the self-test is built. It will drive each tap node
        directly through a small switch for much less than the lag, which
        reopens each channel's layout and recentring.
-     - Pending, with the self-test's own rows when it is built.
+     - Pending (``self_test`` in ``signoff/pending``), with the self-test's
+       own rows when it is built.
    * - L5
      - Straps on TopMetal2 fall outside a LEF that covers Metal1 to
        TopMetal1, and LU.b goes unmeasured outside channel 1.

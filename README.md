@@ -15,8 +15,9 @@ does the same about 5% higher, as a backup. Either one pulls down one side of a
 latch on vddf, a rail filtered from VDD so that the latch rides through the
 troughs of the burst. The PMOS path is cascoded and the NMOS path runs on vddf,
 so no device sees more than about 4.2 V from drain to source in the largest
-burst. Channel 1 is drawn from the kit's PCells, and every bench runs it from
-its extracted layout.
+burst. Every analog leaf is drawn from the kit's PCells by a short script of
+its own, and every bench of the IP runs the seven leaves from their extracted
+layouts, with the wires between them still estimated at the top level.
 
 ## Block diagram
 
@@ -34,12 +35,13 @@ its extracted layout.
 
 | Block | File | Ports | Contents |
 | --- | --- | --- | --- |
-| esd_tdc | ip/esd_tdc.spice | VDD VSS VDDL CLR CODE1 CODE2 CODE3 CODE4 | top level, instances and the estimated wires to channel 1 |
+| esd_tdc | ip/esd_tdc.spice | VDD VSS VDDL CLR CODE1 CODE2 CODE3 CODE4 | top level, instances and the estimated wires between blocks |
 | tdc_rail | ip/tdc_rail.spice | vdd vss vddf | 120 kOhm rhigh and 1 pF cmim, the filtered rail |
 | tdc_ch1 to tdc_ch4 | ip/tdc_chN.spice | vdd vddf vss rst por q | dividers and lags, two sensing paths, latch, reset, power-on clear |
-| tdc_ch1, drawn | layout/tdc_ch1.py | the same, labelled on metal | channel 1 placed from the kit's PCells, about 78 by 75 um |
+| tdc_ch1 to tdc_ch4, drawn | layout/tdc_ch.py | the same, labelled on metal | channel N from a table of its divider plates, about 78 by 75 um |
 | tdc_lshift | ip/tdc_lshift.spice | vddf vddl vss clr rst por | clear shifter with a 100 ns glitch filter, power-on hold |
 | tdc_obuf | ip/tdc_obuf.spice | vddl vss a y | two inverters on VDDL |
+| tdc_rail, tdc_lshift, tdc_obuf, drawn | layout/tdc_rail.py, tdc_lshift.py, tdc_obuf.py | the same, labelled on metal | one short script a cell |
 | tdc_seq | rtl/tdc_seq.sv | clk rst_n code_raw[3:0] clear_req clear_code[3:0] clr code[3:0] event_flag busy | synchroniser, bubble fill, checked clear |
 
 | Pin | Direction | Level | Function |
@@ -174,9 +176,11 @@ scripts, and the layout rule script):
 
     make test
 
-`make layout` draws channel 1 into build/gds/tdc_ch1.gds, `make rules` checks
-LU.b and the wide-metal spacing on it, and `make layout-png` redraws the
-picture. `make flow` takes the sequencer through the stock OpenROAD flow
+`make layout` draws the seven analog leaves into build/gds/ (tdc_ch1.gds to
+tdc_ch4.gds, tdc_rail.gds, tdc_lshift.gds and tdc_obuf.gds), `make rules`
+checks LU.b and the wide-metal spacing on each, `make layout-png` redraws the
+picture of channel 1 and `make layout-sheet` the sheet of every leaf.
+`make flow` takes the sequencer through the stock OpenROAD flow
 (`FLOW_HOME`, default /opt/orfs/flow). Outside CI, on JOBS cores (default 4),
 `make crossings` and `make mismatch` run the crossings and the 100 mismatch
 samples, `make transfer` runs the model bench at three corners and the model's
@@ -188,12 +192,14 @@ with ngspice 45 (with d_cosim and its Icarus shim), Icarus Verilog, Yosys with
 its slang front end, OpenROAD with OpenROAD-flow-scripts, the IHP SG13G2 kit
 under `$PDK_ROOT`, KLayout with the kit's PCells, and the Python klayout
 module. `signoff run signoff/esd_tdc.toml` runs every bench at every corner
-and the trip rows with 10 mismatch samples. `signoff run signoff/tdc_ch1.toml`
-checks the drawn channel (DRC, LVS, extraction and its burst rows at every
-corner). Only SIGNOFF PASS, its last line, is signed off. While rows stand in
+and the trip rows with 10 mismatch samples. Each drawn leaf has a configuration of its own
+(signoff/tdc_ch1.toml to tdc_ch4.toml, tdc_rail.toml, tdc_lshift.toml and
+tdc_obuf.toml), which checks DRC, LVS and extraction and runs the leaf's locked
+rows at every corner with that leaf alone drawn. Only SIGNOFF PASS, its last line, is signed off. While rows stand in
 `signoff/pending`, the run ends with SIGNOFF OPEN. `.ci/run` installs what it
-needs, runs the tests and the sign-off, and prints the pending list and the
-time spent.
+needs, runs the tests, runs the sign-off of every configuration side by side
+(up to four at once), prints each log and verdict in order, and ends with the
+pending list and the CPU and wall time spent.
 
 ## Documents
 
