@@ -11,15 +11,74 @@ transistors with cold, low supply and wcs passives (ss_cold) and fast
 transistors with hot, high supply and bcs passives (ff_hot). The specification's
 ranges also allow the four crossings below, which CI does not run.
 
-Every figure on this page comes from the schematic, with junction areas and
-estimated wire loads, as `signoff sim` reports it ("met on the schematic"). The
-runs were made on the netlists of commit 4fd42c4, before channel 1 was drawn.
-Since then the sign-off runs channel 1 from its extracted layout, which moves
-its trip points up by 2 to 5% (README), and `make crossings` and `make mismatch`
-now do the same, so a rerun will differ from these tables by that much in
-channel 1.
+Two records are kept. The first two sections below come from the runs on commit
+371e6b1, in which every analog leaf (the four channels, the rail, the shifter
+and the code buffer) runs from its extracted layout (Magic, capacitance only)
+and the wires between leaves are the estimated loads of ip/esd_tdc.spice.
+`signoff sim` labels these rows "met on the schematic", but its run notes list
+the seven leaves as extracted. The later sections keep the first record, made
+on the schematic netlists of commit 4fd42c4 before any leaf was drawn, with
+junction areas and estimated wire loads. Between the two, every channel was
+drawn and its divider recentred on its extraction (doc/failures.md).
 
-## Crossings
+## Crossings on the extracted leaves
+
+`make crossings JOBS=2` ran the same four crossings and nine benches as the
+first record (table of crossings below) on commit 371e6b1. Every row that
+these benches feed was met at every crossing but one. At crossing B the
+`quiescent` row (0.2 uA, specified at tt only) read 0.636 to 0.666 uA, almost
+all of it the leakage of the synthesised sequencer on VDDL with fast
+transistors at 85 C. `signoff sim` judges every row at a crossing whatever the
+row's corners, so `make crossings` ends with "FAILED: fast_hot_low". The figure
+meets the 2 uA stretch row, which is specified at fast, 3.6 V and 85 C, and no
+row of the specification applies the 0.2 uA limit there. The miss is listed
+here and the design is unchanged.
+
+| Figure | Limit | A | B | C | D |
+| --- | --- | --- | --- | --- | --- |
+| trip point, channel 1 (V) | 0.75 to 1.25 | 1.103 to 1.104 | 0.880 to 0.881 | 0.949 | 1.034 to 1.035 |
+| trip point, channel 2 (V) | 0.90 to 1.50 | 1.312 to 1.313 | 1.056 | 1.138 | 1.240 |
+| trip point, channel 3 (V) | 1.0875 to 1.8125 | 1.596 | 1.274 | 1.372 to 1.373 | 1.497 to 1.509 |
+| trip point, channel 4 (V) | 1.3125 to 2.1875 | 1.924 | 1.535 to 1.536 | 1.654 | 1.804 to 1.819 |
+| set at 0.7 times, four burst benches, every channel | 0 | 0 | 0 | 0 | 0 |
+| set at 1.3 times, four burst benches, every channel | 1 | 1 | 1 | 1 | 1 |
+| peak drain-source voltage at 2.275 V, worst bench (V) | 5.3 | 4.27 | 3.89 | 4.15 | 4.01 |
+| power-up code, ramp from 0 V | 0 | 0 | 0 | 0 | 0 |
+| power-up code, after gating off a set state | 0 | 0 | 0 | 0 | 0 |
+| channel 1 set by a 1.3 V burst, 5 us after clear | 1 | 1 | 1 | 1 | 1 |
+| correct reads, read_clear | 4 | 4 | 4 | 4 | 4 |
+| quiescent current, clear and set (uA) | 0.2 at tt only | 0.0023 to 0.0024 | 0.636 to 0.666 | 0.037 to 0.038 | 0.012 |
+
+Crossing A gives the highest trip point (channel 4 at 1.924 V, 9.9% above
+nominal) and crossing B the lowest (channel 1 at 0.880 V, 12.0% below), so
+every trip point keeps at least 0.12 V from its limits. The quiescent figure
+rose from the first record's because the quiescent bench now holds the
+synthesised sequencer on VDDL.
+
+## Mismatch on the extracted leaves
+
+`make mismatch JOBS=4` ran the trip bench with 100 mismatch samples at tt on
+commit 371e6b1, and `scripts/trip_stats.py` summarised the samples. Every
+sample met every trip row. The nominal run gave 1.0005 to 1.0006 V, 1.1993 to
+1.1995 V, 1.4472 to 1.4599 V and 1.7445 to 1.7598 V.
+
+| Channel | Burst | Samples | Mean (V) | Sigma (mV) | Lowest (V) | Highest (V) |
+| --- | --- | --- | --- | --- | --- | --- |
+| 1 | positive-first | 100 | 1.0005 | 3.24 | 0.9921 | 1.0095 |
+| 1 | negative-first | 100 | 0.9995 | 3.57 | 0.9919 | 1.0092 |
+| 2 | positive-first | 100 | 1.1989 | 3.20 | 1.1892 | 1.2100 |
+| 2 | negative-first | 100 | 1.1977 | 4.12 | 1.1889 | 1.2098 |
+| 3 | positive-first | 100 | 1.4547 | 6.74 | 1.4348 | 1.4720 |
+| 3 | negative-first | 100 | 1.4525 | 6.41 | 1.4346 | 1.4599 |
+| 4 | positive-first | 100 | 1.7531 | 8.75 | 1.7296 | 1.7749 |
+| 4 | negative-first | 100 | 1.7500 | 8.42 | 1.7292 | 1.7746 |
+
+As in the first record, each figure is the midpoint of a bisection step of
+0.86% of nominal, so read the sigma as an upper bound. The 101 runs took
+12,172 s of CPU (12,147 user, 26 system), about 120 s a run, and 51 min 39 s
+of wall time on four cores, beside the crossings.
+
+## Crossings on the schematic (commit 4fd42c4)
 
 | Crossing | Transistors | Passives | Temperature | VDD | VDDL | Command | Folder under build/crossings |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -67,7 +126,7 @@ trip point keeps at least 0.12 V from its limits.
 The quiescent figures at the crossings are printed for information, since the
 0.2 uA row is specified at tt and the 2 uA stretch row at ff_hot.
 
-## Mismatch
+## Mismatch on the schematic (commit 4fd42c4)
 
 The trip bench ran with 100 mismatch samples at tt, from
 `signoff sim signoff/esd_tdc.toml trip --corner tt --samples 100 -j 2`, and
@@ -176,8 +235,9 @@ crossing, with its own folder under build/crossings/ for its decks and logs,
 and collects the output in build/crossings.log. It ends with "every crossing
 passed", or fails and names the crossings that did not. Because each call has
 its own `--out`, its spec/ tables land in its own folder, and calls never share
-a run folder. JOBS sets the cores (default 4). The last run took 889 s of CPU
-and 8 min 47 s of wall time on two cores.
+a run folder. JOBS sets the cores (default 4). The run on the schematic took
+889 s of CPU and 8 min 47 s of wall time on two cores. The run on the extracted
+leaves was not timed.
 
 You rerun the mismatch with `make mismatch`. It runs
 `signoff sim signoff/esd_tdc.toml trip --corner tt --samples 100 -j JOBS`
