@@ -62,9 +62,11 @@ clear therefore leaves `event_flag` high for another read. The flag is named
 The datasheet (doc/datasheet.md) is the user guide, with the read-and-clear
 sequence, the electrical tables and the curves. Every figure below comes from
 the `signoff run` of each configuration that `.ci/run` made on a clean clone of
-commit ebb20b7, unless the row names another run. Channel 1 runs from its
-extracted layout (Magic, capacitance only) in every bench. The other blocks are
-simulated from the schematic, with junction areas and estimated wire loads.
+commit ee95f87, unless the row names another run. Every analog leaf (the four
+channels, the rail, the shifter and the code buffers) runs from its extracted
+layout (Magic, capacitance only) in every bench, and the wires between leaves
+are estimated loads in ip/esd_tdc.spice. signoff's table calls these rows "met
+on the schematic", while its run notes list the seven leaves as extracted.
 Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, wcs passives) and ff_hot
 (3.6 V, 85 C, bcs passives). A trip point is the largest rise of VDD minus VSS
 at the pins at which the channel sets, found by seven bisection steps (0.86% of
@@ -73,95 +75,149 @@ with a range gives the lower and the higher of the two.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
-| trip point, channel 1, extracted (V) | 0.75 to 1.25 | 1.035 to 1.044 | 1.138 | 0.924 |
-| trip point, channel 1, schematic (V), from `signoff sim signoff/esd_tdc.toml trip --schematic` on commit 023fdc9 | 0.75 to 1.25 | 1.003 to 1.010 | 1.106 to 1.113 | 0.881 to 0.883 |
-| trip point, channel 2 (V) | 0.90 to 1.50 | 1.221 | 1.344 | 1.077 |
-| trip point, channel 3 (V) | 1.0875 to 1.8125 | 1.473 | 1.622 | 1.300 |
-| trip point, channel 4 (V) | 1.3125 to 2.1875 | 1.791 | 1.956 | 1.581 to 1.582 |
+| trip point, channel 1 (V) | 0.75 to 1.25 | 1.001 | 1.095 | 0.889 |
+| trip point, channel 2 (V) | 0.90 to 1.50 | 1.199 | 1.302 to 1.303 | 1.066 |
+| trip point, channel 3 (V) | 1.0875 to 1.8125 | 1.447 to 1.460 | 1.584 | 1.298 |
+| trip point, channel 4 (V) | 1.3125 to 2.1875 | 1.745 to 1.760 | 1.895 | 1.565 to 1.580 |
+| trip points under 10 mismatch samples, channels 1 to 4 (V) | as above | 0.992 to 1.001, 1.189 to 1.200, 1.447 to 1.460, 1.729 to 1.760 | not run | not run |
 | set at 0.7 times, four burst benches, every channel | 0 | 0 | 0 | 0 |
 | set at 1.3 times, four burst benches, every channel | 1 | 1 | 1 | 1 |
-| drawn channel 1 alone, set at 0.7 V, four burst cases (`signoff/tdc_ch1.toml`) | 0 | 0 | 0 | 0 |
-| drawn channel 1 alone, set at 1.3 V, four burst cases (`signoff/tdc_ch1.toml`) | 1 | 1 | 1 | 1 |
-| peak drain-source voltage at 2.275 V, worst bench (V) | 5.3 (project row) | 3.97 | 3.93 | 4.17 |
-| peak gate-source voltage at 2.275 V, worst bench (V) | none | 5.56 | 5.25 | 5.86 |
-| peak gate-drain voltage at 2.275 V, worst bench (V) | none | 5.55 | 5.24 | 5.85 |
+| each drawn channel alone, set at 0.7 times, four burst cases (`signoff/tdc_chN.toml`) | 0 | 0 | 0 | 0 |
+| each drawn channel alone, set at 1.3 times, four burst cases (`signoff/tdc_chN.toml`) | 1 | 1 | 1 | 1 |
+| power-up code with the drawn rail alone (`signoff/tdc_rail.toml`) | 0 | 0 | 0 | 0 |
+| channel 1 set 5 us after a clear through the drawn shifter alone (`signoff/tdc_lshift.toml`) | 1 | 1 | 1 | 1 |
+| CODE1 through the drawn buffer alone, 0.7 and 1.3 V, four burst cases (`signoff/tdc_obuf.toml`) | 0 and 1 | 0 and 1 | 0 and 1 | 0 and 1 |
+| peak drain-source voltage at 2.275 V, worst bench (V) | 5.3 (project row) | 4.00 | 3.96 | 4.19 |
+| peak gate-source voltage at 2.275 V, worst bench (V) | none | 5.56 | 5.26 | 5.86 |
+| peak gate-drain voltage at 2.275 V, worst bench (V) | none | 5.56 | 5.26 | 5.86 |
 | power-up code, ramp from 0 V | 0 | 0 | 0 | 0 |
 | power-up code, after gating off a set state | 0 (project row) | 0 | 0 | 0 |
 | channel 1 set 1.3 V burst, 5 us after clear | 1 | 1 | 1 | 1 |
 | quiescent current with the sequencer, clear and set (uA) | 0.2 at tt, 2 at ff_hot | 0.0147 to 0.0152 | not run | 0.780 to 0.815 |
 | correct reads, read_clear | 4 | 4 | 4 | 4 |
 | correct reads, code_ladder | 20 at tt | 20 | not run | not run |
-| model trip error against the transistors (%) | 10 at tt | 1.113 | 0.84, from `make transfer` on commit f4bdd2b | 2.18, from `make transfer` on commit f4bdd2b |
+| model trip error against the transistors (%) | 10 at tt | 1.50 | not run on this commit | not run on this commit |
 | sequencer bench failures, in 175 checks (Icarus, model) | 0, at least 64 checks | 0 | no corner | no corner |
 | unknown outputs after reset (Icarus) | 0 | 0 | no corner | no corner |
-| setup slack, slow and fast libraries (ns) | 0 or more | 14.54 and 15.38 | | |
-| hold slack, slow and fast libraries (ns) | 0 or more | 0.268 and 0.113 | | |
+| setup slack, slow and fast libraries (ns) | 0 or more | 14.47 and 15.35 | | |
+| hold slack, slow and fast libraries (ns) | 0 or more | 0.269 and 0.113 | | |
 | derate read back from the final constraints (%) | 5 or more | 5 | | |
 | routing violations | 0 | 0 | | |
 
 The flow rows come from the routed sequencer, timed at the kit's slow
 (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell libraries, so they sit
-in the tt column only as the row's place in the table.
+in the tt column only as the row's place in the table. The flow now runs on
+the platform's own tracks and layer adjustment, which route clean with the
+slack above. The model bench measured its figures at ss_cold and ff_hot
+(0.84 and 2.18%) with `make transfer` on commit f4bdd2b, before the leaves were
+drawn and recentred, and was not run there again.
 
-Extraction moves channel 1 up by 2.3% at ss_cold, about 3% at tt and 4.8% at
-ff_hot. About 10 fF from yn to VSS (the plates, the lead to XRN and the gate of
-XMNS) lowers the share by about 0.5%, and the rest comes from the wiring of the
-sensing path. Channel 1 is not recentred yet. Its extracted corners lie at
--7.6% and +13.8% of nominal, against -11.8% and +11.3% on the schematic, so
-the worst margin to the 25% rows fell from 13.2% to 11.2% of nominal. A share
-raised by about 3.5% would put both corners about 10 to 11% from nominal. The
-other channels move by one bisection step at most, since they stay schematic.
+### Trip points, schematic and extraction
 
-Under 10 mismatch samples at tt, the trip points lie within 1.035 to 1.044 V
-(channel 1 extracted), 1.210 to 1.221 V, 1.461 to 1.473 V and 1.776 to 1.791 V,
-so the spread is about one bisection step. The 100-sample run of
-`make mismatch` on the schematic (doc/corners.md) gave a sigma of 6.4 mV or
-less in every channel, and the crossings of slow and fast transistors with the
-other extremes of passives, supply and temperature (`make crossings`, also on
-the schematic) met every row.
+Every channel was drawn, extracted and then recentred on its extraction. The
+wiring and the plates on yn add capacitance below the tap, so before
+recentring the extracted channels tripped 3.5 to 5.7% above nominal at tt.
+Each C_NT was raised and each C_NB lowered by that excess, in the schematic and
+in the layout table, and the PMOS divider moved with it so that the PMOS path
+stays about 5% above the NMOS path (5.0, 4.6, 4.9 and 5.7% in the model bench
+at tt, from V_on/s of each path). The schematic therefore now trips 2.5 to
+3.6% low. The extracted figures come from the CI run, the schematic ones from
+`signoff sim signoff/esd_tdc.toml trip --schematic` on the same netlists
+(commit 57578dd at tt, commit 371e6b1 at ss_cold and ff_hot).
+
+| Trip point (V) | Limit | tt, schematic | tt, extracted | ss_cold, schematic | ss_cold, extracted | ff_hot, schematic | ff_hot, extracted |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| channel 1 | 0.75 to 1.25 | 0.975 to 0.976 | 1.001 | 1.070 | 1.095 | 0.855 | 0.889 |
+| channel 2 | 0.90 to 1.50 | 1.159 | 1.199 | 1.272 | 1.302 to 1.303 | 1.015 | 1.066 |
+| channel 3 | 1.0875 to 1.8125 | 1.399 | 1.447 to 1.460 | 1.536 | 1.584 | 1.225 to 1.237 | 1.298 |
+| channel 4 | 1.3125 to 2.1875 | 1.686 to 1.687 | 1.745 to 1.760 | 1.851 to 1.852 | 1.895 | 1.477 to 1.492 | 1.565 to 1.580 |
+
+At tt each extracted trip point lies within 1% of nominal for both
+polarities. At the extremes the extracted corners lie at -11.2% (channel 2,
+ff_hot) and +9.5% (channel 1, ss_cold) of nominal, so the worst margin to the
+25% rows is 13.8% of nominal.
+
+The 100-sample run of `make mismatch` and the crossings of `make crossings`
+were run again on the extracted leaves (doc/corners.md, commit 371e6b1). The
+mismatch sigma is 8.8 mV or less in every channel, and every sample met every
+trip row. Every row was met at every crossing except the 0.2 uA quiescent row,
+which is specified at tt only and which `signoff sim` also judges at the
+crossing of fast transistors, 85 C and 3.0 V. There the sequencer's leakage on
+VDDL gives 0.64 to 0.67 uA, under the 2 uA stretch row.
+
+### Drawn leaves
+
+| Leaf | Script | Size (um) | Area (um2) | Extracted wiring (fF) | DRC errors | LVS | LU.b, farthest N+ from a tie (um) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tdc_ch1 | layout/tdc_ch.py | 78.41 by 75.85 | 5,947 | 157.1 | 0 | match | 4.4 |
+| tdc_ch2 | layout/tdc_ch.py | 78.06 by 74.63 | 5,826 | 162.5 | 0 | match | 4.4 |
+| tdc_ch3 | layout/tdc_ch.py | 79.52 by 74.63 | 5,935 | 163.1 | 0 | match | 4.4 |
+| tdc_ch4 | layout/tdc_ch.py | 79.95 by 74.63 | 5,967 | 164.3 | 0 | match | 4.4 |
+| tdc_rail | layout/tdc_rail.py | 31.46 by 28.63 | 901 | 10.3 | 0 | match | no N+ |
+| tdc_lshift | layout/tdc_lshift.py | 65.83 by 20.26 | 1,334 | 66.9 | 0 | match | 4.9 |
+| tdc_obuf | layout/tdc_obuf.py | 5.48 by 7.57 | 41 | 2.0 | 0 | match | 1.5 |
+
+The figures come from the configurations signoff/tdc_ch1.toml to tdc_obuf.toml
+and from `make rules` in the same CI run. With four buffers the leaves hold
+26,075 um2, against a macro budget of 30,000 um2, almost all of it MIM. Each
+channel draws its four divider plates from a table, with the two capacitors
+of each divider side by side, the taps on the top plates and the two bent lag
+resistors side by side. Channel 1 keeps its resistors between the plates,
+while channels 2 to 4, whose plates fill the divider area, place them beside
+the transistors. The shifter's cross-coupled pair is placed mirrored, except
+where a and ab cross on two Metal3 tracks (extracted, a carries 6.2 fF of
+wiring and ab 4.6 fF, mostly a's lead to the glitch filter). `make rules`
+measures LU.b and the wide-metal spacing rules on every leaf, because the
+kit's DRC deck as run here checks neither LU.b nor the wide-metal rules of
+Metal2 to Metal5. No wide-line space is below its rule.
+
+![Drawn leaves](doc/leaves_layout.png)
+
+### Other results
 
 The quiescent bench holds the sequencer as the kit's standard cells, synthesised
 at build time by Yosys and typed out as SPICE by scripts/netlist_spice.py, with
 the clock stopped. Almost all of the 0.015 uA at tt is the leakage of those
 cells on VDDL. The analog part draws 8.8 pA from VDD (`make plots` on commit
-b999afb). The quiescent deck sets abstol to 10 fA, so its figure is resolved
-rather than bounded by the solver's default of 1 pA (doc/corners.md).
+b999afb, channel 1 extracted and the rest schematic). The quiescent deck sets
+abstol to 10 fA, so its figure is resolved rather than bounded by the solver's
+default of 1 pA (doc/corners.md).
 
-The largest drain-source voltage is 4.17 V, across the inverter PMOS XMIP of
+The largest drain-source voltage is 4.19 V, across the inverter PMOS XMIP of
 channel 1 at ff_hot. The gate oxide sees more. The PMOS cascode XMPC has its
 gate on VSS, and when the PMOS path fires, its source and drain follow VDD. A
 2.275 V burst on 3.6 V at ff_hot then puts 5.86 V from its gate to its source
-and 5.85 V to its drain in channel 1 (5.72 V in channel 2 and 5.05 V in
-channel 3). The sensing NMOS XMNS of channel 1 sees 5.60 V from gate to drain
-in a negative-first burst, because its gate swings below VSS while nout sits
-near vddf. Every burst bench prints these peaks for every MOS, with the worst
-device, and no row judges the gate figures. Every 3.3 V gate on the chip sees
-the same rail peak, which the chip's rail clamp bounds.
+and to its drain in channel 1. Every burst bench prints these peaks for every
+MOS, with the worst device, and no row judges the gate figures. Every 3.3 V
+gate on the chip sees the same rail peak, which the chip's rail clamp bounds.
 
 The real-number model (rtl/esd_tdc_model.sv, doc/model.md) takes every
 parameter from block runs on the transistors at the corner, in the command
-bench `model`. Its trip point does not move with burst frequency or decay,
-while the transistors trip 7.6% lower at 125 MHz and 4.4% higher at 500 MHz
-than at 250 MHz (channel 1, tt). The datasheet shows both.
+bench `model`. Its defaults are the tt figures of that bench (clear delay
+147.2 ns, power-on level 0.978 V, from `make transfer` on commit f4bdd2b), so
+the logic bench runs on them. Its trip point does not move with burst
+frequency or decay, while the transistors trip 7.6% lower at 125 MHz and 4.4%
+higher at 500 MHz than at 250 MHz (channel 1, tt, commit b999afb, before
+recentring). The datasheet shows both.
 
-The drawn channel passes the kit's DRC and LVS, with an area of 5,802 um2 and
-158 fF of extracted wiring capacitance. `make rules` measures LU.b and the
-wide-metal spacing rules on it, because the kit's DRC deck as run here checks
-neither LU.b nor the wide-metal rules of Metal2 to Metal5. The farthest N+ area
-lies 4.4 um from a substrate tie, and no wide-line space is below its rule.
+Four planted faults are caught in CI. The gate of XMDN in channel 3 taken from
+nout instead of gdn, typed into the schematic and into the layout script, sets
+channel 3 at 0.7 times its trip point and fails `vdd_pos_clear`. Channel 4's
+C_NB typed with channel 1's value, also in both views, raises its share from
+0.52 to 0.82 in the model bench and fails `trip_ch4`. The sequencer's clear
+taken without the clear_code comparison fails `logic_bench`. The divider tap
+of channel 1 landed on a bottom plate in the layout script fails `lvs`. Both
+circuit faults rebuild the layout (`make layout`) and still pass DRC and LVS
+on the rebuilt channel, so the row and not LVS catches them.
 
-Four planted faults are caught in CI. The gate of a pull-down taken from the
-wrong node in channel 3 fails `vdd_pos_clear`. Channel 4's C_NB typed with
-channel 1's value raises its share from 0.49 to 0.77 in the model bench and
-fails `trip_ch4`. The sequencer's clear taken without the clear_code comparison
-fails `logic_bench`. The divider tap of channel 1 landed on a bottom plate in
-the layout script fails `lvs`.
-
-The whole CI run took 48.1 minutes of CPU (47.5 user, 0.7 system) and 627 s
-of wall time on 8 cores. `signoff/pending` is empty, and both configurations
-end with SIGNOFF PASS.
-
-![Layout of channel 1](doc/tdc_ch1_layout.png)
+`.ci/run` runs the eight configurations side by side, up to four at once. The
+whole run took 70.4 minutes of CPU (69.2 user, 1.2 system) and 971 s of wall
+time on 8 cores. signoff/esd_tdc.toml took 547 s for its 36 rows and 224 s
+for its three faults, and each leaf's configuration 20 to 68 s. Every
+configuration ends with SIGNOFF PASS. `signoff/pending` holds only the parts
+not built yet: the macro (its layout, LEF and configuration, with the locked
+file esd_tdc_macro.limits.toml waiting for it), its layout fault, and the
+self-test.
 
 ## Use
 

@@ -108,17 +108,17 @@ is the largest rise of VDD minus VSS at the pins, above its DC value, at which
 the channel sets, for a damped sine of 250 MHz with a 20 ns decay on VDD
 through 5 Ohm. The trip bench bisects it in 7 steps (0.86% of nominal each)
 for a burst whose first peak rises and one whose first peak dips, and each cell
-gives the lower and the higher of the two. Channel 1 runs from its extracted
-layout in every bench, and the other blocks from the schematic with junction
-areas and estimated wire loads.
+gives the lower and the higher of the two. Every analog leaf runs from its
+extracted layout in every bench, and the wires between leaves are estimated
+loads.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
-| trip point, channel 1 (V) | 0.75 to 1.25 | 1.035 to 1.044 | 1.138 | 0.924 |
-| trip point, channel 2 (V) | 0.90 to 1.50 | 1.221 | 1.344 | 1.077 |
-| trip point, channel 3 (V) | 1.0875 to 1.8125 | 1.473 | 1.622 | 1.300 |
-| trip point, channel 4 (V) | 1.3125 to 2.1875 | 1.791 | 1.956 | 1.581 to 1.582 |
-| trip points under 10 mismatch samples, channels 1 to 4 (V) | as above | 1.035 to 1.044, 1.210 to 1.221, 1.461 to 1.473, 1.776 to 1.791 | not run | not run |
+| trip point, channel 1 (V) | 0.75 to 1.25 | 1.001 | 1.095 | 0.889 |
+| trip point, channel 2 (V) | 0.90 to 1.50 | 1.199 | 1.302 to 1.303 | 1.066 |
+| trip point, channel 3 (V) | 1.0875 to 1.8125 | 1.447 to 1.460 | 1.584 | 1.298 |
+| trip point, channel 4 (V) | 1.3125 to 2.1875 | 1.745 to 1.760 | 1.895 | 1.565 to 1.580 |
+| trip points under 10 mismatch samples, channels 1 to 4 (V) | as above | 0.992 to 1.001, 1.189 to 1.200, 1.447 to 1.460, 1.729 to 1.760 | not run | not run |
 | channels set by a burst at 0.7 times nominal, four burst cases | none | none | none | none |
 | channels set by a burst at 1.3 times nominal, four burst cases | every one | every one | every one | every one |
 | code after a 10 us ramp of VDD and 10 us of ripple | 0000 | 0000 | 0000 | 0000 |
@@ -127,16 +127,17 @@ areas and estimated wire loads.
 | correct reads through the sequencer, bench `readclear` | 4 | 4 | 4 | 4 |
 | correct reads of the code ladder, bench `ladder` | 20 at tt | 20 | not run | not run |
 | quiescent current, every latch clear or set (uA) | 0.2 at tt, 2 at ff_hot (stretch) | 0.0147 to 0.0152 | not run | 0.780 to 0.815 |
-| peak drain-source voltage, 2.275 V burst (V) | 5.3 | 3.97 | 3.93 | 4.17 |
-| peak gate-source voltage, 2.275 V burst (V) | none | 5.56 | 5.25 | 5.86 |
-| peak gate-drain voltage, 2.275 V burst (V) | none | 5.55 | 5.24 | 5.85 |
-| largest model trip error against the transistors (%) | 10 at tt | 1.11 | 0.84 | 2.18 |
+| peak drain-source voltage, 2.275 V burst (V) | 5.3 | 4.00 | 3.96 | 4.19 |
+| peak gate-source voltage, 2.275 V burst (V) | none | 5.56 | 5.26 | 5.86 |
+| peak gate-drain voltage, 2.275 V burst (V) | none | 5.56 | 5.26 | 5.86 |
+| largest model trip error against the transistors (%) | 10 at tt | 1.50 | 0.84 | 2.18 |
 
 Every figure in this table comes from the CI run (`.ci/run` on a clean clone
-of commit ebb20b7, `signoff run signoff/esd_tdc.toml`) on the transistors,
-with channel 1 from its extracted layout and the other blocks from the
-schematic, except the model error at ss_cold and ff_hot, which comes from the
-model bench in `make transfer` on commit f4bdd2b, since CI judges it at tt only.
+of commit ee95f87, `signoff run signoff/esd_tdc.toml`) on the transistors,
+with every analog leaf from its extracted layout, except the model error at
+ss_cold and ff_hot, which comes from the model bench in `make transfer` on
+commit f4bdd2b, before the leaves were drawn and recentred, since CI judges it
+at tt only.
 The ladder runs at tt only, and the quiescent current at tt and ff_hot. The
 10 mismatch samples stay within one bisection step of each other.
 
@@ -146,6 +147,12 @@ parameters that it measures at the same corner and bisects the transistors'
 trip points in the same run (doc/model.md).
 
 ### Trip point against temperature and supply
+
+The curves of this section and the next two were run before channels 2 to 4
+were drawn and every channel recentred on its extraction (commits b999afb and
+f4bdd2b, channel 1 extracted and the rest schematic), when the trip points at
+tt sat up to 4.4% above those of the table above. Their shapes hold, and their levels
+are those of that commit.
 
 ![Trip point against temperature and supply at tt](trip_temperature_supply.png)
 
@@ -227,31 +234,47 @@ sequencer's leakage.
 - The thresholds are not trimmed. Over the three corners they stay within 25%
   of nominal, and the 10 mismatch samples of CI at tt lie within one bisection
   step of each other.
-- In the 2.275 V burst on 3.6 V, no device sees more than 4.17 V from drain to
+- In the 2.275 V burst on 3.6 V, no device sees more than 4.19 V from drain to
   source (the inverter PMOS XMIP of channel 1 at ff_hot). The gate oxide sees
   more. The PMOS cascode of channel 1 (XMPC, gate on VSS) reaches 5.86 V from
-  gate to source and 5.85 V from gate to drain at ff_hot, and the sensing NMOS
-  of channel 1 (XMNS) reaches 5.60 V from gate to drain in a burst that dips
-  first. The PMOS cascodes of channels 2 and 3 reach 5.72 and 5.05 V from gate
-  to source. These figures come from the burst benches of the CI run on commit
-  ebb20b7. Every 3.3 V gate on the chip sees the same rail peak, which the
+  gate to source and to drain at ff_hot, and the sensing NMOS of channel 1
+  (XMNS) reaches 5.68 V from gate to drain. The PMOS cascodes of channels 2
+  and 3 reach 5.83 and 5.55 V from gate to source. These figures come from the
+  burst benches of the CI run on commit ee95f87, with every leaf extracted. Every 3.3 V gate on the chip sees the same rail peak, which the
   rail clamp bounds.
 - Route CODE1 to CODE4 into the sequencer's synchronising flip-flops only,
   because they change at any time during a burst.
 - The sequencer closes timing in the kit's stock OpenROAD flow at 50 MHz with
   a 5% derate, on the slow (1.08 V, 125 C) and the fast (1.32 V, -40 C)
-  libraries. The CI run on commit ebb20b7 gave a setup slack of 14.54 ns
-  (slow) and 15.38 ns (fast), a hold slack of 0.268 ns (slow) and 0.113 ns
+  libraries. The CI run on commit ee95f87 gave a setup slack of 14.47 ns
+  (slow) and 15.35 ns (fast), a hold slack of 0.269 ns (slow) and 0.113 ns
   (fast), and no routing violation. Its bench `logic` runs it around the model
   in Icarus with 0 failures in 175 checks, and its reset test leaves no unknown
   output.
 
-## Layout of channel 1
+## Layout of the analog leaves
+
+![Drawn leaves](leaves_layout.png)
+
+Every analog leaf is drawn from the kit's PCells by a short script
+(layout/tdc_ch.py for the four channels, layout/tdc_rail.py, tdc_lshift.py and
+tdc_obuf.py), passes the kit's DRC and LVS in its own configuration, and is
+simulated from its extraction in every bench. The figures come from the CI run
+on commit ee95f87.
+
+| Leaf | Size (um) | Area (um2) | Extracted wiring (fF) |
+| --- | --- | --- | --- |
+| tdc_ch1 | 78.41 by 75.85 | 5,947 | 157.1 |
+| tdc_ch2 | 78.06 by 74.63 | 5,826 | 162.5 |
+| tdc_ch3 | 79.52 by 74.63 | 5,935 | 163.1 |
+| tdc_ch4 | 79.95 by 74.63 | 5,967 | 164.3 |
+| tdc_rail | 31.46 by 28.63 | 901 | 10.3 |
+| tdc_lshift | 65.83 by 20.26 | 1,334 | 66.9 |
+| tdc_obuf | 5.48 by 7.57 | 41 | 2.0 |
+
+Each channel is recentred on its extraction, so its trip point at tt lies
+within 1% of nominal, and its schematic alone trips 2.5 to 3.6% low. The
+macro that places these leaves, with its top-level wiring and LEF, is not
+drawn yet.
 
 ![Layout of channel 1](tdc_ch1_layout.png)
-
-Channel 1 is drawn from the kit's PCells by layout/tdc_ch1.py, about 78 by
-75 um (5,802 um2). It passes the kit's DRC and LVS in `signoff run
-signoff/tdc_ch1.toml`, and its extracted netlist carries 158 fF of wiring
-capacitance. The other three channels, the rail, the shifter and the buffers
-are not drawn.
