@@ -10,6 +10,24 @@ MODELS = PDK / "libs.tech/ngspice/models"
 OSDI = PDK / "libs.tech/ngspice/osdi"
 STDCELLS = PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def expand(path, overrides=None):
+    """Inline a deck's includes from the project, with overridden ones swapped and missing ones kept."""
+    overrides = overrides or {}
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            target = overrides.get(words[1], ROOT / words[1])
+            if target.exists():
+                lines.extend(expand(target, overrides))
+            else:
+                lines.append(f".include {target}")
+        else:
+            lines.append(line)
+    return lines
 
 
 def run(tmp_path, deck, header):

@@ -7,28 +7,12 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tests"))
-from kit_deck import MODELS, STDCELLS, run  # noqa: E402
+from kit_deck import MODELS, STDCELLS, expand, run  # noqa: E402
 
 STANDIN = ROOT / "tests/cases/standin_tdc_ch1.spice"
 CASES = ["vdd_pos", "vdd_neg", "vss_pos", "vss_neg"]
 NOMINAL = {1: 1.0, 2: 1.2, 3: 1.45, 4: 1.75}
 
-
-def expand(path, overrides=None):
-    """Inline the deck's includes, with project paths made absolute and overridden ones swapped."""
-    overrides = overrides or {}
-    lines = []
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if len(words) == 2 and words[0].lower() == ".include":
-            target = overrides.get(words[1], ROOT / words[1])
-            if target.exists():
-                lines.extend(expand(target, overrides))
-            else:
-                lines.append(f".include {target}")
-        else:
-            lines.append(line)
-    return lines
 
 
 def header_lines(trip, clamp):

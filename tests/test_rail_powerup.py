@@ -7,26 +7,12 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tests"))
-from kit_deck import MODELS, STDCELLS, run  # noqa: E402
+from kit_deck import MODELS, STDCELLS, expand, run  # noqa: E402
 
 STANDIN = ROOT / "tests/cases/standin_esd_tdc.spice"
 DECK = ROOT / "benches/rail_powerup.sp"
 VDD = 3.3
 
-
-def expand(path, overrides):
-    lines = []
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if len(words) == 2 and words[0].lower() == ".include":
-            target = overrides.get(words[1], ROOT / words[1])
-            if target.exists():
-                lines.extend(expand(target, overrides))
-            else:
-                lines.append(f".include {target}")
-        else:
-            lines.append(line)
-    return lines
 
 
 def run_deck(tmp_path, trips, standin=STANDIN):
