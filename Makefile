@@ -44,11 +44,11 @@ LEAF_GDS := $(LEAVES:%=$(BUILD)/gds/%.gds)
 
 layout: $(LEAF_GDS)
 
-$(BUILD)/gds/tdc_ch%.gds: layout/tdc_ch.py
+$(BUILD)/gds/tdc_ch%.gds: layout/tdc_ch.py layout/drawing.py
 	mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< -rd channel=$* -rd out=$@
 
-$(BUILD)/gds/%.gds: layout/%.py
+$(BUILD)/gds/%.gds: layout/%.py layout/drawing.py
 	mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< -rd out=$@
 

@@ -1,44 +1,17 @@
 # Code buffer layout
 
+import os
+import sys
+
 import pya
 
-ly = pya.Layout()
-ly.dbu = 0.001
-top = ly.create_cell("tdc_obuf")
+# Take the shared helpers from beside this script
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import Drawing, snap  # noqa: E402
 
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
-    "NWell": (31, 0), "ThickGateOx": (44, 0),
-}
-GRID = 0.005
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def rect(name, x1, y1, x2, y2):
-    box = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
-    top.shapes(ly.layer(*LAYERS[name])).insert(box)
-
-
-def label(name, x, y, text):
-    number, _ = LAYERS[name]
-    top.shapes(ly.layer(number, 25)).insert(pya.DText(text, pya.DTrans(snap(x), snap(y))))
-
-
-def place(pcell, params, x, y):
-    cell = ly.create_cell(pcell, "SG13_dev", params)
-    if cell is None:
-        raise RuntimeError("PCell %s did not load" % pcell)
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(x), snap(y))))
-    return cell
-
-
-def boxes(cell, name, dx, dy):
-    region = pya.Region(cell.begin_shapes_rec(ly.layer(*LAYERS[name]))).merged()
-    found = [pg.bbox().to_dtype(ly.dbu).moved(dx, dy) for pg in region.each()]
-    return sorted(found, key=lambda b: (b.left, b.bottom))
+drawing = Drawing("tdc_obuf")
+ly, top = drawing.layout, drawing.top
+rect, label, place, boxes = drawing.rect, drawing.label, drawing.place, drawing.boxes
 
 
 class Mos:

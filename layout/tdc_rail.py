@@ -1,56 +1,18 @@
 # Filtered rail layout
 
+import os
+import sys
+
 import pya
 
-ly = pya.Layout()
-ly.dbu = 0.001
-top = ly.create_cell("tdc_rail")
+# Take the shared helpers from beside this script
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import Drawing, snap  # noqa: E402
 
-LAYERS = {
-    "Metal1": (8, 0), "Metal2": (10, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0),
-}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
-GRID = 0.005
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def rect(name, x1, y1, x2, y2):
-    box = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
-    top.shapes(ly.layer(*LAYERS[name])).insert(box)
-
-
-def square(name, x, y, size):
-    rect(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def label(name, x, y, text):
-    number, _ = LAYERS[name]
-    top.shapes(ly.layer(number, 25)).insert(pya.DText(text, pya.DTrans(snap(x), snap(y))))
-
-
-def place(pcell, params, x, y):
-    cell = ly.create_cell(pcell, "SG13_dev", params)
-    if cell is None:
-        raise RuntimeError("PCell %s did not load" % pcell)
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(x), snap(y))))
-    return cell
-
-
-def stack(x, y, low, high):
-    """Draw a via stack from metal low up to metal high, centred at x, y."""
-    first, last = METALS.index(low), METALS.index(high)
-    for level in range(first, last + 1):
-        name = METALS[level]
-        size = {"Metal5": 0.62 if last == 5 else 0.4, "TopMetal1": 1.64}.get(name, 0.4)
-        square(name, x, y, size)
-        if level < last:
-            square(VIAS[level], x, y, 0.42 if level == 4 else 0.19)
+drawing = Drawing("tdc_rail")
+ly, top = drawing.layout, drawing.top
+rect, square, label, place, stack = (drawing.rect, drawing.square, drawing.label, drawing.place,
+                                     drawing.stack)
 
 
 # Floor plan

@@ -159,7 +159,9 @@ VDDL gives 0.64 to 0.67 uA, under the 2 uA stretch row.
 
 The figures come from the configurations signoff/tdc_ch1.toml to tdc_obuf.toml
 and from `make rules` in the same CI run. With four buffers the leaves hold
-26,075 um2, against a macro budget of 30,000 um2, almost all of it MIM. Each
+26,075 um2, against a macro budget of 30,000 um2, almost all of it MIM. The
+four scripts share their drawing helpers (layout/drawing.py: rectangles, labels,
+PCell placement and via stacks) and place every device and wire by hand. Each
 channel draws its four divider plates from a table, with the two capacitors
 of each divider side by side, the taps on the top plates and the two bent lag
 resistors side by side. Channel 1 keeps its resistors between the plates,
