@@ -62,7 +62,7 @@ clear therefore leaves `event_flag` high for another read. The flag is named
 The datasheet (doc/datasheet.md) is the user guide, with the read-and-clear
 sequence, the electrical tables and the curves. Every figure below comes from
 the `signoff run` of each configuration that `.ci/run` made on a clean clone of
-commit ee95f87, unless the row names another run. Every analog leaf (the four
+commit 45ad3dd, unless the row names another run. Every analog leaf (the four
 channels, the rail, the shifter and the code buffers) runs from its extracted
 layout (Magic, capacitance only) in every bench, and the wires between leaves
 are estimated loads in ip/esd_tdc.spice. signoff's table calls these rows "met
@@ -213,13 +213,15 @@ circuit faults rebuild the layout (`make layout`) and still pass DRC and LVS
 on the rebuilt channel, so the row and not LVS catches them.
 
 `.ci/run` runs the eight configurations side by side, up to four at once. The
-whole run took 70.4 minutes of CPU (69.2 user, 1.2 system) and 971 s of wall
-time on 8 cores. signoff/esd_tdc.toml took 547 s for its 36 rows and 224 s
-for its three faults, and each leaf's configuration 20 to 68 s. Every
-configuration ends with SIGNOFF PASS. `signoff/pending` holds only the parts
-not built yet: the macro (its layout, LEF and configuration, with the locked
-file esd_tdc_macro.limits.toml waiting for it), its layout fault, and the
-self-test.
+whole run took 63.2 minutes of CPU (62.1 user, 1.1 system) and 878 s of wall
+time on 8 cores. signoff/esd_tdc.toml took 513 s for its 36 rows and 172 s
+for its three faults, and each leaf's configuration 23 to 57 s. An earlier
+clean-clone run on commit ee95f87, before the leaf scripts shared their
+drawing helpers, gave the same figures in 971 s and 70.4 minutes of CPU.
+Every configuration ends with SIGNOFF PASS. `signoff/pending` holds only the
+parts not built yet: the macro (its layout, LEF and configuration, with the
+locked file esd_tdc_macro.limits.toml waiting for it), its layout fault, and
+the self-test.
 
 ## Use
 

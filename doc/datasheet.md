@@ -133,7 +133,7 @@ loads.
 | largest model trip error against the transistors (%) | 10 at tt | 1.50 | 0.84 | 2.18 |
 
 Every figure in this table comes from the CI run (`.ci/run` on a clean clone
-of commit ee95f87, `signoff run signoff/esd_tdc.toml`) on the transistors,
+of commit 45ad3dd, `signoff run signoff/esd_tdc.toml`) on the transistors,
 with every analog leaf from its extracted layout, except the model error at
 ss_cold and ff_hot, which comes from the model bench in `make transfer` on
 commit f4bdd2b, before the leaves were drawn and recentred, since CI judges it
@@ -240,13 +240,14 @@ sequencer's leakage.
   gate to source and to drain at ff_hot, and the sensing NMOS of channel 1
   (XMNS) reaches 5.68 V from gate to drain. The PMOS cascodes of channels 2
   and 3 reach 5.83 and 5.55 V from gate to source. These figures come from the
-  burst benches of the CI run on commit ee95f87, with every leaf extracted. Every 3.3 V gate on the chip sees the same rail peak, which the
-  rail clamp bounds.
+  burst benches of the CI run on commit 45ad3dd, with every leaf extracted.
+  Every 3.3 V gate on the chip sees the same rail peak, which the rail clamp
+  bounds.
 - Route CODE1 to CODE4 into the sequencer's synchronising flip-flops only,
   because they change at any time during a burst.
 - The sequencer closes timing in the kit's stock OpenROAD flow at 50 MHz with
   a 5% derate, on the slow (1.08 V, 125 C) and the fast (1.32 V, -40 C)
-  libraries. The CI run on commit ee95f87 gave a setup slack of 14.47 ns
+  libraries. The CI run on commit 45ad3dd gave a setup slack of 14.47 ns
   (slow) and 15.35 ns (fast), a hold slack of 0.269 ns (slow) and 0.113 ns
   (fast), and no routing violation. Its bench `logic` runs it around the model
   in Icarus with 0 failures in 175 checks, and its reset test leaves no unknown
@@ -260,7 +261,7 @@ Every analog leaf is drawn from the kit's PCells by a short script
 (layout/tdc_ch.py for the four channels, layout/tdc_rail.py, tdc_lshift.py and
 tdc_obuf.py), passes the kit's DRC and LVS in its own configuration, and is
 simulated from its extraction in every bench. The figures come from the CI run
-on commit ee95f87.
+on commit 45ad3dd.
 
 | Leaf | Size (um) | Area (um2) | Extracted wiring (fF) |
 | --- | --- | --- | --- |
