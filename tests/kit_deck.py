@@ -13,6 +13,20 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$")
 ROOT = Path(__file__).resolve().parents[1]
 
 
+def typical(params):
+    """Return the header lines of a typical-corner run at 27 C with the given .param lines."""
+    return [
+        f".lib {MODELS}/cornerMOSlv.lib mos_tt",
+        f".lib {MODELS}/cornerMOShv.lib mos_tt",
+        f".lib {MODELS}/cornerRES.lib res_typ",
+        f".lib {MODELS}/cornerCAP.lib cap_typ",
+        ".option seed=1 method=gear reltol=1e-4",
+        ".temp 27",
+        *params,
+        f".include {STDCELLS}",
+    ]
+
+
 def expand(path, overrides=None):
     """Inline a deck's includes from the project, with overridden ones swapped and missing ones kept."""
     overrides = overrides or {}

@@ -7,7 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tests"))
-from kit_deck import MODELS, STDCELLS, expand, run  # noqa: E402
+from kit_deck import expand, run, typical  # noqa: E402
 
 STANDIN = ROOT / "tests/cases/standin_tdc_ch1.spice"
 CASES = ["vdd_pos", "vdd_neg", "vss_pos", "vss_neg"]
@@ -16,16 +16,7 @@ NOMINAL = {1: 1.0, 2: 1.2, 3: 1.45, 4: 1.75}
 
 
 def header_lines(trip, clamp):
-    return [
-        f".lib {MODELS}/cornerMOSlv.lib mos_tt",
-        f".lib {MODELS}/cornerMOShv.lib mos_tt",
-        f".lib {MODELS}/cornerRES.lib res_typ",
-        f".lib {MODELS}/cornerCAP.lib cap_typ",
-        ".option seed=1 method=gear reltol=1e-4",
-        ".temp 27",
-        f".param vdd=3.3 vddl=1.2 trip1={trip} clamp={clamp}",
-        f".include {STDCELLS}",
-    ]
+    return typical([f".param vdd=3.3 vddl=1.2 trip1={trip} clamp={clamp}"])
 
 
 def run_bench(tmp_path, channel, trip, clamp=100.0, standin=STANDIN):

@@ -7,7 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tests"))
-from kit_deck import MODELS, STDCELLS, expand, run  # noqa: E402
+from kit_deck import expand, run, typical  # noqa: E402
 
 STANDIN = ROOT / "tests/cases/standin_esd_tdc.spice"
 DECK = ROOT / "benches/rail_powerup.sp"
@@ -18,17 +18,8 @@ VDD = 3.3
 def run_deck(tmp_path, trips, standin=STANDIN):
     """Run the deck with the stand-in in place of the IP and return its figures and log."""
     deck = expand(DECK, {"ip/esd_tdc.spice": standin})
-    header = [
-        f".lib {MODELS}/cornerMOSlv.lib mos_tt",
-        f".lib {MODELS}/cornerMOShv.lib mos_tt",
-        f".lib {MODELS}/cornerRES.lib res_typ",
-        f".lib {MODELS}/cornerCAP.lib cap_typ",
-        ".option seed=1 method=gear reltol=1e-4",
-        ".temp 27",
-        f".param vdd={VDD} vddl=1.2 clamp=100",
-        ".param " + " ".join(f"trip{k + 1}={value}" for k, value in enumerate(trips)),
-        f".include {STDCELLS}",
-    ]
+    header = typical([f".param vdd={VDD} vddl=1.2 clamp=100",
+                      ".param " + " ".join(f"trip{k + 1}={value}" for k, value in enumerate(trips))])
     print(f"running rail_powerup on the stand-in with trip points {trips}")
     return run(tmp_path, deck, header)
 
