@@ -4,7 +4,7 @@ CONFIG := signoff/esd_tdc.toml
 BUILD := build
 JOBS ?= 4
 
-.PHONY: all rtl layout layout-png layout-sheet rules ladder test signoff crossings mismatch flow plots transfer clean
+.PHONY: all rtl layout lef layout-png layout-sheet rules ladder test signoff crossings mismatch flow plots transfer clean
 
 all: rtl layout
 
@@ -51,6 +51,17 @@ $(BUILD)/gds/tdc_ch%.gds: layout/tdc_ch.py layout/drawing.py
 $(BUILD)/gds/%.gds: layout/%.py layout/drawing.py
 	mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< -rd out=$@
+
+# LEF abstracts from the GDS, of any leaf for trials and of the macro for its committed view
+$(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds layout/write_lef.py
+	mkdir -p $(dir $@)
+	python3 layout/write_lef.py $< $@ --command "make $@"
+
+lef: lef/esd_tdc.lef
+
+lef/esd_tdc.lef: $(BUILD)/lef/esd_tdc.lef
+	mkdir -p $(dir $@)
+	cp $< $@
 
 # Picture of the layout for the documents
 layout-png: $(BUILD)/gds/tdc_ch1.gds layout/plot_layout.py
