@@ -240,6 +240,11 @@ scripts, and the layout rule script):
 tdc_ch4.gds, tdc_rail.gds, tdc_lshift.gds and tdc_obuf.gds), `make rules`
 checks LU.b and the wide-metal spacing on each, `make layout-png` redraws the
 picture of channel 1 and `make layout-sheet` the sheet of every leaf.
+`make build/lef/CELL.lef` writes the LEF abstract of any drawn cell with
+layout/write_lef.py, and `make lef` copies that of the macro to
+lef/esd_tdc.lef, the committed view that signoff/esd_tdc_macro.toml compares
+with a fresh build. The macro's rule needs build/gds/esd_tdc.gds, which is not
+drawn yet, so only the leaves' abstracts have been written and checked.
 `make flow` takes the sequencer through the stock OpenROAD flow
 (`FLOW_HOME`, default /opt/orfs/flow). Outside CI, on JOBS cores (default 4),
 `make crossings` and `make mismatch` run the crossings and the 100 mismatch

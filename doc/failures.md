@@ -171,6 +171,15 @@ failed TM1.a in the kit's DRC. Cause: the 25.8 um cmim insets its TopMetal1
 0.4 um below its lower edge, so only 1.24 um of metal joined them across the
 corner. Fix: the lead reaches 1.7 um above the plate's lower edge.
 
+**LEF pins off their metal.** The first LEF of tdc_rail, written by
+layout/write_lef.py with every shape moved so that the bounding box began at
+0, 0 and the GDS origin given in FOREIGN, failed the lef check of signoff
+(`signoff run --only lef` on a trial configuration): every pin was 0.03 um
+off its net's metal, because the leaf's bounding box starts at -0.03, -0.03.
+Cause: the check reads LEF shapes in the layout's own coordinates. Fix: the
+shapes keep their GDS coordinates and ORIGIN moves the lower-left corner to
+0, 0, as in LEF. All seven leaves then passed the lef check.
+
 ## Sequencer and read benches
 
 **Clear race on a partly synchronised code.** Comparing clear_code with the
