@@ -257,3 +257,18 @@ def test_second_top_cell_needs_a_name(pytestconfig, tmp_path):
     result = run(pytestconfig, gds, tmp_path / "tiny.lef", "--cell", "tiny")
     assert result.returncode == 0, result.stderr
     assert re.search(r"^MACRO tiny$", (tmp_path / "tiny.lef").read_text(), re.MULTILINE)
+
+
+def test_ring_is_split_into_pieces_without_holes(pytestconfig, tmp_path):
+    gds, lef = draw(tmp_path / "tiny.gds"), tmp_path / "tiny.lef"
+    layout = db.Layout()
+    layout.read(str(gds))
+    ring = db.Region(db.Box(10000, 8000, 16000, 14000)) - db.Region(db.Box(12000, 10000, 14000, 12000))
+    layout.cell("tiny").shapes(layout.layer(50, 0)).insert(ring)
+    layout.write(str(gds))
+
+    assert run(pytestconfig, gds, lef).returncode == 0
+    shapes = parse(lef)["obs"]["Metal4"]
+    assert len(shapes) > 1
+    assert (region(shapes) ^ ring).is_empty()
+    assert region(shapes).area() == 36_000_000 - 4_000_000
