@@ -42,11 +42,18 @@ SMALL_CELLS := tdc_rail tdc_lshift tdc_obuf
 LEAVES := $(CHANNELS) $(SMALL_CELLS)
 LEAF_GDS := $(LEAVES:%=$(BUILD)/gds/%.gds)
 
-layout: $(LEAF_GDS)
+MACRO_GDS := $(BUILD)/gds/esd_tdc.gds
+
+layout: $(LEAF_GDS) $(MACRO_GDS) $(BUILD)/lef/esd_tdc.lef
 
 $(BUILD)/gds/tdc_ch%.gds: layout/tdc_ch.py layout/drawing.py
 	mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< -rd channel=$* -rd out=$@
+
+# Macro from the leaves' GDS, placed as cells
+$(MACRO_GDS): layout/esd_tdc.py layout/drawing.py $(LEAF_GDS)
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< -rd gds_dir=$(BUILD)/gds -rd out=$@
 
 $(BUILD)/gds/%.gds: layout/%.py layout/drawing.py
 	mkdir -p $(dir $@)
@@ -75,9 +82,9 @@ layout-sheet: $(LEAF_GDS) layout/plot_sheet.py
 	klayout -zz -r layout/plot_sheet.py -rd gds="$(LEAF_GDS)" -rd png=$(LEAF_SHEET) \
 		-rd lyp=$(KLAYOUT_PATH)/tech/sg13g2.lyp -rd command="make layout-sheet"
 
-# Own check of LU.b and wide-metal spacing on every drawn leaf
+# Own check of LU.b and wide-metal spacing on every drawn leaf and on the macro
 rules: layout
-	@status=0; for gds in $(LEAF_GDS); do \
+	@status=0; for gds in $(LEAF_GDS) $(MACRO_GDS); do \
 		echo "rules: $$gds"; python3 layout/rules.py $$gds || status=1; \
 	done; exit $$status
 
