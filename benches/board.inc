@@ -1,9 +1,9 @@
 * Board network and four copies of the IP
 
-* One copy with its own supply, ground return and burst sources
+* Supply, ground return, burst sources, clear driver and code loads of one copy
 * Vburst_vdd is in series with VDD, Vburst_vss in series with the board ground.
 * A positive Vburst_vss lifts the VSS pin (node 0) above the board.
-.subckt tdc_board vdd vddl clear code1 code2 code3 code4
+.subckt tdc_board vdd vddl clear clr code1 code2 code3 code4
 Vsupply supply board {vdd}
 Vburst_vdd burst_vdd supply SIN(0 0 250meg 5n 5e7)
 Rvdd burst_vdd vdd 5
@@ -17,8 +17,6 @@ Xload1 load1 code1 vddl 0 sg13g2_inv_1
 Xload2 load2 code2 vddl 0 sg13g2_inv_1
 Xload3 load3 code3 vddl 0 sg13g2_inv_1
 Xload4 load4 code4 vddl 0 sg13g2_inv_1
-
-Xdut vdd 0 vddl clr code1 code2 code3 code4 esd_tdc
 .ends tdc_board
 
 * Relax reltol for the CPU budget
@@ -32,25 +30,31 @@ Vclear clear 0 0
 .csparam logic_level={vddl}
 
 * Copy k is judged on its channel k
-Xb1 vdd1 vddl clear code1 spare12 spare13 spare14 tdc_board
-Xb2 vdd2 vddl clear spare21 code2 spare23 spare24 tdc_board
-Xb3 vdd3 vddl clear spare31 spare32 code3 spare34 tdc_board
-Xb4 vdd4 vddl clear spare41 spare42 spare43 code4 tdc_board
+* Each copy of the IP is placed at the top level, because signoff renames the inner probes
+* of a flat macro extraction only there (xdut1.xch1.qa becomes xdut1.xch1_qa).
+Xb1 vdd1 vddl clear clr1 code1 spare12 spare13 spare14 tdc_board
+Xdut1 vdd1 0 vddl clr1 code1 spare12 spare13 spare14 esd_tdc
+Xb2 vdd2 vddl clear clr2 spare21 code2 spare23 spare24 tdc_board
+Xdut2 vdd2 0 vddl clr2 spare21 code2 spare23 spare24 esd_tdc
+Xb3 vdd3 vddl clear clr3 spare31 spare32 code3 spare34 tdc_board
+Xdut3 vdd3 0 vddl clr3 spare31 spare32 code3 spare34 esd_tdc
+Xb4 vdd4 vddl clear clr4 spare41 spare42 spare43 code4 tdc_board
+Xdut4 vdd4 0 vddl clr4 spare41 spare42 spare43 code4 esd_tdc
 .save v(vdd1) v(vdd2) v(vdd3) v(vdd4) v(code1) v(code2) v(code3) v(code4)
 
 * Guide the operating point of the shifter and the power-on hold
 * Without these, Newton fails with four copies and gmin stepping takes 300 iterations a run.
-.nodeset v(xb1.xdut.rst)=0 v(xb1.xdut.por)=0 v(xb1.xdut.vddf)={vdd}
-.nodeset v(xb2.xdut.rst)=0 v(xb2.xdut.por)=0 v(xb2.xdut.vddf)={vdd}
-.nodeset v(xb3.xdut.rst)=0 v(xb3.xdut.por)=0 v(xb3.xdut.vddf)={vdd}
-.nodeset v(xb4.xdut.rst)=0 v(xb4.xdut.por)=0 v(xb4.xdut.vddf)={vdd}
+.nodeset v(xdut1.rst)=0 v(xdut1.por)=0 v(xdut1.vddf)={vdd}
+.nodeset v(xdut2.rst)=0 v(xdut2.por)=0 v(xdut2.vddf)={vdd}
+.nodeset v(xdut3.rst)=0 v(xdut3.por)=0 v(xdut3.vddf)={vdd}
+.nodeset v(xdut4.rst)=0 v(xdut4.por)=0 v(xdut4.vddf)={vdd}
 
 * Start every latch clear
-.ic v(xb1.xdut.xch1.qa)={vdd} v(xb1.xdut.q1)=0 v(xb1.xdut.xch2.qa)={vdd} v(xb1.xdut.q2)=0
-.ic v(xb1.xdut.xch3.qa)={vdd} v(xb1.xdut.q3)=0 v(xb1.xdut.xch4.qa)={vdd} v(xb1.xdut.q4)=0
-.ic v(xb2.xdut.xch1.qa)={vdd} v(xb2.xdut.q1)=0 v(xb2.xdut.xch2.qa)={vdd} v(xb2.xdut.q2)=0
-.ic v(xb2.xdut.xch3.qa)={vdd} v(xb2.xdut.q3)=0 v(xb2.xdut.xch4.qa)={vdd} v(xb2.xdut.q4)=0
-.ic v(xb3.xdut.xch1.qa)={vdd} v(xb3.xdut.q1)=0 v(xb3.xdut.xch2.qa)={vdd} v(xb3.xdut.q2)=0
-.ic v(xb3.xdut.xch3.qa)={vdd} v(xb3.xdut.q3)=0 v(xb3.xdut.xch4.qa)={vdd} v(xb3.xdut.q4)=0
-.ic v(xb4.xdut.xch1.qa)={vdd} v(xb4.xdut.q1)=0 v(xb4.xdut.xch2.qa)={vdd} v(xb4.xdut.q2)=0
-.ic v(xb4.xdut.xch3.qa)={vdd} v(xb4.xdut.q3)=0 v(xb4.xdut.xch4.qa)={vdd} v(xb4.xdut.q4)=0
+.ic v(xdut1.xch1.qa)={vdd} v(xdut1.q1)=0 v(xdut1.xch2.qa)={vdd} v(xdut1.q2)=0
+.ic v(xdut1.xch3.qa)={vdd} v(xdut1.q3)=0 v(xdut1.xch4.qa)={vdd} v(xdut1.q4)=0
+.ic v(xdut2.xch1.qa)={vdd} v(xdut2.q1)=0 v(xdut2.xch2.qa)={vdd} v(xdut2.q2)=0
+.ic v(xdut2.xch3.qa)={vdd} v(xdut2.q3)=0 v(xdut2.xch4.qa)={vdd} v(xdut2.q4)=0
+.ic v(xdut3.xch1.qa)={vdd} v(xdut3.q1)=0 v(xdut3.xch2.qa)={vdd} v(xdut3.q2)=0
+.ic v(xdut3.xch3.qa)={vdd} v(xdut3.q3)=0 v(xdut3.xch4.qa)={vdd} v(xdut3.q4)=0
+.ic v(xdut4.xch1.qa)={vdd} v(xdut4.q1)=0 v(xdut4.xch2.qa)={vdd} v(xdut4.q2)=0
+.ic v(xdut4.xch3.qa)={vdd} v(xdut4.q3)=0 v(xdut4.xch4.qa)={vdd} v(xdut4.q4)=0

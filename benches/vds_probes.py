@@ -101,8 +101,8 @@ def flatten(subckts, instance, nodes, path, devices, seen=None):
         flatten(subckts, child, inner, inner_path, devices, seen)
 
 
-def probe_devices(texts, copy, ip_instance, seen=None):
-    """Devices of the IP inside top-level instance `copy`, with ngspice node names."""
+def probe_devices(texts, copy, cell="esd_tdc", seen=None):
+    """Devices of the IP in top-level instance `copy` of `cell`, with ngspice node names."""
     subckts = {}
     top = []
     for source, text in texts:
@@ -115,17 +115,18 @@ def probe_devices(texts, copy, ip_instance, seen=None):
     roots = [instance for instance in top if instance[0] == copy]
     if len(roots) != 1:
         raise NetlistError(f"expected one top-level instance {copy}, found {len(roots)}")
+    if roots[0][2] != cell:
+        raise NetlistError(f"top-level instance {copy} is a {roots[0][2]}, not a {cell}")
 
     def top_node(node):
         return "0" if node in GROUNDS else node
 
     devices = []
     flatten(subckts, roots[0], top_node, "", devices, seen)
-    prefix = f"{copy}.{ip_instance}."
-    inside = [device for device in devices if device[0].startswith(prefix)]
-    if not inside:
+    prefix = f"{copy}."
+    if not devices:
         raise NetlistError(f"no MOS found under {prefix}")
-    return [(path[len(prefix):], *nodes) for path, *nodes in inside]
+    return [(path[len(prefix):], *nodes) for path, *nodes in devices]
 
 
 def figure_name(path, pair="ds"):
@@ -184,8 +185,8 @@ def main(argv=None):
     parser.add_argument("--root", default=".", help="project root")
     parser.add_argument("--board", default="benches/board.inc")
     parser.add_argument("--cells", default="ip/*.spice", help="glob of the IP netlists")
-    parser.add_argument("--copy", default="xb4", help="top-level instance that takes 2.275 V")
-    parser.add_argument("--ip", default="xdut", help="IP instance inside the board")
+    parser.add_argument("--copy", default="xdut4", help="top-level IP instance that takes 2.275 V")
+    parser.add_argument("--cell", default="esd_tdc", help="subcircuit of the IP")
     parser.add_argument("--save", default="benches/vds_save.inc")
     parser.add_argument("--peak", default="benches/vds_peak.inc")
     args = parser.parse_args(argv)
@@ -200,7 +201,7 @@ def main(argv=None):
         except OSError as error:
             raise SystemExit(f"vds_probes: {error}")
     try:
-        devices = probe_devices(texts, args.copy, args.ip)
+        devices = probe_devices(texts, args.copy, args.cell)
     except NetlistError as error:
         raise SystemExit(f"vds_probes: {error}")
 

@@ -19,17 +19,17 @@ XMsmall c
 Cw_c c 0 1f
 .ends cell
 .subckt board p q r
-Xdut p q r cell
 Xload q p sg13g2_inv_1
 .ends board
 Xb4 n1 n2 n3 board
+Xdut4 n1 n2 n3 cell
 """
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 def devices(text=NETLIST):
-    return vds_probes.probe_devices([("netlist", text)], "xb4", "xdut")
+    return vds_probes.probe_devices([("netlist", text)], "xdut4", "cell")
 
 
 def test_devices_resolve_ports_and_ground():
@@ -38,14 +38,17 @@ def test_devices_resolve_ports_and_ground():
 
 def test_internal_nodes_take_the_instance_path():
     text = NETLIST.replace("XMbig a b c", "XMbig a b middle")
-    assert devices(text)[0] == ("xmbig", "n1", "n2", "xb4.xdut.middle")
+    assert devices(text)[0] == ("xmbig", "n1", "n2", "xdut4.middle")
 
 
 @pytest.mark.parametrize("text, message", [
     (NETLIST.replace(".ends board", ""), "has no .ends"),
-    (NETLIST.replace("Xdut p q r cell", "Xdut p q r missing"), "not defined"),
-    (NETLIST.replace("Xdut p q r cell", "Xdut p q cell"), "3 ports"),
-    (NETLIST.replace("Xb4", "Xb3"), "one top-level instance xb4"),
+    (NETLIST.replace("Cw_c c 0 1f", "Xinner a b missing"), "missing is not defined"),
+    (NETLIST.replace("Xdut4 n1 n2 n3 cell", "Xdut4 n1 n2 cell"), "3 ports"),
+    (NETLIST.replace("Xdut4", "Xdut3"), "one top-level instance xdut4"),
+    (NETLIST.replace("Xdut4 n1 n2 n3 cell", "Xdut4 n1 n2 n3 board"), "is a board, not a cell"),
+    (NETLIST.replace("Xdut4 n1 n2 n3 cell\n", "").replace(".ends board", "Xdut4 p q r cell\n.ends board"),
+     "one top-level instance xdut4"),
     (NETLIST.replace("sg13_hv", "sg13_xx"), "not defined"),
     ("+ dangling\n" + NETLIST, "continuation"),
 ])
@@ -124,13 +127,13 @@ def test_committed_probes_are_current(tmp_path):
     assert peak.read_text() == (ROOT / "benches/vds_peak.inc").read_text()
 
 
-@pytest.mark.parametrize("copy", ["xb1", "xb2", "xb3", "xb4"])
+@pytest.mark.parametrize("copy", ["xdut1", "xdut2", "xdut3", "xdut4"])
 def test_board_initial_conditions_name_real_nodes(copy):
     # ngspice ignores an .ic or .nodeset on a missing node with only a warning.
     texts = [(str(path), path.read_text())
              for path in [ROOT / "benches/board.inc"] + sorted((ROOT / "ip").glob("*.spice"))]
     seen = set()
-    vds_probes.probe_devices(texts, copy, "xdut", seen)
+    vds_probes.probe_devices(texts, copy, "esd_tdc", seen)
     board = (ROOT / "benches/board.inc").read_text().lower()
     wanted = set()
     for line in board.splitlines():
