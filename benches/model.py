@@ -30,6 +30,11 @@ PARAMETERS = (
     + [f"tau_{path}{k}" for path in PATHS for k in range(1, CHANNELS + 1)]
     + ["tau_rail", "v_por", "clear_delay", "clear_min", "release_delay"])
 
+# Cells of the IP that the decks instantiate, and the leaves below the top level
+DECK_CELLS = ("esd_tdc", "tdc_lshift")
+LEAVES = ("tdc_rail", "tdc_ch1", "tdc_ch2", "tdc_ch3", "tdc_ch4", "tdc_lshift", "tdc_obuf")
+FLAT_CHANNEL_NET = re.compile(r"\bxch[1-4]_\w", re.I)
+
 TRIAL = re.compile(r"^trial (\w+) (\d+) (\S+) (\S+)$")
 FAILURE = re.compile(r"^\s*error\b|timestep too small|aborted|no such vector|singular matrix"
                      r"|cannot open|could not find", re.I | re.M)
@@ -374,8 +379,11 @@ def decay_fit(times, values, start, stop, origin):
     return math.exp(mean_log - slope * mean_t), -1.0 / slope
 
 
-def step_parameters(table, source, edge=STEP_EDGE):
-    """Shares, lags and the rail's time constant from the step deck's record."""
+def step_parameters(table, source, edge=STEP_EDGE, rename=lambda name: name):
+    """Shares, lags and the rail's time constant from the step deck's record.
+
+    `rename` maps a vector name of the deck to the one that the simulated netlist wrote.
+    """
     times = column(table, "time", source)
     vdd = column(table, "v(vdd)", source)
     before = edge - 1e-9
@@ -391,8 +399,8 @@ def step_parameters(table, source, edge=STEP_EDGE):
     params = {}
     try:
         for k in range(1, CHANNELS + 1):
-            yn = column(table, f"v(xdut.xch{k}.yn)", source)
-            xp = column(table, f"v(xdut.xch{k}.xp)", source)
+            yn = column(table, rename(f"v(xdut.xch{k}.yn)"), source)
+            xp = column(table, rename(f"v(xdut.xch{k}.xp)"), source)
             params[f"s_n{k}"], params[f"tau_n{k}"] = response(yn, 1e-6)
             params[f"s_p{k}"], params[f"tau_p{k}"] = response([a - b for a, b in zip(vdd, xp)], 1e-6)
         vddf = column(table, "v(xdut.vddf)", source)
@@ -517,14 +525,131 @@ def format_params(params):
     return "".join(f"{name} {params[name]:.6g}\n" for name in PARAMETERS)
 
 
+# Netlist views
+
+def logical_lines(text):
+    """Join continuation lines and drop comment lines."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuits(text, source):
+    """Return {name: [lines of its body]} of every subcircuit that the netlist defines."""
+    found = {}
+    current = None
+    for line in logical_lines(text):
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            if current is not None or len(words) < 2:
+                raise BenchError(f"{source}: unreadable .subckt line: {line}")
+            if words[1] in found:
+                raise BenchError(f"{source}: subcircuit {words[1]} is defined twice")
+            current = words[1]
+            found[current] = []
+        elif words[0] == ".ends":
+            if current is None:
+                raise BenchError(f"{source}: .ends with no .subckt")
+            current = None
+        elif current is not None:
+            found[current].append(line)
+    if current is not None:
+        raise BenchError(f"{source}: subcircuit {current} has no .ends")
+    return found
+
+
+def instance_model(line):
+    """Subcircuit name of an X line, or None for any other line."""
+    words = [word for word in line.lower().split() if "=" not in word]
+    if len(words) < 2 or not words[0].startswith("x"):
+        return None
+    return words[-1]
+
+
+def macro_view(text, source):
+    """How the netlist holds esd_tdc: None where it is absent, "hierarchical" or "flat"."""
+    found = subcircuits(text, source)
+    if "esd_tdc" not in found:
+        return None
+    models = {instance_model(line) for line in found["esd_tdc"]}
+    if models & set(LEAVES):
+        return "hierarchical"
+    if any(FLAT_CHANNEL_NET.search(line) for line in found["esd_tdc"]):
+        return "flat"
+    raise BenchError(f"{source}: esd_tdc holds neither a leaf instance nor a flattened channel net")
+
+
+def netlist_plan(text, source):
+    """Return the view of esd_tdc and the cells that the decks must take from ip/."""
+    view = macro_view(text, source)
+    defined = subcircuits(text, source)
+    return view, [cell for cell in DECK_CELLS if cell not in defined]
+
+
+def top_instances(text, model):
+    """Names of the top-level instances of `model` in a deck."""
+    names = []
+    depth = 0
+    for line in logical_lines(text):
+        keyword = line.split()[0].lower()
+        if keyword == ".subckt":
+            depth += 1
+        elif keyword == ".ends":
+            depth -= 1
+        elif depth == 0 and instance_model(line) == model:
+            names.append(keyword)
+    return names
+
+
+def flatten_paths(text, instances):
+    """Rename the inner paths of the given IP instances as in a flat extraction.
+
+    xdut.xch1.qa becomes xdut.xch1_qa, while a net of the top level (xdut.vddf) keeps its name.
+    A path may carry ngspice's loop variables, as in xnmos.xch{$k}.yn.
+    """
+    if not instances:
+        return text
+    names = "|".join(re.escape(name) for name in sorted(instances, key=len, reverse=True))
+    pattern = re.compile(r"(?<![\w.@])(" + names + r")\.([\w{}$]+(?:\.[\w{}$]+)+)", re.I)
+    return pattern.sub(lambda match: match.group(1) + "." + match.group(2).replace(".", "_"), text)
+
+
 # Runs
 
-def deck_text(template, header, netlist, **values):
-    """Put the corner's header and netlist, and the top level, below the deck's title line."""
-    text = template.replace("{steps}", str(values.get("steps", 0)))
-    text = text.replace(".include benches/", f".include {ROOT}/benches/")
+def inline_benches(text):
+    """Put the text of every included file of benches/ in place of its .include line."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith("benches/"):
+            path = ROOT / words[1]
+            if not path.is_file():
+                raise BenchError(f"{words[1]} is missing")
+            lines.extend(inline_benches(path.read_text()).splitlines())
+        else:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def deck_text(template, header, netlist, view=None, schematic=(), **values):
+    """Put the corner's header, the netlist and the cells that it lacks below the deck's title line.
+
+    With a flat macro (view "flat") every inner path of a top-level esd_tdc is renamed to the
+    extraction's net.
+    """
+    text = inline_benches(template.replace("{steps}", str(values.get("steps", 0))))
+    if view == "flat":
+        text = flatten_paths(text, top_instances(text, "esd_tdc"))
     title, body = text.split("\n", 1)
-    includes = [f".include {header}", f".include {netlist}", f".include {ROOT}/ip/esd_tdc.spice"]
+    includes = [f".include {header}", f".include {netlist}"]
+    includes += [f".include {ROOT}/ip/{cell}.spice" for cell in schematic]
     return "\n".join([title] + includes + [body])
 
 
@@ -562,17 +687,29 @@ def environment():
 
 
 def simulate(folder, header, netlist):
-    """Run the five decks, at most three at once, longest first."""
+    """Run the five decks, at most three at once, longest first.
+
+    Return the logs and the view of the macro in the netlist.
+    """
+    view, schematic = netlist_plan(Path(netlist).read_text(errors="replace"), Path(netlist).name)
+    print(f"model: esd_tdc in the netlist is {view or 'absent'}", flush=True)
+    for cell in schematic:
+        print(f"model: {cell} is not in the netlist, the decks take ip/{cell}.spice", flush=True)
+
+    # Write the decks
+    options = {"view": view, "schematic": schematic}
     decks = {
-        "tran": deck_text(TRIP_DECK, header, netlist, steps=TRIP_STEPS),
-        "von": deck_text(VON_DECK, header, netlist, steps=VON_STEPS),
-        "step": deck_text(STEP_DECK, header, netlist),
-        "clear": deck_text(CLEAR_DECK, header, netlist, steps=CLEAR_STEPS),
-        "por": deck_text(POR_DECK, header, netlist),
+        "tran": deck_text(TRIP_DECK, header, netlist, steps=TRIP_STEPS, **options),
+        "von": deck_text(VON_DECK, header, netlist, steps=VON_STEPS, **options),
+        "step": deck_text(STEP_DECK, header, netlist, **options),
+        "clear": deck_text(CLEAR_DECK, header, netlist, steps=CLEAR_STEPS, **options),
+        "por": deck_text(POR_DECK, header, netlist, **options),
     }
     write_spiceinit(folder)
     for name, text in decks.items():
         (folder / f"{name}.sp").write_text(text)
+
+    # Run them
     print(f"model: running {len(decks)} decks in {folder}, {WORKERS} at once", flush=True)
     with ThreadPoolExecutor(WORKERS) as pool:
         codes = dict(zip(decks, pool.map(lambda name: run_deck(folder, name), decks)))
@@ -583,7 +720,7 @@ def simulate(folder, header, netlist):
     for name in decks:
         logs[name] = (folder / f"{name}.log").read_text(errors="replace")
         check_log(logs[name], f"{name}.log")
-    return logs
+    return logs, view
 
 
 def read_file(path):
@@ -592,9 +729,13 @@ def read_file(path):
     return path.read_text(errors="replace")
 
 
-def measure(folder, logs, logic_level):
+def measure(folder, logs, logic_level, view=None):
     """Model parameters from the block runs."""
-    params = step_parameters(read_table(read_file(folder / "step.txt"), "step.txt"), "step.txt")
+    def rename(name):
+        return flatten_paths(name, ["xdut"]) if view == "flat" else name
+
+    params = step_parameters(read_table(read_file(folder / "step.txt"), "step.txt"), "step.txt",
+                             rename=rename)
 
     trials = read_trials(logs["von"], "von.log")
     expect_trials(trials, ("von_n", "von_p"), range(1, CHANNELS + 1), VON_STEPS, "von.log")
@@ -636,10 +777,10 @@ def main():
     started = time.monotonic()
     try:
         folder, header, netlist, vdd, logic_level = environment()
-        logs = simulate(folder, header, netlist)
+        logs, view = simulate(folder, header, netlist)
 
         # Write the parameters of this corner
-        params = measure(folder, logs, logic_level)
+        params = measure(folder, logs, logic_level, view)
         (folder / "model_params.txt").write_text(format_params(params))
         for name in PARAMETERS:
             print(f"{name} = {params[name]:.6g}")

@@ -293,3 +293,90 @@ def test_model_testbench_fails_without_supply(tmp_path):
     assert result.returncode != 0
     with pytest.raises(model.BenchError, match="no \\+vdd"):
         model.check_log(result.stdout, "vvp")
+
+
+# Paths on a flat macro
+
+LEAF = """\
+.subckt tdc_ch1 vdd vddf vss rst por q
+XM1 q qa vss vss sg13_hv_nmos w=1u l=1u
+.ends tdc_ch1
+.subckt tdc_lshift vddf vddl vss clr rst por
+XM2 rst clr vss vss sg13_hv_nmos w=1u l=1u
+.ends tdc_lshift
+"""
+
+HIERARCHICAL = LEAF + """\
+.subckt esd_tdc VDD VSS VDDL CLR CODE1 CODE2 CODE3 CODE4
+Xch1 VDD vddf VSS rst
++ por q1 tdc_ch1
+.ends esd_tdc
+"""
+
+FLAT = """\
+* esd_tdc, extracted
+.subckt esd_tdc VDD VSS VDDL CLR CODE1 CODE2 CODE3 CODE4
+X0 xch1_qa q1 VSS VSS sg13_hv_nmos w=1u l=0.45u
+C1 xch1_yn VSS 1f
+.ends esd_tdc
+"""
+
+
+@pytest.mark.parametrize("text, view, schematic", [
+    (LEAF, None, ["esd_tdc"]),
+    (HIERARCHICAL, "hierarchical", []),
+    (FLAT, "flat", ["tdc_lshift"]),
+    (FLAT + LEAF.split(".ends tdc_ch1\n")[1], "flat", []),
+])
+def test_netlist_view_and_missing_cells(text, view, schematic):
+    assert model.netlist_plan(text, "case") == (view, schematic)
+
+
+@pytest.mark.parametrize("text, message", [
+    (FLAT.replace(".ends esd_tdc", ""), "esd_tdc has no .ends"),
+    (FLAT + FLAT, "esd_tdc is defined twice"),
+    (FLAT.replace("xch1_", "n"), "neither a leaf instance nor a flattened channel net"),
+    (".ends esd_tdc\n", ".ends with no .subckt"),
+])
+def test_garbled_netlist_fails(text, message):
+    with pytest.raises(model.BenchError, match=message):
+        model.netlist_plan(text, "case")
+
+
+@pytest.mark.parametrize("line, flat", [
+    (".ic v(xdut.xch1.qa)={vdd} v(xdut.q1)=0", ".ic v(xdut.xch1_qa)={vdd} v(xdut.q1)=0"),
+    ("let peak = vecmax(v(xnmos.xch{$k}.yn))", "let peak = vecmax(v(xnmos.xch{$k}_yn))"),
+    ("Vgate_n1 xnmos.xch1.yn 0 SIN(0 0 250meg 5n 5e7)", "Vgate_n1 xnmos.xch1_yn 0 SIN(0 0 250meg 5n 5e7)"),
+    ("save v(XDUT.xch4.inner.n)", "save v(XDUT.xch4_inner_n)"),
+    ("alter @v.xb{$k}.vburst_vdd[sin] = [ 0 1 ]", "alter @v.xb{$k}.vburst_vdd[sin] = [ 0 1 ]"),
+    ("save v(xb1.xdut.xch1.qa) v(xdut10.xch1.qa)", "save v(xb1.xdut.xch1.qa) v(xdut10.xch1.qa)"),
+])
+def test_inner_paths_take_flat_names(line, flat):
+    assert model.flatten_paths(line, ["xdut", "xnmos", "xdut1"]) == flat
+
+
+def test_decks_keep_paths_on_the_schematic_and_flatten_them_on_the_macro():
+    schematic = model.deck_text(model.STEP_DECK, "header.spice", "cells.spice", schematic=["esd_tdc"])
+    flat = model.deck_text(model.STEP_DECK, "header.spice", "cells.spice", view="flat")
+    assert "v(xdut.xch3.yn)" in schematic and "xch3_yn" not in schematic
+    assert "v(xdut.xch3_yn)" in flat and "xch3.yn" not in flat
+    assert f".include {ROOT}/ip/esd_tdc.spice" in schematic
+    assert "ip/esd_tdc.spice" not in flat
+
+    # Check the board include of the trip deck
+    flat = model.deck_text(model.TRIP_DECK, "header.spice", "cells.spice", view="flat", steps=7)
+    assert ".include benches/" not in flat
+    assert "v(xdut4.xch4_qa)={vdd}" in flat and "v(xdut4.q4)=0" in flat
+    assert "xch4.qa" not in flat
+    assert "alter @v.xb{$k}.vburst_vdd[sin]" in flat
+
+
+def test_flat_step_record_reads_through_the_renamed_vectors():
+    text = step_record().replace(".yn)", "_yn)").replace(".xp)", "_xp)")
+    table = model.read_table(text, "step")
+    params = model.step_parameters(table, "step", rename=lambda name: model.flatten_paths(name, ["xdut"]))
+    for k in range(4):
+        assert params[f"s_n{k + 1}"] == pytest.approx(SHARES_N[k], rel=0.01)
+        assert params[f"s_p{k + 1}"] == pytest.approx(SHARES_P[k], rel=0.01)
+    with pytest.raises(model.BenchError, match="no vector v\\(xdut.xch1.yn\\)"):
+        model.step_parameters(table, "step")
