@@ -4,7 +4,7 @@ CONFIG := signoff/esd_tdc.toml
 BUILD := build
 JOBS ?= 4
 
-.PHONY: all rtl layout layout-png layout-sheet rules ladder test signoff crossings mismatch flow plots transfer clean
+.PHONY: all rtl layout probes layout-png layout-sheet rules ladder test signoff crossings mismatch flow plots transfer clean
 
 all: rtl layout
 
@@ -42,7 +42,9 @@ SMALL_CELLS := tdc_rail tdc_lshift tdc_obuf
 LEAVES := $(CHANNELS) $(SMALL_CELLS)
 LEAF_GDS := $(LEAVES:%=$(BUILD)/gds/%.gds)
 
-layout: $(LEAF_GDS)
+# The burst decks include the probes from build/, and every build that the faults run makes
+# them, so a patched netlist gets its own probes.
+layout: $(LEAF_GDS) probes
 
 $(BUILD)/gds/tdc_ch%.gds: layout/tdc_ch.py layout/drawing.py
 	mkdir -p $(dir $@)
@@ -51,6 +53,15 @@ $(BUILD)/gds/tdc_ch%.gds: layout/tdc_ch.py layout/drawing.py
 $(BUILD)/gds/%.gds: layout/%.py layout/drawing.py
 	mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< -rd out=$@
+
+# Peak voltage probes of the burst benches, typed out from the board and the IP netlists
+# Their path is fixed because the decks name it, whatever BUILD is.
+PROBES := build/benches/vds_save.inc build/benches/vds_peak.inc
+
+probes: $(PROBES)
+
+$(PROBES) &: benches/vds_probes.py benches/board.inc $(wildcard ip/*.spice)
+	python3 benches/vds_probes.py
 
 # Picture of the layout for the documents
 layout-png: $(BUILD)/gds/tdc_ch1.gds layout/plot_layout.py
@@ -75,7 +86,7 @@ ladder: rtl layout
 	signoff sim $(CONFIG) ladder --corner tt --out $(BUILD)/ladder
 	python3 scripts/ladder_table.py $(BUILD)/ladder/spec/ladder/tt/run.log
 
-test: rtl
+test: rtl probes
 	python3 -m pytest -q tests
 
 signoff: rtl layout

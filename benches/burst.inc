@@ -1,7 +1,7 @@
 * Burst at 0.7 and 1.3 times each trip point
 
 .include benches/board.inc
-.include benches/vds_save.inc
+.include build/benches/vds_save.inc
 
 .control
 compose trip values 1.0 1.2 1.45 1.75
@@ -77,7 +77,7 @@ foreach level 0.7 1.3
         echo "set_at_$tag = $&judged"
       end
       if $level = 1.3
-        .include benches/vds_peak.inc
+        .include build/benches/vds_peak.inc
       end
     end
   end

@@ -33,8 +33,8 @@ def run_deck(deck, tmp_path, trips, clamp=100.0):
     vds_probes.main(["--root", str(ROOT), "--cells", str(STANDIN.relative_to(ROOT)),
                      "--save", str(probes[0]), "--peak", str(probes[1])])
     overrides = {"ip/esd_tdc.spice": STANDIN,
-                 "benches/vds_save.inc": probes[0],
-                 "benches/vds_peak.inc": probes[1]}
+                 "build/benches/vds_save.inc": probes[0],
+                 "build/benches/vds_peak.inc": probes[1]}
     body = expand(ROOT / deck, overrides)
     header = [
         f".lib {MODELS}/cornerMOSlv.lib mos_tt",

@@ -119,12 +119,13 @@ def test_peak_known_answer_both_orders(tmp_path, amplitudes, big, small, worst):
     assert found == worst
 
 
-def test_committed_probes_are_current(tmp_path):
+def test_built_probes_are_current(tmp_path):
+    # make test builds them first, and a missing file fails here.
     save = tmp_path / "vds_save.inc"
     peak = tmp_path / "vds_peak.inc"
     vds_probes.main(["--root", str(ROOT), "--save", str(save), "--peak", str(peak)])
-    assert save.read_text() == (ROOT / "benches/vds_save.inc").read_text()
-    assert peak.read_text() == (ROOT / "benches/vds_peak.inc").read_text()
+    assert save.read_text() == (ROOT / "build/benches/vds_save.inc").read_text()
+    assert peak.read_text() == (ROOT / "build/benches/vds_peak.inc").read_text()
 
 
 @pytest.mark.parametrize("copy", ["xdut1", "xdut2", "xdut3", "xdut4"])
