@@ -249,13 +249,19 @@ Review of the plan for the drawn blocks and the macro
        inside the board subcircuit point at nothing, and the model bench is
        never renamed.
      - high
-     - Open until the macro is drawn. The leaves are extracted one by one
-       today, and each extracted leaf keeps its labelled inner nets under
-       their own names inside its subcircuit, so the benches probe them as
-       before.
-     - Pending (``drawn_macro`` in ``signoff/pending``). Today every bench of
-       ``signoff/esd_tdc.toml`` runs on the seven extracted leaves and reads
-       the inner nets there.
+     - Every deck places each copy of the IP at its own top level. The
+       trip and burst decks take their four copies from
+       ``benches/board.inc``, whose board subcircuit holds only the sources,
+       the 5 Ohm, the clear driver and the loads. The model bench maps
+       ``xchN.net`` to ``xchN_net`` itself when its netlist holds
+       ``esd_tdc`` flat, and inlines the board include so that its latch
+       lines follow.
+     - ``tests/test_vds_probes.py`` (the board's ``.ic`` and ``.nodeset``
+       lines name real nodes of top-level copies) and
+       ``tests/test_model_bench.py`` (the mapping). The burst and trip runs
+       on the drawn macro are pending with it (``drawn_macro`` in
+       ``signoff/pending``). Today every bench of ``signoff/esd_tdc.toml``
+       runs on the seven extracted leaves and reads the inner nets there.
    * - L2
      - A patch to the schematic of a drawn channel alone changes no simulated
        figure, so the circuit faults in channels 3 and 4 would no longer be

@@ -240,6 +240,10 @@ scripts, and the layout rule script):
 tdc_ch4.gds, tdc_rail.gds, tdc_lshift.gds and tdc_obuf.gds), `make rules`
 checks LU.b and the wide-metal spacing on each, `make layout-png` redraws the
 picture of channel 1 and `make layout-sheet` the sheet of every leaf.
+`make layout` also types out the peak-voltage probes of the burst benches
+(`make probes`, build/benches/vds_save.inc and vds_peak.inc) from
+benches/board.inc and ip/*.spice, because the burst decks include them from
+there and a fault's rebuilt copy then gets the probes of its patched netlist.
 `make flow` takes the sequencer through the stock OpenROAD flow
 (`FLOW_HOME`, default /opt/orfs/flow). Outside CI, on JOBS cores (default 4),
 `make crossings` and `make mismatch` run the crossings and the 100 mismatch
