@@ -4,7 +4,7 @@ CONFIG := signoff/esd_tdc.toml
 BUILD := build
 JOBS ?= 4
 
-.PHONY: all rtl layout lef layout-png layout-sheet rules ladder test signoff crossings mismatch flow plots transfer clean
+.PHONY: all rtl layout lef probes layout-png layout-sheet rules ladder test signoff crossings mismatch flow plots transfer clean
 
 all: rtl layout
 
@@ -44,7 +44,9 @@ LEAF_GDS := $(LEAVES:%=$(BUILD)/gds/%.gds)
 
 MACRO_GDS := $(BUILD)/gds/esd_tdc.gds
 
-layout: $(LEAF_GDS) $(MACRO_GDS) $(BUILD)/lef/esd_tdc.lef
+# The burst decks include the probes from build/, and every build that the faults run makes
+# them, so a patched netlist gets its own probes.
+layout: $(LEAF_GDS) $(MACRO_GDS) $(BUILD)/lef/esd_tdc.lef probes
 
 $(BUILD)/gds/tdc_ch%.gds: layout/tdc_ch.py layout/drawing.py
 	mkdir -p $(dir $@)
@@ -70,6 +72,15 @@ lef/esd_tdc.lef: $(BUILD)/lef/esd_tdc.lef
 	mkdir -p $(dir $@)
 	cp $< $@
 
+# Peak voltage probes of the burst benches, typed out from the board and the IP netlists
+# Their path is fixed because the decks name it, whatever BUILD is.
+PROBES := build/benches/vds_save.inc build/benches/vds_peak.inc
+
+probes: $(PROBES)
+
+$(PROBES) &: benches/vds_probes.py benches/board.inc $(wildcard ip/*.spice)
+	python3 benches/vds_probes.py
+
 # Picture of the layout for the documents
 layout-png: $(BUILD)/gds/tdc_ch1.gds layout/plot_layout.py
 	klayout -zz -r layout/plot_layout.py -rd gds=$< -rd png=doc/tdc_ch1_layout.png \
@@ -93,7 +104,7 @@ ladder: rtl layout
 	signoff sim $(CONFIG) ladder --corner tt --out $(BUILD)/ladder
 	python3 scripts/ladder_table.py $(BUILD)/ladder/spec/ladder/tt/run.log
 
-test: rtl
+test: rtl probes
 	python3 -m pytest -q tests
 
 signoff: rtl layout

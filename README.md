@@ -243,8 +243,12 @@ picture of channel 1 and `make layout-sheet` the sheet of every leaf.
 `make build/lef/CELL.lef` writes the LEF abstract of any drawn cell with
 layout/write_lef.py, and `make lef` copies that of the macro to
 lef/esd_tdc.lef, the committed view that signoff/esd_tdc_macro.toml compares
-with a fresh build. The macro's rule needs build/gds/esd_tdc.gds, which is not
-drawn yet, so only the leaves' abstracts have been written and checked.
+with a fresh build. `make layout` draws the macro
+build/gds/esd_tdc.gds from the leaves' GDS and writes its LEF.
+`make layout` also types out the peak-voltage probes of the burst benches
+(`make probes`, build/benches/vds_save.inc and vds_peak.inc) from
+benches/board.inc and ip/*.spice, because the burst decks include them from
+there and a fault's rebuilt copy then gets the probes of its patched netlist.
 `make flow` takes the sequencer through the stock OpenROAD flow
 (`FLOW_HOME`, default /opt/orfs/flow). Outside CI, on JOBS cores (default 4),
 `make crossings` and `make mismatch` run the crossings and the 100 mismatch
