@@ -1,30 +1,25 @@
 // Model trip points under the benches' burst
 `timescale 1ns / 1ps
 
-module model_trip;
+// Four model copies, each on its own supply, under the benches' damped burst
+module model_stimulus;
 
     localparam real PI = 3.141592653589793;
     localparam real START = 5.0;
     localparam real SAMPLE = 0.02;
     localparam int SAMPLES = 2250;
 
-    real nominal[4] = '{1.0, 1.2, 1.45, 1.75};
-    real supply = 3.3;
-    real frequency = 0.25;  // GHz, the benches' 250 MHz burst unless +frequency is given
-    real damping = 0.05;    // per ns, the benches' 5e7 per second unless +damping is given
-    int steps = 14;
-    real low[4];
-    real high[4];
+    real supply;
+    real frequency = 0.25;  // GHz, the benches' 250 MHz burst
+    real damping = 0.05;    // per ns, the benches' 5e7 per second
     real drive[4];
     real offset[4];
     real peak[4];
-    logic [3:0] fired;
     real vdd1, vdd2, vdd3, vdd4;
     real vss = 0.0;
     logic clr = 1'b0;
     logic [3:0] code1, code2, code3, code4;
 
-    // One model a channel, each on its own supply, as in the trip deck
     esd_tdc_model model1 (.vdd(vdd1), .vss(vss), .clr(clr), .code_raw(code1));
     esd_tdc_model model2 (.vdd(vdd2), .vss(vss), .clr(clr), .code_raw(code2));
     esd_tdc_model model3 (.vdd(vdd3), .vss(vss), .clr(clr), .code_raw(code3));
@@ -43,19 +38,31 @@ module model_trip;
         vdd4 = supply + offset[3];
     endtask
 
-    task automatic clear_all;
+    // Clear and check the bits of {code1, code2, code3, code4} that the bench reads
+    task automatic clear_all(input logic [15:0] read_bits);
         clr = 1'b1;
         #1000;
         clr = 1'b0;
         #2000;
-        if ({code1[0], code2[1], code3[2], code4[3]} != 4'b0000) begin
+        if (({code1, code2, code3, code4} & read_bits) != 16'h0000) begin
             $display("error: a channel is still set after a clear");
             $fatal(1);
         end
     endtask
 
-    // Sample the burst every 20 ps for 45 ns and read each copy's own channel
-    task automatic run_trial(input string group);
+    // Ramp the supplies in 10 us and let the lags settle
+    task automatic power_up(input logic [15:0] read_bits);
+        for (int n = 0; n <= 1000; n++) begin
+            for (int k = 0; k < 4; k++) offset[k] = supply * (n / 1000.0 - 1.0);
+            apply_supplies();
+            #10;
+        end
+        #10000;
+        clear_all(read_bits);
+    endtask
+
+    // Sample each copy's burst every 20 ps for 45 ns and keep its peak
+    task automatic play_bursts;
         for (int k = 0; k < 4; k++) peak[k] = 0.0;
         for (int n = 0; n < SAMPLES; n++) begin
             for (int k = 0; k < 4; k++) begin
@@ -65,50 +72,70 @@ module model_trip;
             apply_supplies();
             #(SAMPLE);
         end
-        fired = {code4[3], code3[2], code2[1], code1[0]};
-        for (int k = 0; k < 4; k++) $display("trial %s %0d %.6f %0d", group, k + 1, peak[k], fired[k]);
+    endtask
+
+    // Return the supplies to DC and clear
+    task automatic settle_and_clear(input logic [15:0] read_bits);
         for (int k = 0; k < 4; k++) offset[k] = 0.0;
         apply_supplies();
-        clear_all();
+        clear_all(read_bits);
+    endtask
+
+endmodule
+
+module model_trip;
+
+    // Each copy is read on its own channel alone
+    localparam logic [15:0] OWN_CHANNELS = {4'b0001, 4'b0010, 4'b0100, 4'b1000};
+
+    real nominal[4] = '{1.0, 1.2, 1.45, 1.75};
+    int steps = 14;
+    real low[4];
+    real high[4];
+    logic [3:0] fired;
+
+    model_stimulus stimulus ();
+
+    // Run one burst on every copy and read its own channel
+    task automatic run_trial(input string group);
+        stimulus.play_bursts();
+        fired = {stimulus.code4[3], stimulus.code3[2], stimulus.code2[1], stimulus.code1[0]};
+        for (int k = 0; k < 4; k++)
+            $display("trial %s %0d %.6f %0d", group, k + 1, stimulus.peak[k], fired[k]);
+        stimulus.settle_and_clear(OWN_CHANNELS);
     endtask
 
     initial begin
         real gain;
         int sign;
 
-        if (!$value$plusargs("vdd=%f", supply)) begin
+        // Read the supply and the burst shape
+        if (!$value$plusargs("vdd=%f", stimulus.supply)) begin
             $display("error: no +vdd given");
             $fatal(1);
         end
         void'($value$plusargs("steps=%d", steps));
-        void'($value$plusargs("frequency=%f", frequency));
-        void'($value$plusargs("damping=%f", damping));
-        if (!(frequency > 0.0) || !(damping > 0.0)) begin
+        void'($value$plusargs("frequency=%f", stimulus.frequency));
+        void'($value$plusargs("damping=%f", stimulus.damping));
+        if (!(stimulus.frequency > 0.0) || !(stimulus.damping > 0.0)) begin
             $display("error: +frequency and +damping must be positive");
             $fatal(1);
         end
 
-        // Ramp the supplies in 10 us and let the lags settle
-        for (int n = 0; n <= 1000; n++) begin
-            for (int k = 0; k < 4; k++) offset[k] = supply * (n / 1000.0 - 1.0);
-            apply_supplies();
-            #10;
-        end
-        #10000;
-        clear_all();
+        stimulus.power_up(OWN_CHANNELS);
 
         // Bisect every copy's burst amplitude, first peak up and then down
         for (int polarity = 0; polarity < 2; polarity++) begin
             sign = polarity == 0 ? 1 : -1;
             // Drive over the rise that reaches the pins: the first rise comes after one quarter
             // period for a burst that rises first and after three for one that dips first
-            gain = $exp((polarity == 0 ? 1 : 3) * damping / (4.0 * frequency));
+            gain = $exp((polarity == 0 ? 1 : 3) * stimulus.damping / (4.0 * stimulus.frequency));
             for (int k = 0; k < 4; k++) begin
                 low[k] = 0.5 * nominal[k] * gain;
                 high[k] = 1.6 * nominal[k] * gain;
             end
             for (int step = 0; step < steps; step++) begin
-                for (int k = 0; k < 4; k++) drive[k] = sign * (low[k] + high[k]) / 2;
+                for (int k = 0; k < 4; k++) stimulus.drive[k] = sign * (low[k] + high[k]) / 2;
                 run_trial(polarity == 0 ? "model_pos" : "model_neg");
                 for (int k = 0; k < 4; k++) begin
                     if (fired[k]) high[k] = (low[k] + high[k]) / 2;

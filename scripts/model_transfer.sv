@@ -3,87 +3,39 @@
 
 module model_transfer;
 
-    localparam real PI = 3.141592653589793;
-    localparam real FREQUENCY = 0.25;
-    localparam real DAMPING = 0.05;
-    localparam real START = 5.0;
-    localparam real SAMPLE = 0.02;
-    localparam int SAMPLES = 2250;
+    localparam logic [15:0] ALL_CHANNELS = 16'hffff;
 
-    real supply;
     real target[4];
-    real drive[4];
-    real offset[4];
-    real peak[4];
     int sign[4];
     int used;
-    real vdd1, vdd2, vdd3, vdd4;
-    real vss = 0.0;
-    logic clr = 1'b0;
-    logic [3:0] code1, code2, code3, code4;
     logic [3:0] codes[4];
 
-    // Four copies, so four points run at once
-    esd_tdc_model model1 (.vdd(vdd1), .vss(vss), .clr(clr), .code_raw(code1));
-    esd_tdc_model model2 (.vdd(vdd2), .vss(vss), .clr(clr), .code_raw(code2));
-    esd_tdc_model model3 (.vdd(vdd3), .vss(vss), .clr(clr), .code_raw(code3));
-    esd_tdc_model model4 (.vdd(vdd4), .vss(vss), .clr(clr), .code_raw(code4));
-
-    // Damped sine of the benches' SIN source
-    function automatic real burst(input real amplitude, input real t);
-        if (t < START) return 0.0;
-        return amplitude * $exp(-(t - START) * DAMPING) * $sin(2.0 * PI * FREQUENCY * (t - START));
-    endfunction
+    // Four model copies from the trip bench, so four points run at once
+    model_stimulus stimulus ();
 
     // Largest rise of a unit burst of either sign, as the sampled pins see it
     function automatic real unit_peak(input int polarity);
         real best = 0.0;
-        for (int n = 0; n < SAMPLES; n++)
-            if (burst(polarity, n * SAMPLE) > best) best = burst(polarity, n * SAMPLE);
+        real value;
+        for (int n = 0; n < stimulus.SAMPLES; n++) begin
+            value = stimulus.burst(polarity, n * stimulus.SAMPLE);
+            if (value > best) best = value;
+        end
         return best;
     endfunction
 
-    task automatic apply_supplies;
-        vdd1 = supply + offset[0];
-        vdd2 = supply + offset[1];
-        vdd3 = supply + offset[2];
-        vdd4 = supply + offset[3];
-    endtask
-
-    task automatic clear_all;
-        clr = 1'b1;
-        #1000;
-        clr = 1'b0;
-        #2000;
-        if ({code1, code2, code3, code4} != 16'h0000) begin
-            $display("error: a channel is still set after a clear");
-            $fatal(1);
-        end
-    endtask
-
     // Run up to four points and print each copy's whole code
     task automatic run_points;
-        for (int k = 0; k < 4; k++) begin
-            drive[k] = k < used ? sign[k] * target[k] / unit_peak(sign[k]) : 0.0;
-            peak[k] = 0.0;
-        end
-        for (int n = 0; n < SAMPLES; n++) begin
-            for (int k = 0; k < 4; k++) begin
-                offset[k] = burst(drive[k], n * SAMPLE);
-                if (offset[k] > peak[k]) peak[k] = offset[k];
-            end
-            apply_supplies();
-            #(SAMPLE);
-        end
-        codes[0] = code1;
-        codes[1] = code2;
-        codes[2] = code3;
-        codes[3] = code4;
+        for (int k = 0; k < 4; k++)
+            stimulus.drive[k] = k < used ? sign[k] * target[k] / unit_peak(sign[k]) : 0.0;
+        stimulus.play_bursts();
+        codes[0] = stimulus.code1;
+        codes[1] = stimulus.code2;
+        codes[2] = stimulus.code3;
+        codes[3] = stimulus.code4;
         for (int k = 0; k < used; k++)
-            $display("point %0d %.6f %.6f %b", sign[k], target[k], peak[k], codes[k]);
-        for (int k = 0; k < 4; k++) offset[k] = 0.0;
-        apply_supplies();
-        clear_all();
+            $display("point %0d %.6f %.6f %b", sign[k], target[k], stimulus.peak[k], codes[k]);
+        stimulus.settle_and_clear(ALL_CHANNELS);
         used = 0;
     endtask
 
@@ -94,7 +46,7 @@ module model_transfer;
         int polarity;
         real amplitude;
 
-        if (!$value$plusargs("vdd=%f", supply) || !$value$plusargs("points=%s", path)) begin
+        if (!$value$plusargs("vdd=%f", stimulus.supply) || !$value$plusargs("points=%s", path)) begin
             $display("error: +vdd and +points are needed");
             $fatal(1);
         end
@@ -104,14 +56,7 @@ module model_transfer;
             $fatal(1);
         end
 
-        // Ramp the supplies in 10 us and let the lags settle
-        for (int n = 0; n <= 1000; n++) begin
-            for (int k = 0; k < 4; k++) offset[k] = supply * (n / 1000.0 - 1.0);
-            apply_supplies();
-            #10;
-        end
-        #10000;
-        clear_all();
+        stimulus.power_up(ALL_CHANNELS);
 
         // Read 'polarity amplitude' lines, four at a time
         used = 0;

@@ -136,7 +136,8 @@ def run_model(params, vdd, points, folder, name):
     binary = folder / "model_transfer.vvp"
     if not binary.exists():
         run(["iverilog", "-g2012", "-s", "model_transfer", "-o", str(binary),
-             "scripts/model_transfer.sv", "rtl/esd_tdc_model.sv"], folder / "iverilog.log")
+             "scripts/model_transfer.sv", "benches/model_trip.sv", "rtl/esd_tdc_model.sv"],
+            folder / "iverilog.log")
     log = folder / f"{name}.log"
     run(["vvp", "-n", str(binary), f"+model_params={params}", f"+vdd={vdd}", f"+points={listing}"], log)
     result = read_points(log.read_text(), log.name)

@@ -104,7 +104,8 @@ def test_transfer_testbench_steps_through_the_trip_points(tmp_path, request):
 def test_transfer_testbench_fails_on_a_garbled_point_list(tmp_path):
     binary = tmp_path / "model_transfer.vvp"
     subprocess.run(["iverilog", "-g2012", "-s", "model_transfer", "-o", str(binary),
-                    str(ROOT / "scripts/model_transfer.sv"), str(ROOT / "rtl/esd_tdc_model.sv")], check=True)
+                    str(ROOT / "scripts/model_transfer.sv"), str(ROOT / "benches/model_trip.sv"),
+                    str(ROOT / "rtl/esd_tdc_model.sv")], check=True)
     listing = tmp_path / "points.txt"
     listing.write_text("1 0.9\npositive 1.1\n")
     result = subprocess.run(["vvp", "-n", str(binary), "+vdd=3.3", f"+points={listing}"],

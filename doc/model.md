@@ -50,7 +50,7 @@ The transistor bisection resolves 0.86% of nominal, so about half of each differ
 
 ## Transfer curve
 
-`make transfer` runs the model bench at tt, ss_cold and ff_hot, then the model alone (scripts/model_transfer.sv) from 0.5 to 2.5 V in 10 mV steps of each polarity, and writes build/transfer/transfer_CORNER.csv. The code steps up at these amplitudes, the same for both polarities:
+`make transfer` runs the model bench at tt, ss_cold and ff_hot, then the model alone (scripts/model_transfer.sv, on the model copies and burst of benches/model_trip.sv) from 0.5 to 2.5 V in 10 mV steps of each polarity, and writes build/transfer/transfer_CORNER.csv. The code steps up at these amplitudes, the same for both polarities:
 
 | Corner | 0001 | 0011 | 0111 | 1111 |
 | --- | --- | --- | --- | --- |
