@@ -51,6 +51,21 @@ def run_script(pytestconfig, project, out):
                           capture_output=True, text=True, timeout=300)
 
 
+def patched_sequencer(pytestconfig, directory, patch):
+    """Copy rtl/tdc_seq.sv into directory, apply a test bug to the copy and return its path."""
+    copy = directory / "rtl" / "tdc_seq.sv"
+    copy.parent.mkdir(parents=True)
+    shutil.copy(SEQUENCER, copy)
+    report(pytestconfig, f"applying {patch.name} to a copy of rtl/tdc_seq.sv")
+    # Allow no fuzz and no reversed hunk, so a patch that has gone stale stops the test.
+    run = subprocess.run(["patch", "--batch", "--forward", "--fuzz=0", "--no-backup-if-mismatch",
+                          "-p1", "-d", str(directory), "-i", str(patch)],
+                         capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, f"{patch.name} no longer applies to rtl/tdc_seq.sv\n{run.stdout}{run.stderr}"
+    assert copy.read_text() != SEQUENCER.read_text(), f"{patch.name} changed nothing"
+    return copy
+
+
 def scratch_project(tmp_path):
     project = tmp_path / "project"
     shutil.copytree(ROOT / "rtl", project / "rtl")
@@ -88,25 +103,40 @@ def test_directed_case(bench_log, name):
 
 
 def test_reset_flags_clr_out_of_reset(pytestconfig, tmp_path):
-    log = simulate(pytestconfig, tmp_path, "reset_tb",
-                   [CASES / "seq_clr_no_reset.sv", RESET_TB])
+    sequencer = patched_sequencer(pytestconfig, tmp_path, CASES / "seq_clr_no_reset.patch")
+    log = simulate(pytestconfig, tmp_path, "reset_tb", [sequencer, RESET_TB])
     assert figure(log, "unknown_after_reset") == 1
 
 
 def test_reset_flags_first_stage_out_of_reset(pytestconfig, tmp_path):
-    log = simulate(pytestconfig, tmp_path, "reset_tb",
-                   [CASES / "seq_sync_no_reset.sv", RESET_TB])
+    sequencer = patched_sequencer(pytestconfig, tmp_path, CASES / "seq_sync_no_reset.patch")
+    log = simulate(pytestconfig, tmp_path, "reset_tb", [sequencer, RESET_TB])
     assert figure(log, "unknown_after_reset") == 5
 
 
 def test_scoreboard_flags_short_fill(pytestconfig, tmp_path):
-    log = simulate(pytestconfig, tmp_path, "logic_tb",
-                   [CASES / "seq_fill_short.sv", MODEL, LOGIC_TB])
+    sequencer = patched_sequencer(pytestconfig, tmp_path, CASES / "seq_fill_short.patch")
+    log = simulate(pytestconfig, tmp_path, "logic_tb", [sequencer, MODEL, LOGIC_TB])
     failures = figure(log, "failures")
     report(pytestconfig, f"  short fill: {failures} failures")
     assert failures > 0
     assert figure(log, "checks") >= MINIMUM_CHECKS
     assert "case a (burst during the clear): 8 checks, 8 failures" in log
+
+
+def test_stale_test_bug_fails(pytestconfig, tmp_path):
+    stale = tmp_path / "stale.patch"
+    text = (CASES / "seq_fill_short.patch").read_text()
+    context = "\n     assign filled[3] = sync_second[3];\n"
+    assert context in text
+    stale.write_text(text.replace(context, "\n     assign filled[3] = sync_second[2];\n"))
+    with pytest.raises(AssertionError, match="no longer applies"):
+        patched_sequencer(pytestconfig, tmp_path, stale)
+
+
+def test_missing_test_bug_fails(pytestconfig, tmp_path):
+    with pytest.raises(AssertionError, match="no longer applies"):
+        patched_sequencer(pytestconfig, tmp_path, CASES / "no_such_bug.patch")
 
 
 def test_script_fails_on_compile_error(pytestconfig, tmp_path):
