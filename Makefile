@@ -81,10 +81,12 @@ probes: $(PROBES)
 $(PROBES) &: benches/vds_probes.py benches/board.inc $(wildcard ip/*.spice)
 	python3 benches/vds_probes.py
 
-# Picture of the layout for the documents
-layout-png: $(BUILD)/gds/tdc_ch1.gds layout/plot_layout.py
-	klayout -zz -r layout/plot_layout.py -rd gds=$< -rd png=doc/tdc_ch1_layout.png \
+# Pictures of channel 1 and of the macro for the documents
+layout-png: $(BUILD)/gds/tdc_ch1.gds $(MACRO_GDS) layout/plot_layout.py
+	klayout -zz -r layout/plot_layout.py -rd gds=$(BUILD)/gds/tdc_ch1.gds -rd png=doc/tdc_ch1_layout.png \
 		-rd lyp=$(KLAYOUT_PATH)/tech/sg13g2.lyp
+	klayout -zz -r layout/plot_layout.py -rd gds=$(MACRO_GDS) -rd png=doc/esd_tdc_layout.png \
+		-rd lyp=$(KLAYOUT_PATH)/tech/sg13g2.lyp -rd size=1700x420
 
 # Sheet of every drawn leaf, each with its name and size
 LEAF_SHEET := doc/leaves_layout.png

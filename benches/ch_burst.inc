@@ -20,7 +20,8 @@ Xrail vdd 0 vddf tdc_rail
 Xlshift vddf vddl 0 clr rst por tdc_lshift
 Xobuf vddl 0 q code tdc_obuf
 
-* Top-level wires of one channel, estimated as in the IP
+* Loads of one channel's share of the top-level wires, as first estimated for the IP before the
+* macro was drawn; the IP's benches now run on the macro's flat extraction with its own wires
 Cw_q q 0 15f
 Cw_rst rst 0 8f
 Cw_por por 0 8f
