@@ -258,10 +258,15 @@ Review of the plan for the drawn blocks and the macro
        lines follow.
      - ``tests/test_vds_probes.py`` (the board's ``.ic`` and ``.nodeset``
        lines name real nodes of top-level copies) and
-       ``tests/test_model_bench.py`` (the mapping). The burst and trip runs
-       on the drawn macro are pending with it (``drawn_macro`` in
-       ``signoff/pending``). Today every bench of ``signoff/esd_tdc.toml``
-       runs on the seven extracted leaves and reads the inner nets there.
+       ``tests/test_model_bench.py`` (the mapping). Before the switch,
+       ``signoff sim`` on a trial configuration listing the drawn macro ran
+       ``burst_vdd_pos`` at tt (every channel clear at 0.7 and set at 1.3
+       times, peak drain-source 3.98 V) and ``trip`` at tt with its 10
+       mismatch samples (nominal channels at 1.001, 1.199, 1.447 and 1.744
+       V) on the flat extraction, and the model bench at tt reported its
+       netlist as flat and met its row (1.61%). Since then every bench of
+       ``signoff/esd_tdc.toml`` runs on the flat extraction of the drawn
+       macro, in every CI run.
    * - L2
      - A patch to the schematic of a drawn channel alone changes no simulated
        figure, so the circuit faults in channels 3 and 4 would no longer be
@@ -301,8 +306,11 @@ Review of the plan for the drawn blocks and the macro
      - Straps on TopMetal2 fall outside a LEF that covers Metal1 to
        TopMetal1, and LU.b goes unmeasured outside channel 1.
      - medium-low
-     - ``make rules`` runs ``layout/rules.py`` on every drawn leaf in CI. The
-       LEF, with every metal of the macro under a pin or OBS, comes with the
-       macro.
-     - ``make rules`` in ``.ci/run`` for the leaves. The LEF part is pending
-       until the macro is drawn.
+     - ``make rules`` runs ``layout/rules.py`` on every drawn leaf and on
+       the macro in CI. ``layout/write_lef.py`` puts every shape of every
+       metal of the macro, TopMetal2 included, under a pin or OBS; the VDD
+       and VSS pins are the TopMetal2 straps themselves.
+     - ``make rules`` in ``.ci/run`` (the macro's farthest N+ or P+ from a
+       tie is 4.9 um), the lef check of ``signoff/esd_tdc_macro.toml``, its
+       ``[[rebuilt]]`` comparison of lef/esd_tdc.lef with a fresh build, and
+       ``tests/test_write_lef.py``.

@@ -253,7 +253,80 @@ sequencer's leakage.
   in Icarus with 0 failures in 175 checks, and its reset test leaves no unknown
   output.
 
-## Layout of the analog leaves
+## Layout
+
+![Layout of the macro esd_tdc](esd_tdc_layout.png)
+
+The macro esd_tdc is drawn by layout/esd_tdc.py, which reads the GDS of the
+seven leaves and places them as cell instances: the four channels in a row,
+1 to 4 from the left, the shifter and the rail in a column at the right end,
+and the four code buffers along the bottom edge, each under its channel. The
+top-level wiring is drawn by the script, with no router: VDD and VSS straps on
+Metal5, TopMetal1 and TopMetal2 with vias into every leaf's rail, vddf and
+the rst and por trees on Metal3 tracks in the bottom strip (rst runs 396.1 um
+and por 366.6 um from the shifter to each channel, the same for all four
+within 0.01 um, as layout/esd_tdc.py computes and checks), q1 to
+q4 straight down to their buffers on Metal4, and a ptap1 row along the bottom
+edge. `make layout` writes build/gds/esd_tdc.gds and its LEF.
+
+| Figure | Value | Source |
+| --- | --- | --- |
+| size (um) | 396.55 by 93.35 | LEF, `make layout` |
+| area (um2) | AREA | LVS, RUN |
+| extracted wiring (fF) | WIRING | pex, RUN |
+| DRC markers | 0 | drc, RUN |
+| LU.b, largest distance from N+ or P+ to a tie (um) | 4.9 | `make rules`, RUN |
+
+The area is 23% over the 30,000 um2 budget. The seven leaves alone take about
+26,070 um2, which leaves under 4,000 um2 for the straps, the bottom strip and
+the column of the shifter and rail, where about 3,900 um2 stay empty above
+the shifter. A smaller macro needs more compact channels.
+
+Pins, in the LEF's coordinates with the origin at the lower-left corner:
+
+| Pin | Edge | Metal | Position (um) | Width (um) |
+| --- | --- | --- | --- | --- |
+| VDD | top, the whole length, reaching the left and right edges | TopMetal2 | y 89.52 to 93.32 | 3.80 |
+| VSS | bottom, the whole length, reaching the left and right edges | TopMetal2 | y 0.50 to 11.50 | 11.00 |
+| CODE1 | bottom | Metal2 | x 18.405 to 18.705 | 0.30 |
+| CODE2 | bottom | Metal2 | x 100.605 to 100.905 | 0.30 |
+| CODE3 | bottom | Metal2 | x 182.805 to 183.105 | 0.30 |
+| CODE4 | bottom | Metal2 | x 265.005 to 265.305 | 0.30 |
+| VDDL | bottom | Metal4 | x 337.92 to 338.52 | 0.60 |
+| CLR | bottom | Metal4 | x 355.07 to 355.37 | 0.30 |
+
+Views delivered:
+
+| View | File | Made by |
+| --- | --- | --- |
+| schematic netlists | ip/esd_tdc.spice and the seven leaves in ip/ | hand-written |
+| layout | build/gds/esd_tdc.gds and the leaves' GDS | `make layout`, from layout/*.py (not committed) |
+| abstract | lef/esd_tdc.lef | layout/write_lef.py from the GDS (`make lef`), checked against a fresh build in every CI run |
+| extracted netlist | build/extracted/esd_tdc.spice, flat, capacitance only | `signoff extract signoff/esd_tdc_macro.toml esd_tdc` |
+| real-number model | rtl/esd_tdc_model.sv | hand-written, doc/model.md |
+| sequencer | rtl/tdc_seq.sv | hand-written, synthesised at build time |
+
+Integration notes:
+
+- Strap VDD and VSS to the chip's rails along the whole top and bottom edge on
+  TopMetal2, at least as wide as the pins (3.8 um for VDD, 11 um for VSS),
+  with no narrow neck on the way to the rail clamp. The channels compare VDD
+  minus VSS at the pins with its lagged copies, so a drop on the straps during
+  a burst is read as a smaller rise.
+- Route no signal over the channels (x 2.2 to 328.8 um, y 13.5 to 89.3 um) on any
+  metal. Their divider capacitors are MIM plates on Metal5 and TopMetal1, and
+  the tap nodes of each divider (yn and xp, 500 kOhm to their rail) take any
+  charge that a crossing line couples in, which moves the trip point. The LEF
+  obstructs only the drawn shapes and leaves TopMetal2 free over the channels,
+  so add a routing blockage there; the chip's own VDD or VSS may cross on
+  TopMetal2.
+- VDDL is the always-on 1.2 V supply. Connect it, CLR and CODE1 to CODE4 at
+  the bottom edge, where the logic sits: CODE1 to CODE4 on Metal2 below each
+  channel, and CLR and VDDL on Metal4 below the shifter. CLR comes from the
+  sequencer's clr output, and CODE1 to CODE4 go to its synchronising
+  flip-flops only.
+
+### Analog leaves
 
 ![Drawn leaves](leaves_layout.png)
 
@@ -274,8 +347,6 @@ on commit 45ad3dd.
 | tdc_obuf | 5.48 by 7.57 | 41 | 2.0 |
 
 Each channel is recentred on its extraction, so its trip point at tt lies
-within 1% of nominal, and its schematic alone trips 2.5 to 3.6% low. The
-macro that places these leaves, with its top-level wiring and LEF, is not
-drawn yet.
+within 1% of nominal, and its schematic alone trips 2.5 to 3.6% low.
 
 ![Layout of channel 1](tdc_ch1_layout.png)

@@ -285,6 +285,24 @@ inverter needs time to move nout, so a slower or longer first peak fires it at a
 lower drive. No fix is built. The model is judged at the benches' burst only,
 and the datasheet gives the transistor figures beside the model's line.
 
+## Macro
+
+**Estimated wires refused by LVS.** The first LVS of the drawn macro, in a
+signoff run of its configuration, failed on the estimated wire capacitors Cw_
+of ip/esd_tdc.spice, since an ideal capacitor has no device in the layout. Fix:
+the estimates were dropped from ip/esd_tdc.spice; the wires' capacitance now
+comes from the flat extraction of the drawn macro in every bench of the IP.
+
+**Over the area budget.** The macro measures 396.55 by 93.35 um, 37,018 um2 in
+LVS, 23% over the 30,000 um2 budget. Cause: the seven leaves alone take about
+26,070 um2 (the four channels about 23,680), so 30,000 left under 4,000 um2 for
+the straps, the bottom strip of buffers and bus tracks, the gaps between
+channels and the column that holds the shifter and the rail. The column is
+65.8 um wide for the shifter, and the rail above it leaves about 3,900 um2
+empty. Not fixed: a smaller macro needs more compact channels, whose capacitor
+plates leave unused area inside each channel, which reopens each channel's
+layout and its recentring on the extraction.
+
 ## Planted faults
 
 **C_NU returned to VSS was not caught.** The first circuit fault tried, C_NU of
