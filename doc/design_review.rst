@@ -4,8 +4,8 @@ Design review
 The plan was reviewed twice before design work, by hand calculation only, and
 its layout, model, sequencer bench and flow sections were read once more against
 the built netlists. Each table keeps every case that held, its severity, what the
-design does about it, and the bench, test or run that covers it. A cover marked
-pending has its row in ``signoff/pending`` until it is built.
+design does about it, and the bench, test or run that covers it. L4 is still
+open: it belongs to the self-test, a mode not built yet.
 
 First review
 ------------
@@ -300,8 +300,10 @@ Review of the plan for the drawn blocks and the macro
      - Open until the self-test is built. It will drive each tap node
        directly through a small switch for much less than the lag, which
        reopens each channel's layout and recentring.
-     - Pending (``self_test`` in ``signoff/pending``), with the self-test's
-       own rows when it is built.
+     - Nothing yet. The self-test is one of the modes that the plan adds
+       after the macro (Architecture, section Modes), and no row, cell or
+       configuration of it exists, so it no longer stands in
+       ``signoff/pending``; its own rows will cover it when it is built.
    * - L5
      - Straps on TopMetal2 fall outside a LEF that covers Metal1 to
        TopMetal1, and LU.b goes unmeasured outside channel 1.
