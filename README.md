@@ -16,8 +16,9 @@ latch on vddf, a rail filtered from VDD so that the latch rides through the
 troughs of the burst. The PMOS path is cascoded and the NMOS path runs on vddf,
 so no device sees more than about 4.2 V from drain to source in the largest
 burst. Every analog leaf is drawn from the kit's PCells by a short script of
-its own, and every bench of the IP runs the seven leaves from their extracted
-layouts, with the wires between them still estimated at the top level.
+its own, layout/esd_tdc.py places the leaves into the macro esd_tdc and draws
+its top-level wiring by hand, and every bench of the IP runs on the flat
+extraction of that drawn macro.
 
 ## Block diagram
 
@@ -35,7 +36,8 @@ layouts, with the wires between them still estimated at the top level.
 
 | Block | File | Ports | Contents |
 | --- | --- | --- | --- |
-| esd_tdc | ip/esd_tdc.spice | VDD VSS VDDL CLR CODE1 CODE2 CODE3 CODE4 | top level, instances and the estimated wires between blocks |
+| esd_tdc | ip/esd_tdc.spice | VDD VSS VDDL CLR CODE1 CODE2 CODE3 CODE4 | top level, the instances of the leaves |
+| esd_tdc, drawn | layout/esd_tdc.py, lef/esd_tdc.lef (generated) | the same, pins on the edges | the leaves as cell instances, straps and buses drawn by the script, 396.55 by 93.35 um |
 | tdc_rail | ip/tdc_rail.spice | vdd vss vddf | 120 kOhm rhigh and 1 pF cmim, the filtered rail |
 | tdc_ch1 to tdc_ch4 | ip/tdc_chN.spice | vdd vddf vss rst por q | dividers and lags, two sensing paths, latch, reset, power-on clear |
 | tdc_ch1 to tdc_ch4, drawn | layout/tdc_ch.py | the same, labelled on metal | channel N from a table of its divider plates, about 78 by 75 um |
@@ -237,18 +239,19 @@ scripts, and the layout rule script):
     make test
 
 `make layout` draws the seven analog leaves into build/gds/ (tdc_ch1.gds to
-tdc_ch4.gds, tdc_rail.gds, tdc_lshift.gds and tdc_obuf.gds), `make rules`
-checks LU.b and the wide-metal spacing on each, `make layout-png` redraws the
-picture of channel 1 and `make layout-sheet` the sheet of every leaf.
-`make build/lef/CELL.lef` writes the LEF abstract of any drawn cell with
-layout/write_lef.py, and `make lef` copies that of the macro to
-lef/esd_tdc.lef, the committed view that signoff/esd_tdc_macro.toml compares
-with a fresh build. `make layout` draws the macro
-build/gds/esd_tdc.gds from the leaves' GDS and writes its LEF.
-`make layout` also types out the peak-voltage probes of the burst benches
-(`make probes`, build/benches/vds_save.inc and vds_peak.inc) from
-benches/board.inc and ip/*.spice, because the burst decks include them from
-there and a fault's rebuilt copy then gets the probes of its patched netlist.
+tdc_ch4.gds, tdc_rail.gds, tdc_lshift.gds and tdc_obuf.gds), then the macro
+build/gds/esd_tdc.gds from their GDS with layout/esd_tdc.py, and writes the
+macro's LEF build/lef/esd_tdc.lef with layout/write_lef.py. `make lef` copies
+that LEF to lef/esd_tdc.lef, the committed view that
+signoff/esd_tdc_macro.toml compares with a fresh build, and
+`make build/lef/CELL.lef` writes the LEF of any drawn cell. `make rules`
+checks LU.b and the wide-metal spacing on each leaf and on the macro,
+`make layout-png` redraws the pictures of channel 1 and of the macro, and
+`make layout-sheet` the sheet of every leaf. `make layout` also types out the
+peak-voltage probes of the burst benches (`make probes`,
+build/benches/vds_save.inc and vds_peak.inc) from benches/board.inc and
+ip/*.spice, because the burst decks include them from there and a fault's
+rebuilt copy then gets the probes of its patched netlist.
 `make flow` takes the sequencer through the stock OpenROAD flow
 (`FLOW_HOME`, default /opt/orfs/flow). Outside CI, on JOBS cores (default 4),
 `make crossings` and `make mismatch` run the crossings and the 100 mismatch
@@ -261,10 +264,13 @@ with ngspice 45 (with d_cosim and its Icarus shim), Icarus Verilog, Yosys with
 its slang front end, OpenROAD with OpenROAD-flow-scripts, the IHP SG13G2 kit
 under `$PDK_ROOT`, KLayout with the kit's PCells, and the Python klayout
 module. `signoff run signoff/esd_tdc.toml` runs every bench at every corner
-and the trip rows with 10 mismatch samples. Each drawn leaf has a configuration of its own
-(signoff/tdc_ch1.toml to tdc_ch4.toml, tdc_rail.toml, tdc_lshift.toml and
-tdc_obuf.toml), which checks DRC, LVS and extraction and runs the leaf's locked
-rows at every corner with that leaf alone drawn. Only SIGNOFF PASS, its last line, is signed off. While rows stand in
+and the trip rows with 10 mismatch samples, on the flat extraction of the
+drawn macro. signoff/esd_tdc_macro.toml checks the macro's DRC, LVS,
+extraction and LEF and runs its two locked benches at every corner. Each drawn
+leaf has a configuration of its own (signoff/tdc_ch1.toml to tdc_ch4.toml,
+tdc_rail.toml, tdc_lshift.toml and tdc_obuf.toml), which checks DRC, LVS and
+extraction and runs the leaf's locked rows at every corner with that leaf
+alone drawn. Only SIGNOFF PASS, its last line, is signed off. While rows stand in
 `signoff/pending`, the run ends with SIGNOFF OPEN. `.ci/run` installs what it
 needs, runs the tests, runs the sign-off of every configuration side by side
 (up to four at once), prints each log and verdict in order, and ends with the
