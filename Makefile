@@ -62,7 +62,7 @@ $(BUILD)/gds/%.gds: layout/%.py layout/drawing.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< -rd out=$@
 
 # LEF abstracts from the GDS, of any leaf for trials and of the macro for its committed view
-$(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds layout/write_lef.py
+$(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds layout/write_lef.py layout/gds_cell.py
 	mkdir -p $(dir $@)
 	python3 layout/write_lef.py $< $@ --command "make $@"
 

@@ -291,6 +291,14 @@ Review of the plan for the drawn blocks and the macro
        prints each log and verdict in order, and prints its CPU and wall
        time. The faults are aimed at short benches.
      - The CPU and wall time that ``.ci/run`` prints, recorded in the README.
+       Before the switch to the flat macro, one ``trip`` run at tt with its
+       10 mismatch samples took 1,419 s of CPU on the flat extraction, about
+       129 s a run against 131 s on the leaves, so the IP's configuration
+       moved to the flat macro. The clean-clone CI run on commit bb0509e, with
+       nine configurations and every IP row on the flat macro, took 61.7
+       minutes of CPU and 832 s of wall time on 8 cores. On 2 cores that CPU
+       alone would need at least 31 minutes of wall time (CPU time halved; no
+       run on 2 cores was made).
    * - L4
      - A self-test step injected through a MIM on the quiet side of a
        divider reaches the gate only as (1 - s) times the step, too little to

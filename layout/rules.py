@@ -15,6 +15,8 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 import klayout.db as db
 import numpy
 
+from gds_cell import read_cell
+
 ACTIV = (1, 0)
 NSD_BLOCK = (7, 21)
 PSD = (14, 0)
@@ -54,23 +56,7 @@ def key(rule):
 
 
 def load(path, cell_name):
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except Exception as error:
-        raise Unchecked(f"cannot read {path}: {error}")
-
-    if cell_name:
-        if not layout.has_cell(cell_name):
-            raise Unchecked(f"no cell {cell_name} in {path}")
-        cell = layout.cell(cell_name)
-    else:
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            names = " ".join(top.name for top in tops) or "none"
-            raise Unchecked(f"{path} has top cells {names}; name one")
-        cell = tops[0]
-
+    layout, cell = read_cell(path, cell_name, Unchecked)
     cell.flatten(True)
     if cell.bbox().empty():
         raise Unchecked(f"cell {cell.name} in {path} is empty")

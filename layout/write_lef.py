@@ -7,6 +7,8 @@ import sys
 
 import klayout.db as db
 
+from gds_cell import read_cell
+
 # Routing metals by their names in the kit's technology LEF
 METALS = [
     ("Metal1", 8), ("Metal2", 10), ("Metal3", 30), ("Metal4", 50),
@@ -58,20 +60,7 @@ def parse_ports(text):
 
 
 def load(path, cell_name):
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except Exception as error:
-        raise LefError(f"cannot read {path}: {error}")
-    if cell_name:
-        if not layout.has_cell(cell_name):
-            raise LefError(f"no cell {cell_name} in {path}")
-        return layout, layout.cell(cell_name)
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        names = " ".join(top.name for top in tops) or "none"
-        raise LefError(f"{path} has top cells {names}; name one with --cell")
-    return layout, tops[0]
+    return read_cell(path, cell_name, LefError, hint="name one with --cell")
 
 
 def metal_regions(layout, cell):

@@ -64,11 +64,12 @@ clear therefore leaves `event_flag` high for another read. The flag is named
 The datasheet (doc/datasheet.md) is the user guide, with the read-and-clear
 sequence, the electrical tables and the curves. Every figure below comes from
 the `signoff run` of each configuration that `.ci/run` made on a clean clone of
-commit 45ad3dd, unless the row names another run. Every analog leaf (the four
-channels, the rail, the shifter and the code buffers) runs from its extracted
-layout (Magic, capacitance only) in every bench, and the wires between leaves
-are estimated loads in ip/esd_tdc.spice. signoff's table calls these rows "met
-on the schematic", while its run notes list the seven leaves as extracted.
+commit bb0509e, unless the row names another run. Every bench of the IP runs on
+the flat extraction of the drawn macro esd_tdc (Magic, capacitance only): the
+four channels, the rail, the shifter, the four code buffers and the top-level
+wiring between them, extracted together. signoff's table calls these rows "met
+on the schematic", because the sequencer's standard cells in the same decks
+run from their SPICE netlists.
 Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, wcs passives) and ff_hot
 (3.6 V, 85 C, bcs passives). A trip point is the largest rise of VDD minus VSS
 at the pins at which the channel sets, found by seven bisection steps (0.86% of
@@ -77,11 +78,11 @@ with a range gives the lower and the higher of the two.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
-| trip point, channel 1 (V) | 0.75 to 1.25 | 1.001 | 1.095 | 0.889 |
-| trip point, channel 2 (V) | 0.90 to 1.50 | 1.199 | 1.302 to 1.303 | 1.066 |
-| trip point, channel 3 (V) | 1.0875 to 1.8125 | 1.447 to 1.460 | 1.584 | 1.298 |
-| trip point, channel 4 (V) | 1.3125 to 2.1875 | 1.745 to 1.760 | 1.895 | 1.565 to 1.580 |
-| trip points under 10 mismatch samples, channels 1 to 4 (V) | as above | 0.992 to 1.001, 1.189 to 1.200, 1.447 to 1.460, 1.729 to 1.760 | not run | not run |
+| trip point, channel 1 (V) | 0.75 to 1.25 | 1.000 to 1.001 | 1.095 | 0.889 |
+| trip point, channel 2 (V) | 0.90 to 1.50 | 1.199 | 1.302 | 1.066 |
+| trip point, channel 3 (V) | 1.0875 to 1.8125 | 1.447 | 1.572 to 1.584 | 1.298 |
+| trip point, channel 4 (V) | 1.3125 to 2.1875 | 1.744 | 1.895 | 1.565 |
+| trip points under 10 mismatch samples, channels 1 to 4 (V) | as above | 0.992 to 1.009, 1.189 to 1.200, 1.447 to 1.460, 1.729 to 1.760 | not run | not run |
 | set at 0.7 times, four burst benches, every channel | 0 | 0 | 0 | 0 |
 | set at 1.3 times, four burst benches, every channel | 1 | 1 | 1 | 1 |
 | each drawn channel alone, set at 0.7 times, four burst cases (`signoff/tdc_chN.toml`) | 0 | 0 | 0 | 0 |
@@ -89,7 +90,9 @@ with a range gives the lower and the higher of the two.
 | power-up code with the drawn rail alone (`signoff/tdc_rail.toml`) | 0 | 0 | 0 | 0 |
 | channel 1 set 5 us after a clear through the drawn shifter alone (`signoff/tdc_lshift.toml`) | 1 | 1 | 1 | 1 |
 | CODE1 through the drawn buffer alone, 0.7 and 1.3 V, four burst cases (`signoff/tdc_obuf.toml`) | 0 and 1 | 0 and 1 | 0 and 1 | 0 and 1 |
-| peak drain-source voltage at 2.275 V, worst bench (V) | 5.3 (project row) | 4.00 | 3.96 | 4.19 |
+| power-up code of the drawn macro alone (`signoff/esd_tdc_macro.toml`) | 0 | 0 | 0 | 0 |
+| channel 1 of the drawn macro alone set 5 us after a clear (`signoff/esd_tdc_macro.toml`) | 1 | 1 | 1 | 1 |
+| peak drain-source voltage at 2.275 V, worst bench (V) | 5.3 (project row) | 3.98 | 3.95 | 4.19 |
 | peak gate-source voltage at 2.275 V, worst bench (V) | none | 5.56 | 5.26 | 5.86 |
 | peak gate-drain voltage at 2.275 V, worst bench (V) | none | 5.56 | 5.26 | 5.86 |
 | power-up code, ramp from 0 V | 0 | 0 | 0 | 0 |
@@ -98,7 +101,7 @@ with a range gives the lower and the higher of the two.
 | quiescent current with the sequencer, clear and set (uA) | 0.2 at tt, 2 at ff_hot | 0.0147 to 0.0152 | not run | 0.780 to 0.815 |
 | correct reads, read_clear | 4 | 4 | 4 | 4 |
 | correct reads, code_ladder | 20 at tt | 20 | not run | not run |
-| model trip error against the transistors (%) | 10 at tt | 1.50 | not run on this commit | not run on this commit |
+| model trip error against the transistors (%) | 10 at tt | 1.61 | not run on this commit | not run on this commit |
 | sequencer bench failures, in 175 checks (Icarus, model) | 0, at least 64 checks | 0 | no corner | no corner |
 | unknown outputs after reset (Icarus) | 0 | 0 | no corner | no corner |
 | setup slack, slow and fast libraries (ns) | 0 or more | 14.47 and 15.35 | | |
@@ -123,16 +126,17 @@ Each C_NT was raised and each C_NB lowered by that excess, in the schematic and
 in the layout table, and the PMOS divider moved with it so that the PMOS path
 stays about 5% above the NMOS path (5.0, 4.6, 4.9 and 5.7% in the model bench
 at tt, from V_on/s of each path). The schematic therefore now trips 2.5 to
-3.6% low. The extracted figures come from the CI run, the schematic ones from
+3.6% low. The extracted figures come from the CI run on commit bb0509e, on
+the flat extraction of the drawn macro; the schematic ones from
 `signoff sim signoff/esd_tdc.toml trip --schematic` on the same netlists
 (commit 57578dd at tt, commit 371e6b1 at ss_cold and ff_hot).
 
 | Trip point (V) | Limit | tt, schematic | tt, extracted | ss_cold, schematic | ss_cold, extracted | ff_hot, schematic | ff_hot, extracted |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| channel 1 | 0.75 to 1.25 | 0.975 to 0.976 | 1.001 | 1.070 | 1.095 | 0.855 | 0.889 |
-| channel 2 | 0.90 to 1.50 | 1.159 | 1.199 | 1.272 | 1.302 to 1.303 | 1.015 | 1.066 |
-| channel 3 | 1.0875 to 1.8125 | 1.399 | 1.447 to 1.460 | 1.536 | 1.584 | 1.225 to 1.237 | 1.298 |
-| channel 4 | 1.3125 to 2.1875 | 1.686 to 1.687 | 1.745 to 1.760 | 1.851 to 1.852 | 1.895 | 1.477 to 1.492 | 1.565 to 1.580 |
+| channel 1 | 0.75 to 1.25 | 0.975 to 0.976 | 1.000 to 1.001 | 1.070 | 1.095 | 0.855 | 0.889 |
+| channel 2 | 0.90 to 1.50 | 1.159 | 1.199 | 1.272 | 1.302 | 1.015 | 1.066 |
+| channel 3 | 1.0875 to 1.8125 | 1.399 | 1.447 | 1.536 | 1.572 to 1.584 | 1.225 to 1.237 | 1.298 |
+| channel 4 | 1.3125 to 2.1875 | 1.686 to 1.687 | 1.744 | 1.851 to 1.852 | 1.895 | 1.477 to 1.492 | 1.565 |
 
 At tt each extracted trip point lies within 1% of nominal for both
 polarities. At the extremes the extracted corners lie at -11.2% (channel 2,
@@ -145,7 +149,11 @@ mismatch sigma is 8.8 mV or less in every channel, and every sample met every
 trip row. Every row was met at every crossing except the 0.2 uA quiescent row,
 which is specified at tt only and which `signoff sim` also judges at the
 crossing of fast transistors, 85 C and 3.0 V. There the sequencer's leakage on
-VDDL gives 0.64 to 0.67 uA, under the 2 uA stretch row.
+VDDL gives 0.64 to 0.67 uA, under the 2 uA stretch row. Both runs were made
+on the extracted leaves with estimated wires between them and were not
+repeated on the flat macro; at tt the flat macro's trip points in CI lie
+within 0.016 V of those that the leaves with estimated wires gave in the CI
+run on commit 45ad3dd.
 
 ### Drawn leaves
 
@@ -174,6 +182,38 @@ wiring and ab 4.6 fF, mostly a's lead to the glitch filter). `make rules`
 measures LU.b and the wide-metal spacing rules on every leaf, because the
 kit's DRC deck as run here checks neither LU.b nor the wide-metal rules of
 Metal2 to Metal5. No wide-line space is below its rule.
+
+### Drawn macro
+
+![Layout of the macro esd_tdc](doc/esd_tdc_layout.png)
+
+layout/esd_tdc.py places the seven leaves as cell instances (channels 1 to 4
+in a row, the shifter and the rail in a column at the right end, the four
+buffers under their channels) and draws the top-level wiring by hand. The
+figures come from signoff/esd_tdc_macro.toml and `make rules` in the CI run
+on commit bb0509e, on the drawn macro.
+
+| Figure | Limit or budget | Value |
+| --- | --- | --- |
+| size (um) | none | 396.55 by 93.35 |
+| area (um2) | 30,000 budget | 37,018 |
+| DRC | no violation | no violation |
+| LVS | match | 131 devices and 8 ports match |
+| extracted wiring, whole macro with its leaves (fF) | none | 1,089 (357 of it top-level wiring) |
+| LU.b, farthest N+ or P+ from a tie (um) | 20 | 4.9 |
+| LEF pins, metal under no PIN or OBS, size | 8 pins, 0, as the GDS | 8, 0, 396.55 by 93.35 |
+| committed LEF against a fresh build | equal | equal |
+| power-up code, three corners | 0 | 0 |
+| channel 1 set 5 us after a clear, three corners | 1 | 1 |
+
+The macro is 23% over its 30,000 um2 budget. The seven leaves alone take about
+26,070 um2, almost all of it the MIM plates of the four dividers, which leaves
+under 4,000 um2 for the VDD and VSS straps, the strip of buses and buffers
+under the channels and the column of the shifter and rail, where about
+3,900 um2 stay empty above the shifter. Meeting the budget needs more compact
+channels, not a tighter top level (doc/failures.md, section Macro). The rst
+and por buses run the same length from the shifter to every channel (396.1 and
+366.6 um, equal within 0.01 um, as the script computes and checks).
 
 ![Drawn leaves](doc/leaves_layout.png)
 
@@ -204,26 +244,31 @@ frequency or decay, while the transistors trip 7.6% lower at 125 MHz and 4.4%
 higher at 500 MHz than at 250 MHz (channel 1, tt, commit b999afb, before
 recentring). The datasheet shows both.
 
-Four planted faults are caught in CI. The gate of XMDN in channel 3 taken from
+Five planted faults are caught in CI. The gate of XMDN in channel 3 taken from
 nout instead of gdn, typed into the schematic and into the layout script, sets
 channel 3 at 0.7 times its trip point and fails `vdd_pos_clear`. Channel 4's
 C_NB typed with channel 1's value, also in both views, raises its share from
 0.52 to 0.82 in the model bench and fails `trip_ch4`. The sequencer's clear
 taken without the clear_code comparison fails `logic_bench`. The divider tap
-of channel 1 landed on a bottom plate in the layout script fails `lvs`. Both
-circuit faults rebuild the layout (`make layout`) and still pass DRC and LVS
+of channel 1 landed on a bottom plate in the layout script fails `lvs`. The
+macro's top-level slip, rst and por swapped at channel 4's entry in
+layout/esd_tdc.py, fails `lvs` of signoff/esd_tdc_macro.toml ("Xch4/XMR is
+sg13_hv_nmos W=1 L=0.45 in the schematic and W=0.5 L=0.45 in the layout").
+Both circuit faults rebuild the layout (`make layout`) and still pass DRC and LVS
 on the rebuilt channel, so the row and not LVS catches them.
 
-`.ci/run` runs the eight configurations side by side, up to four at once. The
-whole run took 63.2 minutes of CPU (62.1 user, 1.1 system) and 878 s of wall
-time on 8 cores. signoff/esd_tdc.toml took 513 s for its 36 rows and 172 s
-for its three faults, and each leaf's configuration 23 to 57 s. An earlier
-clean-clone run on commit ee95f87, before the leaf scripts shared their
-drawing helpers, gave the same figures in 971 s and 70.4 minutes of CPU.
-Every configuration ends with SIGNOFF PASS. `signoff/pending` holds only the
-parts not built yet: the macro (its layout, LEF and configuration, with the
-locked file esd_tdc_macro.limits.toml waiting for it), its layout fault, and
-the self-test.
+`.ci/run` runs the nine configurations side by side, up to four at once. On
+commit bb0509e the whole run took 61.7 minutes of CPU (60.7 user, 1.0 system)
+and 832 s of wall time on 8 cores. signoff/esd_tdc.toml took 664 s, 503 s of
+it for its 36 rows on the flat macro and 161 s for its three faults;
+signoff/esd_tdc_macro.toml took 89 s, and each leaf's configuration 19 to
+57 s. Before the switch, one trip run at tt with its 10 mismatch samples took
+1,419 s of CPU on the flat macro, about 129 s a run against 131 s on the
+leaves with estimated wires, so the flat extraction costs no time and the IP's
+configuration runs on it. On a 2-core machine the same CPU would need at
+least 31 minutes of wall time; no run on 2 cores was made. Every
+configuration ends with SIGNOFF PASS, and `signoff/pending` is empty: the
+self-test is a later mode with no rows yet.
 
 ## Use
 

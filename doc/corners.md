@@ -19,7 +19,11 @@ and the wires between leaves are the estimated loads of ip/esd_tdc.spice.
 the seven leaves as extracted. The later sections keep the first record, made
 on the schematic netlists of commit 4fd42c4 before any leaf was drawn, with
 junction areas and estimated wire loads. Between the two, every channel was
-drawn and its divider recentred on its extraction (doc/failures.md).
+drawn and its divider recentred on its extraction (doc/failures.md). Since
+then ip/esd_tdc.spice has lost its estimated wires, and CI runs every row at
+the three corners on the flat extraction of the drawn macro (CI run on commit
+bb0509e: trip points at tt within 0.016 V of the leaves' figures); the
+crossings and the 100-sample mismatch run below were not repeated on it.
 
 ## Crossings on the extracted leaves
 

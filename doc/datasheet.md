@@ -108,38 +108,45 @@ is the largest rise of VDD minus VSS at the pins, above its DC value, at which
 the channel sets, for a damped sine of 250 MHz with a 20 ns decay on VDD
 through 5 Ohm. The trip bench bisects it in 7 steps (0.86% of nominal each)
 for a burst whose first peak rises and one whose first peak dips, and each cell
-gives the lower and the higher of the two. Every analog leaf runs from its
-extracted layout in every bench, and the wires between leaves are estimated
-loads.
+gives the lower and the higher of the two. Every bench runs on the flat
+extraction of the drawn macro esd_tdc (Magic, capacitance only), in which the
+seven leaves and the top-level wiring between them are extracted together.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
-| trip point, channel 1 (V) | 0.75 to 1.25 | 1.001 | 1.095 | 0.889 |
-| trip point, channel 2 (V) | 0.90 to 1.50 | 1.199 | 1.302 to 1.303 | 1.066 |
-| trip point, channel 3 (V) | 1.0875 to 1.8125 | 1.447 to 1.460 | 1.584 | 1.298 |
-| trip point, channel 4 (V) | 1.3125 to 2.1875 | 1.745 to 1.760 | 1.895 | 1.565 to 1.580 |
-| trip points under 10 mismatch samples, channels 1 to 4 (V) | as above | 0.992 to 1.001, 1.189 to 1.200, 1.447 to 1.460, 1.729 to 1.760 | not run | not run |
+| trip point, channel 1 (V) | 0.75 to 1.25 | 1.000 to 1.001 | 1.095 | 0.889 |
+| trip point, channel 2 (V) | 0.90 to 1.50 | 1.199 | 1.302 | 1.066 |
+| trip point, channel 3 (V) | 1.0875 to 1.8125 | 1.447 | 1.572 to 1.584 | 1.298 |
+| trip point, channel 4 (V) | 1.3125 to 2.1875 | 1.744 | 1.895 | 1.565 |
+| trip points under 10 mismatch samples, channels 1 to 4 (V) | as above | 0.992 to 1.009, 1.189 to 1.200, 1.447 to 1.460, 1.729 to 1.760 | not run | not run |
 | channels set by a burst at 0.7 times nominal, four burst cases | none | none | none | none |
 | channels set by a burst at 1.3 times nominal, four burst cases | every one | every one | every one | every one |
 | code after a 10 us ramp of VDD and 10 us of ripple | 0000 | 0000 | 0000 | 0000 |
 | code after a set state is gated off and VDD ramps again | 0000 | 0000 | 0000 | 0000 |
 | channel 1 after a 1.3 V burst 5 us after a clear | set | set | set | set |
+| code after power-up, drawn macro alone (`signoff/esd_tdc_macro.toml`) | 0000 | 0000 | 0000 | 0000 |
+| channel 1 after a 1.3 V burst 5 us after a clear, drawn macro alone (`signoff/esd_tdc_macro.toml`) | set | set | set | set |
 | correct reads through the sequencer, bench `readclear` | 4 | 4 | 4 | 4 |
 | correct reads of the code ladder, bench `ladder` | 20 at tt | 20 | not run | not run |
 | quiescent current, every latch clear or set (uA) | 0.2 at tt, 2 at ff_hot (stretch) | 0.0147 to 0.0152 | not run | 0.780 to 0.815 |
-| peak drain-source voltage, 2.275 V burst (V) | 5.3 | 4.00 | 3.96 | 4.19 |
+| peak drain-source voltage, 2.275 V burst (V) | 5.3 | 3.98 | 3.95 | 4.19 |
 | peak gate-source voltage, 2.275 V burst (V) | none | 5.56 | 5.26 | 5.86 |
 | peak gate-drain voltage, 2.275 V burst (V) | none | 5.56 | 5.26 | 5.86 |
-| largest model trip error against the transistors (%) | 10 at tt | 1.50 | 0.84 | 2.18 |
+| largest model trip error against the transistors (%) | 10 at tt | 1.61 | 0.84 | 2.18 |
 
 Every figure in this table comes from the CI run (`.ci/run` on a clean clone
-of commit 45ad3dd, `signoff run signoff/esd_tdc.toml`) on the transistors,
-with every analog leaf from its extracted layout, except the model error at
+of commit bb0509e, `signoff run signoff/esd_tdc.toml` and, for the two rows
+of the macro alone, `signoff/esd_tdc_macro.toml`) on the transistors of the
+flat extraction of the drawn macro, except the model error at
 ss_cold and ff_hot, which comes from the model bench in `make transfer` on
 commit f4bdd2b, before the leaves were drawn and recentred, since CI judges it
 at tt only.
 The ladder runs at tt only, and the quiescent current at tt and ff_hot. The
-10 mismatch samples stay within one bisection step of each other.
+10 mismatch samples of each channel spread over 17.5, 10.5, 13.0 and 30.6 mV
+(channels 1 to 4), one to two bisection steps. signoff's table labels these
+rows "met on the schematic", because the sequencer's standard cells run from
+their SPICE netlists; the analog part in each deck is the Magic extraction of
+the drawn macro.
 
 The model error is the largest of |model/transistor - 1| over the eight trip
 points of the model bench, which runs rtl/esd_tdc_model.sv with the
@@ -232,22 +239,22 @@ sequencer's leakage.
 - The chip's rail clamp must keep VDD minus VSS below 6 V. The largest burst in
   the benches, 2.275 V on 3.6 V, stays under that.
 - The thresholds are not trimmed. Over the three corners they stay within 25%
-  of nominal, and the 10 mismatch samples of CI at tt lie within one bisection
-  step of each other.
+  of nominal, and the 10 mismatch samples of CI at tt lie within two bisection
+  steps of each other.
 - In the 2.275 V burst on 3.6 V, no device sees more than 4.19 V from drain to
   source (the inverter PMOS XMIP of channel 1 at ff_hot). The gate oxide sees
   more. The PMOS cascode of channel 1 (XMPC, gate on VSS) reaches 5.86 V from
   gate to source and to drain at ff_hot, and the sensing NMOS of channel 1
-  (XMNS) reaches 5.68 V from gate to drain. The PMOS cascodes of channels 2
+  (XMNS) reaches 5.67 V from gate to drain. The PMOS cascodes of channels 2
   and 3 reach 5.83 and 5.55 V from gate to source. These figures come from the
-  burst benches of the CI run on commit 45ad3dd, with every leaf extracted.
+  burst benches of the CI run on commit bb0509e, on the extracted macro.
   Every 3.3 V gate on the chip sees the same rail peak, which the rail clamp
   bounds.
 - Route CODE1 to CODE4 into the sequencer's synchronising flip-flops only,
   because they change at any time during a burst.
 - The sequencer closes timing in the kit's stock OpenROAD flow at 50 MHz with
   a 5% derate, on the slow (1.08 V, 125 C) and the fast (1.32 V, -40 C)
-  libraries. The CI run on commit 45ad3dd gave a setup slack of 14.47 ns
+  libraries. The CI run on commit bb0509e gave a setup slack of 14.47 ns
   (slow) and 15.35 ns (fast), a hold slack of 0.269 ns (slow) and 0.113 ns
   (fast), and no routing violation. Its bench `logic` runs it around the model
   in Icarus with 0 failures in 175 checks, and its reset test leaves no unknown
@@ -272,10 +279,12 @@ edge. `make layout` writes build/gds/esd_tdc.gds and its LEF.
 | Figure | Value | Source |
 | --- | --- | --- |
 | size (um) | 396.55 by 93.35 | LEF, `make layout` |
-| area (um2) | AREA | LVS, RUN |
-| extracted wiring (fF) | WIRING | pex, RUN |
-| DRC markers | 0 | drc, RUN |
-| LU.b, largest distance from N+ or P+ to a tie (um) | 4.9 | `make rules`, RUN |
+| area (um2) | 37,018 | signoff/esd_tdc_macro.toml, CI run on commit bb0509e |
+| extracted wiring, whole macro with its leaves (fF) | 1,089 | pex of the same run |
+| extracted wiring of the top level, the whole less the leaves' own (fF) | 357 | pex of the same run and of the leaves' configurations |
+| DRC markers | 0 | drc of the same run |
+| LU.b, largest distance from N+ or P+ to a tie (um) | 4.9 | `make rules` in the same run |
+| LVS | 131 devices and 8 ports match | lvs of the same run |
 
 The area is 23% over the 30,000 um2 budget. The seven leaves alone take about
 26,070 um2, which leaves under 4,000 um2 for the straps, the bottom strip and
@@ -334,7 +343,7 @@ Every analog leaf is drawn from the kit's PCells by a short script
 (layout/tdc_ch.py for the four channels, layout/tdc_rail.py, tdc_lshift.py and
 tdc_obuf.py), passes the kit's DRC and LVS in its own configuration, and is
 simulated from its extraction in every bench. The figures come from the CI run
-on commit 45ad3dd.
+on commit bb0509e, each leaf's own configuration.
 
 | Leaf | Size (um) | Area (um2) | Extracted wiring (fF) |
 | --- | --- | --- | --- |
