@@ -68,8 +68,9 @@ commit bb0509e, unless the row names another run. Every bench of the IP runs on
 the flat extraction of the drawn macro esd_tdc (Magic, capacitance only): the
 four channels, the rail, the shifter, the four code buffers and the top-level
 wiring between them, extracted together. signoff's table calls these rows "met
-on the schematic", because the sequencer's standard cells in the same decks
-run from their SPICE netlists.
+on the schematic", and its notes name the sequencer's standard cells as
+simulated from their SPICE netlists with no layout; the cell file of each deck
+holds the Magic extraction of the drawn macro.
 Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, wcs passives) and ff_hot
 (3.6 V, 85 C, bcs passives). A trip point is the largest rise of VDD minus VSS
 at the pins at which the channel sets, found by seven bisection steps (0.86% of

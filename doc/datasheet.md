@@ -144,9 +144,9 @@ at tt only.
 The ladder runs at tt only, and the quiescent current at tt and ff_hot. The
 10 mismatch samples of each channel spread over 17.5, 10.5, 13.0 and 30.6 mV
 (channels 1 to 4), one to two bisection steps. signoff's table labels these
-rows "met on the schematic", because the sequencer's standard cells run from
-their SPICE netlists; the analog part in each deck is the Magic extraction of
-the drawn macro.
+rows "met on the schematic", and its notes name the standard cells as
+simulated from their SPICE netlists with no layout; the cell file of each
+deck holds the Magic extraction of the drawn macro for the analog part.
 
 The model error is the largest of |model/transistor - 1| over the eight trip
 points of the model bench, which runs rtl/esd_tdc_model.sv with the
