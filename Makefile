@@ -4,7 +4,7 @@ CONFIG := signoff/esd_tdc.toml
 BUILD := build
 JOBS ?= 4
 
-.PHONY: all rtl layout lef probes layout-png layout-sheet rules ladder test signoff crossings mismatch flow plots transfer clean
+.PHONY: all rtl layout lef probes layout-png layout-sheet rules wire-loads ladder test signoff crossings mismatch flow plots transfer clean
 
 all: rtl layout
 
@@ -100,6 +100,14 @@ rules: layout
 	@status=0; for gds in $(LEAF_GDS) $(MACRO_GDS); do \
 		echo "rules: $$gds"; python3 layout/rules.py $$gds || status=1; \
 	done; exit $$status
+
+# Load of the macro's top-level wires, from its flat extraction less the leaves' own, for
+# the values in benches/top_wires.inc
+wire-loads: layout
+	signoff extract signoff/esd_tdc_macro.toml esd_tdc
+	@for cell in $(LEAVES); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+	python3 scripts/wire_loads.py --macro build/extracted/esd_tdc.spice \
+		$(LEAVES:%=build/extracted/%.spice)
 
 # Main job: the code ladder at typical
 ladder: rtl layout

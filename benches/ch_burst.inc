@@ -20,11 +20,13 @@ Xrail vdd 0 vddf tdc_rail
 Xlshift vddf vddl 0 clr rst por tdc_lshift
 Xobuf vddl 0 q code tdc_obuf
 
-* Loads of one channel's share of the top-level wires, as first estimated for the IP before the
-* macro was drawn; the IP's benches now run on the macro's flat extraction with its own wires
-Cw_q q 0 15f
-Cw_rst rst 0 8f
-Cw_por por 0 8f
+* One channel's share of the macro's top-level wires, from `make wire-loads` (flat extraction
+* of the drawn macro less the leaves' own, capacitance only): a quarter of each bus, and the
+* whole of the channel's own q wire. The other three channels' gates on the buses are not here.
+Cw_vddf vddf 0 17f   ; a quarter of the 68.4 fF vddf bus
+Cw_q q 0 3f          ; the channel's latch output to its buffer, 3.0 fF
+Cw_rst rst 0 32f     ; a quarter of the 129.0 fF reset bus
+Cw_por por 0 32f     ; a quarter of the 128.1 fF power-on bus
 
 * Clear driver and code load on VDDL
 Rclear clear clear_in 1k

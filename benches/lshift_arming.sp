@@ -7,4 +7,5 @@ Arming through the drawn clear shifter, burst 5 us after release
 .include ip/tdc_obuf.spice
 .include ip/esd_tdc.spice
 .include benches/arming.inc
+.include benches/top_wires.inc
 .end

@@ -8,4 +8,5 @@ Power-up with the drawn rail and no reset
 .include ip/esd_tdc.spice
 
 .include benches/ramp_ripple.inc
+.include benches/top_wires.inc
 .end

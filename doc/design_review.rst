@@ -5,7 +5,8 @@ The plan was reviewed twice before design work, by hand calculation only, and
 its layout, model, sequencer bench and flow sections were read once more against
 the built netlists. Each table keeps every case that held, its severity, what the
 design does about it, and the bench, test or run that covers it. L4 is still
-open: it belongs to the self-test, a mode not built yet.
+open: it belongs to the self-test, a mode not built yet, and stands in
+``signoff/pending`` as self_test.
 
 First review
 ------------
@@ -310,8 +311,8 @@ Review of the plan for the drawn blocks and the macro
        reopens each channel's layout and recentring.
      - Nothing yet. The self-test is one of the modes that the plan adds
        after the macro (Architecture, section Modes), and no row, cell or
-       configuration of it exists, so it no longer stands in
-       ``signoff/pending``; its own rows will cover it when it is built.
+       configuration of it exists; it stands in ``signoff/pending`` as
+       self_test until its own rows cover it.
    * - L5
      - Straps on TopMetal2 fall outside a LEF that covers Metal1 to
        TopMetal1, and LU.b goes unmeasured outside channel 1.

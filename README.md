@@ -268,8 +268,10 @@ signoff/esd_tdc_macro.toml took 89 s, and each leaf's configuration 19 to
 leaves with estimated wires, so the flat extraction costs no time and the IP's
 configuration runs on it. On a 2-core machine the same CPU would need at
 least 31 minutes of wall time; no run on 2 cores was made. Every
-configuration ends with SIGNOFF PASS, and `signoff/pending` is empty: the
-self-test is a later mode with no rows yet.
+configuration ends with SIGNOFF PASS. `signoff/pending` holds one row,
+self_test: the self-test of design review L4 is a mode added after the macro
+and is not built. Its key has no colon, so it is the project's own and moves
+no verdict.
 
 ## Use
 
@@ -303,7 +305,10 @@ rebuilt copy then gets the probes of its patched netlist.
 `make crossings` and `make mismatch` run the crossings and the 100 mismatch
 samples, `make transfer` runs the model bench at three corners and the model's
 code against amplitude, and `make plots` runs the datasheet's simulations and
-draws its PNG files into doc/ (it installs matplotlib).
+draws its PNG files into doc/ (it installs matplotlib). `make wire-loads`
+extracts the macro and each leaf (`signoff extract`) and prints the
+capacitance of each top-level net, the flat macro's less the leaves' own,
+with scripts/wire_loads.py.
 
 The project needs `signoff`, the sign-off command installed on this machine,
 with ngspice 45 (with d_cosim and its Icarus shim), Icarus Verilog, Yosys with
@@ -316,8 +321,11 @@ extraction and LEF and runs its two locked benches at every corner. Each drawn
 leaf has a configuration of its own (signoff/tdc_ch1.toml to tdc_ch4.toml,
 tdc_rail.toml, tdc_lshift.toml and tdc_obuf.toml), which checks DRC, LVS and
 extraction and runs the leaf's locked rows at every corner with that leaf
-alone drawn. Only SIGNOFF PASS, its last line, is signed off. While rows stand in
-`signoff/pending`, the run ends with SIGNOFF OPEN. `.ci/run` installs what it
+alone drawn and the rest from the schematics, with the top-level wire loads
+that `make wire-loads` measures on the macro (benches/top_wires.inc, and a
+channel's share in benches/ch_burst.inc). Only SIGNOFF PASS, its last line, is
+signed off. A run in which every failed check has its row, keyed NAME:CHECK,
+in `signoff/pending` ends with SIGNOFF OPEN. `.ci/run` installs what it
 needs, runs the tests, runs the sign-off of every configuration side by side
 (up to four at once), prints each log and verdict in order, and ends with the
 pending list and the CPU and wall time spent.

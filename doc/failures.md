@@ -293,6 +293,21 @@ of ip/esd_tdc.spice, since an ideal capacitor has no device in the layout. Fix:
 the estimates were dropped from ip/esd_tdc.spice; the wires' capacitance now
 comes from the flat extraction of the drawn macro in every bench of the IP.
 
+**Leaf benches left with no top-level wires.** Once the estimates left
+ip/esd_tdc.spice, the benches that run one drawn leaf with the rest of the IP
+from its schematic (rail_powerup of signoff/tdc_rail.toml and lshift_arming of
+signoff/tdc_lshift.toml) ran the schematic top with no wire load at all, and
+the channel boards of benches/ch_burst.inc kept the first estimates. Cause: the
+estimates were dropped for LVS and nothing took their place outside the flat
+macro. The drawn wires are also heavier than estimated: `make wire-loads` (the
+macro's flat extraction less each leaf's own, capacitance only) gives 129 fF
+on rst and 128 fF on por against 37 fF estimated, 68 fF on vddf against 20 fF,
+and 3 fF on each q against 15 fF. Fix: benches/top_wires.inc puts the measured
+loads on the schematic top of those two decks, and each channel board carries
+a quarter of each bus and its own q wire. With them, lshift_arming, rail_powerup
+and ch1_burst stay met at tt (`signoff sim` of each at tt, run before the
+commit that adds the loads).
+
 **Over the area budget.** The macro measures 396.55 by 93.35 um, 37,018 um2 in
 LVS, 23% over the 30,000 um2 budget. Cause: the seven leaves alone take about
 26,070 um2 (the four channels about 23,680), so 30,000 left under 4,000 um2 for
