@@ -37,6 +37,13 @@ $(BUILD)/rtl/tdc_seq.spice: $(BUILD)/rtl/tdc_seq_cells.v scripts/netlist_spice.p
 
 # Analog leaves drawn from the kit's PCells
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+# KLayout with the kit's PCells. The kit's PCell library writes each preprocessed cell to a
+# fixed name in the temporary folder and deletes it, so two runs at once (make -j, or a
+# fault's rebuild beside another configuration's) remove each other's files: every run takes
+# a temporary folder of its own.
+PCELL_KLAYOUT = tmp=$$(mktemp -d) && { KLAYOUT_PATH=$(KLAYOUT_PATH) TMPDIR=$$tmp klayout -zz -r
+PCELL_KLAYOUT_END = ; status=$$?; rm -rf "$$tmp"; exit $$status; }
 CHANNELS := tdc_ch1 tdc_ch2 tdc_ch3 tdc_ch4
 SMALL_CELLS := tdc_rail tdc_lshift tdc_obuf
 LEAVES := $(CHANNELS) $(SMALL_CELLS)
@@ -50,16 +57,16 @@ layout: $(LEAF_GDS) $(MACRO_GDS) $(BUILD)/lef/esd_tdc.lef probes
 
 $(BUILD)/gds/tdc_ch%.gds: layout/tdc_ch.py layout/drawing.py
 	mkdir -p $(dir $@)
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< -rd channel=$* -rd out=$@
+	$(PCELL_KLAYOUT) $< -rd channel=$* -rd out=$@ $(PCELL_KLAYOUT_END)
 
 # Macro from the leaves' GDS, placed as cells
 $(MACRO_GDS): layout/esd_tdc.py layout/drawing.py $(LEAF_GDS)
 	mkdir -p $(dir $@)
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< -rd gds_dir=$(BUILD)/gds -rd out=$@
+	$(PCELL_KLAYOUT) $< -rd gds_dir=$(BUILD)/gds -rd out=$@ $(PCELL_KLAYOUT_END)
 
 $(BUILD)/gds/%.gds: layout/%.py layout/drawing.py
 	mkdir -p $(dir $@)
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< -rd out=$@
+	$(PCELL_KLAYOUT) $< -rd out=$@ $(PCELL_KLAYOUT_END)
 
 # LEF abstracts from the GDS, of any leaf for trials and of the macro for its committed view
 $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds layout/write_lef.py layout/gds_cell.py

@@ -151,7 +151,10 @@ def test_latchup_ignores_nplus_in_nwell_and_blocked(check):
 def test_latchup_on_kit_pcells(pytestconfig, tmp_path, opening, worst, exit_code):
     # The long nmosHV crosses the middle of the ring, so its worst point is half the opening
     path = tmp_path / f"lu_ring_{opening}.gds"
-    environment = dict(os.environ,
+    # The kit's PCell library writes fixed names in the temporary folder: keep them private
+    private = tmp_path / "tmp"
+    private.mkdir()
+    environment = dict(os.environ, TMPDIR=str(private),
                        KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
     report(pytestconfig, f"  drawing lu_ring with a {opening} um opening in klayout")
     drawn = subprocess.run(

@@ -286,6 +286,22 @@ edge. `make layout` writes build/gds/esd_tdc.gds and its LEF.
 | LU.b, largest distance from N+ or P+ to a tie (um) | 4.9 | `make rules` in the same run |
 | LVS | 131 devices and 8 ports match | lvs of the same run |
 
+Top-level wire loads by net, from `make wire-loads` on commit 0c5e520 (the
+flat extraction of the macro less each leaf's own extraction of the pins on
+that net, capacitance only; wire resistance is not extracted). The benches
+that run one drawn leaf with the rest of the IP from its schematic put these
+loads on the schematic top (benches/top_wires.inc), and each channel's board a
+quarter of each bus (benches/ch_burst.inc).
+
+| Net | Extracted macro (fF) | Leaves' own (fF) | Top-level wiring (fF) |
+| --- | --- | --- | --- |
+| vddf | 199.9 | 131.5 | 68.4 |
+| rst | 147.4 | 18.3 | 129.0 |
+| por | 151.4 | 23.2 | 128.1 |
+| CLR | 10.7 | 8.0 | 2.7 |
+| q1 to q4 | 15.3 to 15.4 | 12.2 | 3.0 to 3.1 |
+| CODE1 to CODE4 | 0.9 | 0.4 | 0.5 |
+
 The area is 23% over the 30,000 um2 budget. The seven leaves alone take about
 26,070 um2, which leaves under 4,000 um2 for the straps, the bottom strip and
 the column of the shifter and rail, where about 3,900 um2 stay empty above

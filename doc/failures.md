@@ -318,6 +318,17 @@ empty. Not fixed: a smaller macro needs more compact channels, whose capacitor
 plates leave unused area inside each channel, which reopens each channel's
 layout and its recentring on the extraction.
 
+**A fault's rebuild failed in CI on a file of the kit.** In the clean-clone
+CI run of commit 0c5e520, the rebuild (`make layout`) of the planted fault
+circuit_divider_share in signoff/esd_tdc.toml stopped with "No such file or
+directory: '/tmp/rfpmos_code_pre.py'" from the kit's KLayout PCell library, so
+the faults check failed. Cause: that library writes each preprocessed PCell
+module to a fixed name in the temporary folder, imports it and deletes it, and
+another configuration's layout build ran at the same time and deleted it
+first. Fix: every KLayout run of the Makefile that loads the kit's PCells, the
+KLayout run of tests/test_rules.py and each configuration that .ci/run starts
+get a temporary folder of their own.
+
 ## Planted faults
 
 **C_NU returned to VSS was not caught.** The first circuit fault tried, C_NU of
