@@ -299,7 +299,10 @@ Review of the plan for the drawn blocks and the macro
        nine configurations and every IP row on the flat macro, took 61.7
        minutes of CPU and 832 s of wall time on 8 cores. On 2 cores that CPU
        alone would need at least 31 minutes of wall time (CPU time halved; no
-       run on 2 cores was made).
+       run on 2 cores was made). The run on commit d587bc8, with the same IP
+       netlists and figures, took 76.1 minutes of CPU and 1,016 s of wall
+       time, which on 2 cores would need at least 38 minutes; the spread
+       between runs is not traced to a cause.
    * - L4
      - A self-test step injected through a MIM on the quiet side of a
        divider reaches the gate only as (1 - s) times the step, too little to

@@ -267,8 +267,17 @@ signoff/esd_tdc_macro.toml took 89 s, and each leaf's configuration 19 to
 1,419 s of CPU on the flat macro, about 129 s a run against 131 s on the
 leaves with estimated wires, so the flat extraction costs no time and the IP's
 configuration runs on it. On a 2-core machine the same CPU would need at
-least 31 minutes of wall time; no run on 2 cores was made. Every
-configuration ends with SIGNOFF PASS. `signoff/pending` holds one row,
+least 31 minutes of wall time; no run on 2 cores was made. The clean-clone
+run on commit d587bc8, after the measured top-level wire loads went into the
+benches of the leaves alone, took 76.1 minutes of CPU (74.9 user, 1.2
+system) and 1,016 s of wall time on the same 8 cores: signoff/esd_tdc.toml
+817 s (607 s for its rows, 209 s for its faults), signoff/esd_tdc_macro.toml
+119 s and each leaf 17 to 75 s. Its IP rows ran the same netlists and gave
+the same figures as the run on commit bb0509e; the CI runs on commits
+0ea4c4a, bb0509e and d587bc8 took 53.0, 61.7 and 76.1 minutes of CPU, a
+spread not traced to a cause. At 76.1 minutes a 2-core machine would need at
+least 38 minutes of wall time, over the 30 minutes. Every configuration ends
+with SIGNOFF PASS in both runs. `signoff/pending` holds one row,
 self_test: the self-test of design review L4 is a mode added after the macro
 and is not built. Its key has no colon, so it is the project's own and moves
 no verdict.
