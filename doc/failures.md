@@ -306,7 +306,10 @@ and 3 fF on each q against 15 fF. Fix: benches/top_wires.inc puts the measured
 loads on the schematic top of those two decks, and each channel board carries
 a quarter of each bus and its own q wire. With them, lshift_arming, rail_powerup
 and ch1_burst stay met at tt (`signoff sim` of each at tt, run before the
-commit that adds the loads).
+commit that adds the loads), and every row of the leaves' configurations is
+met at every corner in the clean-clone CI run on commit d587bc8. The IP's own
+schematic top keeps no wire loads, since LVS refuses them there; a schematic
+run of the whole IP (`signoff sim ... --schematic`) has none.
 
 **Over the area budget.** The macro measures 396.55 by 93.35 um, 37,018 um2 in
 LVS, 23% over the 30,000 um2 budget. Cause: the seven leaves alone take about
@@ -322,10 +325,11 @@ layout and its recentring on the extraction.
 CI run of commit 0c5e520, the rebuild (`make layout`) of the planted fault
 circuit_divider_share in signoff/esd_tdc.toml stopped with "No such file or
 directory: '/tmp/rfpmos_code_pre.py'" from the kit's KLayout PCell library, so
-the faults check failed. Cause: that library writes each preprocessed PCell
-module to a fixed name in the temporary folder, imports it and deletes it, and
-another configuration's layout build ran at the same time and deleted it
-first. Fix: every KLayout run of the Makefile that loads the kit's PCells, the
+the faults check failed. Cause, read from the library's code and not
+reproduced: it writes each preprocessed PCell module to a fixed name in the
+temporary folder, imports it and deletes it, so two KLayout runs at once can
+delete each other's file, and CI ran the rebuild beside other configurations
+that build the same cells. Fix: every KLayout run of the Makefile that loads the kit's PCells, the
 KLayout run of tests/test_rules.py and each configuration that .ci/run starts
 get a temporary folder of their own.
 
