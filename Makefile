@@ -45,7 +45,7 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PCELL_KLAYOUT = tmp=$$(mktemp -d) && { KLAYOUT_PATH=$(KLAYOUT_PATH) TMPDIR=$$tmp klayout -zz -r
 PCELL_KLAYOUT_END = ; status=$$?; rm -rf "$$tmp"; exit $$status; }
 CHANNELS := tdc_ch1 tdc_ch2 tdc_ch3 tdc_ch4
-SMALL_CELLS := tdc_rail tdc_lshift tdc_obuf
+SMALL_CELLS := tdc_rail tdc_lshift tdc_obuf tdc_test
 LEAVES := $(CHANNELS) $(SMALL_CELLS)
 LEAF_GDS := $(LEAVES:%=$(BUILD)/gds/%.gds)
 

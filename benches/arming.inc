@@ -11,7 +11,9 @@ Rvss board 0 5
 Vmark mark 0 pwl(0 0 6.5u 0 6.51u 1)
 Rmark mark 0 1meg
 
-Xdut vdd 0 vddl clr code1 code2 code3 code4 esd_tdc
+* self-test inputs held low
+Xtie_dut test_dut vddl 0 sg13g2_tielo
+Xdut vdd 0 vddl clr code1 code2 code3 code4 test_dut test_dut esd_tdc
 
 * Tighten chgtol to 1 fC, because the rst driver and the latches switch nodes that hold only a few fC.
 * At the default 10 fC their truncation error was judged against 10 fC rather than their own charge,

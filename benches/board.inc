@@ -3,16 +3,17 @@
 * Supply, ground return, burst sources, clear driver and code loads of one copy
 * Vburst_vdd is in series with VDD, Vburst_vss in series with the board ground.
 * A positive Vburst_vss lifts the VSS pin (node 0) above the board.
-.subckt tdc_board vdd vddl clear clr code1 code2 code3 code4
+.subckt tdc_board vdd vddl clear clr code1 code2 code3 code4 test
 Vsupply supply board {vdd}
 Vburst_vdd burst_vdd supply SIN(0 0 250meg 5n 5e7)
 Rvdd burst_vdd vdd 5
 Vburst_vss burst_vss board SIN(0 0 250meg 5n 5e7)
 Rvss burst_vss 0 5
 
-* Clear driver and code loads on VDDL
+* Clear driver, self-test inputs held low and code loads on VDDL
 Rclear clear clear_in 1k
 Xclear clr clear_in vddl 0 sg13g2_buf_1
+Xtie test vddl 0 sg13g2_tielo
 Xload1 load1 code1 vddl 0 sg13g2_inv_1
 Xload2 load2 code2 vddl 0 sg13g2_inv_1
 Xload3 load3 code3 vddl 0 sg13g2_inv_1
@@ -32,14 +33,14 @@ Vclear clear 0 0
 * Copy k is judged on its channel k
 * Each copy of the IP is placed at the top level, because signoff renames the inner probes
 * of a flat macro extraction only there (xdut1.xch1.qa becomes xdut1.xch1_qa).
-Xb1 vdd1 vddl clear clr1 code1 spare12 spare13 spare14 tdc_board
-Xdut1 vdd1 0 vddl clr1 code1 spare12 spare13 spare14 esd_tdc
-Xb2 vdd2 vddl clear clr2 spare21 code2 spare23 spare24 tdc_board
-Xdut2 vdd2 0 vddl clr2 spare21 code2 spare23 spare24 esd_tdc
-Xb3 vdd3 vddl clear clr3 spare31 spare32 code3 spare34 tdc_board
-Xdut3 vdd3 0 vddl clr3 spare31 spare32 code3 spare34 esd_tdc
-Xb4 vdd4 vddl clear clr4 spare41 spare42 spare43 code4 tdc_board
-Xdut4 vdd4 0 vddl clr4 spare41 spare42 spare43 code4 esd_tdc
+Xb1 vdd1 vddl clear clr1 code1 spare12 spare13 spare14 test1 tdc_board
+Xdut1 vdd1 0 vddl clr1 code1 spare12 spare13 spare14 test1 test1 esd_tdc
+Xb2 vdd2 vddl clear clr2 spare21 code2 spare23 spare24 test2 tdc_board
+Xdut2 vdd2 0 vddl clr2 spare21 code2 spare23 spare24 test2 test2 esd_tdc
+Xb3 vdd3 vddl clear clr3 spare31 spare32 code3 spare34 test3 tdc_board
+Xdut3 vdd3 0 vddl clr3 spare31 spare32 code3 spare34 test3 test3 esd_tdc
+Xb4 vdd4 vddl clear clr4 spare41 spare42 spare43 code4 test4 tdc_board
+Xdut4 vdd4 0 vddl clr4 spare41 spare42 spare43 code4 test4 test4 esd_tdc
 .save v(vdd1) v(vdd2) v(vdd3) v(vdd4) v(code1) v(code2) v(code3) v(code4)
 
 * Guide the operating point of the shifter and the power-on hold

@@ -1,15 +1,16 @@
 * Board of one drawn channel, bursts at 0.7 and 1.3 times its nominal trip point
 * The deck sets .csparam channel and nominal, and case_names to 1 for a figure name
 * per case or 0 for one name printed once a case. It places copies Xc1 to Xc4 of
-* its channel at its top level, on nodes vddK vddfK 0 rstK porK qK of board XbK.
+* its channel at its top level, on nodes vddK vddfK 0 rstK porK qK vddl tnK tpK of board XbK.
 .include ip/tdc_rail.spice
 .include ip/tdc_lshift.spice
 .include ip/tdc_obuf.spice
+.include ip/tdc_test.spice
 
 * Neighbours of one channel copy, supply, ground return and burst sources
 * Vburst_vdd is in series with VDD, Vburst_vss in series with the board ground.
 * A positive Vburst_vss lifts the VSS pin (node 0) above the board.
-.subckt ch_board vdd vddl clear code vddf rst por q
+.subckt ch_board vdd vddl clear code vddf rst por q tn tp
 Vsupply supply board {vdd}
 Vburst_vdd burst_vdd supply SIN(0 0 250meg 5n 5e7)
 Rvdd burst_vdd vdd 5
@@ -19,18 +20,22 @@ Rvss burst_vss 0 5
 Xrail vdd 0 vddf tdc_rail
 Xlshift vddf vddl 0 clr rst por tdc_lshift
 Xobuf vddl 0 q code tdc_obuf
+Xtest vddf vddl 0 test test tn tp tdc_test
 
 * One channel's share of the macro's top-level wires, from `make wire-loads` (flat extraction
 * of the drawn macro less the leaves' own, capacitance only): a quarter of each bus, and the
 * whole of the channel's own q wire. The other three channels' gates on the buses are not here.
-Cw_vddf vddf 0 17f   ; a quarter of the 68.4 fF vddf bus
-Cw_q q 0 3f          ; the channel's latch output to its buffer, 3.0 fF
-Cw_rst rst 0 32f     ; a quarter of the 129.0 fF reset bus
-Cw_por por 0 32f     ; a quarter of the 128.1 fF power-on bus
+Cw_vddf vddf 0 20f   ; a quarter of the 80.9 fF vddf bus
+Cw_q q 0 3f          ; the channel's latch output to its buffer, 3.1 fF
+Cw_rst rst 0 33f     ; a quarter of the 133.8 fF reset bus
+Cw_por por 0 36f     ; a quarter of the 142.7 fF power-on bus
+Cw_tn tn 0 23f       ; a quarter of the 91.2 fF self-test bus of the NMOS paths
+Cw_tp tp 0 19f       ; a quarter of the 75.8 fF self-test bus of the PMOS paths
 
-* Clear driver and code load on VDDL
+* Clear driver, self-test inputs held low and code load on VDDL
 Rclear clear clear_in 1k
 Xclear clr clear_in vddl 0 sg13g2_buf_1
+Xtie test vddl 0 sg13g2_tielo
 Xload load code vddl 0 sg13g2_inv_1
 .ends ch_board
 
@@ -39,10 +44,10 @@ Vclear clear 0 0
 .csparam logic_level={vddl}
 
 * One board for each case: vdd_pos, vdd_neg, vss_pos, vss_neg
-Xb1 vdd1 vddl clear code1 vddf1 rst1 por1 q1 ch_board
-Xb2 vdd2 vddl clear code2 vddf2 rst2 por2 q2 ch_board
-Xb3 vdd3 vddl clear code3 vddf3 rst3 por3 q3 ch_board
-Xb4 vdd4 vddl clear code4 vddf4 rst4 por4 q4 ch_board
+Xb1 vdd1 vddl clear code1 vddf1 rst1 por1 q1 tn1 tp1 ch_board
+Xb2 vdd2 vddl clear code2 vddf2 rst2 por2 q2 tn2 tp2 ch_board
+Xb3 vdd3 vddl clear code3 vddf3 rst3 por3 q3 tn3 tp3 ch_board
+Xb4 vdd4 vddl clear code4 vddf4 rst4 por4 q4 tn4 tp4 ch_board
 .save v(vdd1) v(vdd2) v(vdd3) v(vdd4) v(code1) v(code2) v(code3) v(code4)
 
 .nodeset v(rst1)=0 v(por1)=0 v(vddf1)={vdd}

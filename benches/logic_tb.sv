@@ -62,6 +62,8 @@ module logic_tb;
         .vdd(vdd),
         .vss(vss),
         .clr(clr),
+        .testn(1'b0),
+        .testp(1'b0),
         .code_raw(code_raw)
     );
 

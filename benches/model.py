@@ -53,7 +53,9 @@ Rvdd supply vdd 5
 Rvss board 0 5
 Vvddl vddl 0 {vddl}
 Vclear clr 0 0
-Xdut vdd 0 vddl clr code1 code2 code3 code4 esd_tdc
+* self-test inputs held low
+Xtie_dut test_dut vddl 0 sg13g2_tielo
+Xdut vdd 0 vddl clr code1 code2 code3 code4 test_dut test_dut esd_tdc
 """ + COMMON + """\
 .save v(vdd) v(xdut.vddf) v(xdut.xch1.yn) v(xdut.xch2.yn) v(xdut.xch3.yn) v(xdut.xch4.yn)
 + v(xdut.xch1.xp) v(xdut.xch2.xp) v(xdut.xch3.xp) v(xdut.xch4.xp)
@@ -78,8 +80,12 @@ Vclear clr 0 0
 * One copy of the IP for the NMOS paths and one for the PMOS paths
 * The burst source sits on the sensing gate's inner node, which ngspice joins to the flattened net
 * of the same name, and the other path's gate is held at its own rail so that it stays off.
-Xnmos vdd 0 vddl clr ncode1 ncode2 ncode3 ncode4 esd_tdc
-Xpmos vdd 0 vddl clr pcode1 pcode2 pcode3 pcode4 esd_tdc
+* self-test inputs held low
+Xtie_nmos test_nmos vddl 0 sg13g2_tielo
+Xnmos vdd 0 vddl clr ncode1 ncode2 ncode3 ncode4 test_nmos test_nmos esd_tdc
+* self-test inputs held low
+Xtie_pmos test_pmos vddl 0 sg13g2_tielo
+Xpmos vdd 0 vddl clr pcode1 pcode2 pcode3 pcode4 test_pmos test_pmos esd_tdc
 Vgate_n1 xnmos.xch1.yn 0 SIN(0 0 250meg 5n 5e7)
 Vgate_n2 xnmos.xch2.yn 0 SIN(0 0 250meg 5n 5e7)
 Vgate_n3 xnmos.xch3.yn 0 SIN(0 0 250meg 5n 5e7)
@@ -174,7 +180,9 @@ Vvddl vddl 0 {vddl}
 Vclear clear 0 PULSE(0 {vddl} 20n 1n 1n 1u 10u)
 Rclear clear clear_in 1k
 Xclear clr clear_in vddl 0 sg13g2_buf_1
-Xdut vdd 0 vddl clr code1 code2 code3 code4 esd_tdc
+* self-test inputs held low
+Xtie_dut test_dut vddl 0 sg13g2_tielo
+Xdut vdd 0 vddl clr code1 code2 code3 code4 test_dut test_dut esd_tdc
 """ + COMMON + """\
 .save v(clr) v(xdut.rst) v(xdut.vddf)
 

@@ -20,10 +20,10 @@ module model_stimulus;
     logic clr = 1'b0;
     logic [3:0] code1, code2, code3, code4;
 
-    esd_tdc_model model1 (.vdd(vdd1), .vss(vss), .clr(clr), .code_raw(code1));
-    esd_tdc_model model2 (.vdd(vdd2), .vss(vss), .clr(clr), .code_raw(code2));
-    esd_tdc_model model3 (.vdd(vdd3), .vss(vss), .clr(clr), .code_raw(code3));
-    esd_tdc_model model4 (.vdd(vdd4), .vss(vss), .clr(clr), .code_raw(code4));
+    esd_tdc_model model1 (.vdd(vdd1), .vss(vss), .clr(clr), .testn(1'b0), .testp(1'b0), .code_raw(code1));
+    esd_tdc_model model2 (.vdd(vdd2), .vss(vss), .clr(clr), .testn(1'b0), .testp(1'b0), .code_raw(code2));
+    esd_tdc_model model3 (.vdd(vdd3), .vss(vss), .clr(clr), .testn(1'b0), .testp(1'b0), .code_raw(code3));
+    esd_tdc_model model4 (.vdd(vdd4), .vss(vss), .clr(clr), .testn(1'b0), .testp(1'b0), .code_raw(code4));
 
     // Damped sine of the SIN source
     function automatic real burst(input real amplitude, input real t);

@@ -6,14 +6,18 @@ Vsup_fresh sup_fresh gnd_fresh pwl(0 0 11.5u 0 21.5u {vdd})
 Vrip_fresh vdd_fresh_in sup_fresh sin(0 0.1 100meg 21.5u)
 Rvdd_fresh vdd_fresh_in vdd_fresh 5
 Rvss_fresh gnd_fresh 0 5
-Xfresh vdd_fresh 0 vddl clr code_fresh1 code_fresh2 code_fresh3 code_fresh4 esd_tdc
+* self-test inputs held low
+Xtie_fresh test_fresh vddl 0 sg13g2_tielo
+Xfresh vdd_fresh 0 vddl clr code_fresh1 code_fresh2 code_fresh3 code_fresh4 test_fresh test_fresh esd_tdc
 
 * gated copy, set at first, switched off in 1 us and held off for 10 us
 Vsup_gated sup_gated gnd_gated pwl(0 {vdd} 0.5u {vdd} 1.5u 0 11.5u 0 21.5u {vdd})
 Vrip_gated vdd_gated_in sup_gated sin(0 0.1 100meg 21.5u)
 Rvdd_gated vdd_gated_in vdd_gated 5
 Rvss_gated gnd_gated 0 5
-Xgated vdd_gated 0 vddl clr code_gated1 code_gated2 code_gated3 code_gated4 esd_tdc
+* self-test inputs held low
+Xtie_gated test_gated vddl 0 sg13g2_tielo
+Xgated vdd_gated 0 vddl clr code_gated1 code_gated2 code_gated3 code_gated4 test_gated test_gated esd_tdc
 .ic v(xgated.q1)={vdd} v(xgated.xch1.qa)=0 v(xgated.q2)={vdd} v(xgated.xch2.qa)=0
 .ic v(xgated.q3)={vdd} v(xgated.xch3.qa)=0 v(xgated.q4)={vdd} v(xgated.xch4.qa)=0
 

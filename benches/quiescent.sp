@@ -6,13 +6,17 @@ Vsupply_clear supply_clear board_clear {vdd}
 Rvdd_clear supply_clear vdd_clear 5
 Rvss_clear board_clear 0 5
 Vvddl_clear vddl_clear 0 {vddl}
-Xclear vdd_clear 0 vddl_clear clr_clear code_clear1 code_clear2 code_clear3 code_clear4 esd_tdc
+* self-test inputs held low
+Xtie_clear test_clear vddl_clear 0 sg13g2_tielo
+Xclear vdd_clear 0 vddl_clear clr_clear code_clear1 code_clear2 code_clear3 code_clear4 test_clear test_clear esd_tdc
 
 Vsupply_set supply_set board_set {vdd}
 Rvdd_set supply_set vdd_set 5
 Rvss_set board_set 0 5
 Vvddl_set vddl_set 0 {vddl}
-Xset vdd_set 0 vddl_set clr_set code_set1 code_set2 code_set3 code_set4 esd_tdc
+* self-test inputs held low
+Xtie_set test_set vddl_set 0 sg13g2_tielo
+Xset vdd_set 0 vddl_set clr_set code_set1 code_set2 code_set3 code_set4 test_set test_set esd_tdc
 
 * sequencer in standard cells on each copy's VDDL, clock stopped
 * Its netlist is synthesised at build time (make rtl), so its leakage is part of each figure.

@@ -5,6 +5,7 @@ Power-up with the drawn rail and no reset
 .include ip/tdc_ch4.spice
 .include ip/tdc_lshift.spice
 .include ip/tdc_obuf.spice
+.include ip/tdc_test.spice
 .include ip/esd_tdc.spice
 
 .include benches/ramp_ripple.inc

@@ -5,7 +5,9 @@ Vsupply supply board pwl(0 0 1.5u 0 11.5u {vdd})
 Vripple vdd_in supply sin(0 0.1 100meg 11.5u)
 Rvdd vdd_in VDD 5
 Rvss board 0 5
-Xdut VDD 0 VDDL CLR CODE1 CODE2 CODE3 CODE4 esd_tdc
+* self-test inputs held low
+Xtie_dut test_dut VDDL 0 sg13g2_tielo
+Xdut VDD 0 VDDL CLR CODE1 CODE2 CODE3 CODE4 test_dut test_dut esd_tdc
 
 * Logic supply, clear held low, code loads
 Vvddl VDDL 0 {vddl}

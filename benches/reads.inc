@@ -5,7 +5,9 @@ Vlogic vddl_source 0 {vddl}
 Rvddl vddl_source VDDL 5
 .csparam logic_level={vddl}
 
-Xdut VDD 0 VDDL CLR CODE1 CODE2 CODE3 CODE4 esd_tdc
+* self-test inputs held low
+Xtie_dut test_dut VDDL 0 sg13g2_tielo
+Xdut VDD 0 VDDL CLR CODE1 CODE2 CODE3 CODE4 test_dut test_dut esd_tdc
 
 * Clear driver and code loads on VDDL
 Rclr clr_drive clr_in 1k

@@ -1,6 +1,6 @@
 * ESD channel 3, 1.45 V trip
 
-.subckt tdc_ch3 vdd vddf vss rst por q
+.subckt tdc_ch3 vdd vddf vss rst por q vddl tn tp
 
 * PMOS sensing path on VDD
 XRP xp vdd vss rhigh w=0.5u l=16.51u b=8      ; 500 kOhm lag, tau near 1 us with the 2 pF divider, l and b of the bent PCell as drawn
@@ -32,5 +32,13 @@ XMAP qa q vddf vddf sg13_hv_pmos w=0.5u l=0.6u   ; qa rises first on power-up, s
 * reset and power-on clear
 XMR q rst vss vss sg13_hv_nmos w=1u l=0.45u      ; clear, several times XMQP
 XMPO q por vss vss sg13_hv_nmos w=0.5u l=0.45u   ; holds q low while vddf is down, gate at VDDL level
+
+* self-test switches onto the tap nodes
+* yn is lifted from VDDL, because vddf holds far too little charge for four 2 pF taps. The
+* PMOS in its own n-well on tm blocks the tap's swing below VSS in a burst, and the NMOS
+* blocks its swing above VDDL, so neither conducts while the test inputs are low.
+XMTN tm tn vddl vss sg13_hv_nmos w=2u l=0.45u      ; passes VDDL to tm with its gate at vddf
+XMTC yn vss tm tm sg13_hv_pmos w=4u l=0.4u         ; lifts yn past 0.9 V within 200 ns at ss_cold (1.08 V on VDDL)
+XMTP xp tp vss vss sg13_hv_nmos w=1u l=0.45u       ; pulls xp to VSS within 20 ns, few fF on the tap
 
 .ends tdc_ch3

@@ -43,6 +43,25 @@ def metal_at(cell, name, x, y):
     return found.bbox().to_dtype(ly.dbu)
 
 
+def port_label(cell, name):
+    """Return the position of a leaf's port label, in leaf units."""
+    for layer in ly.layer_indexes():
+        if ly.get_info(layer).datatype != 25:
+            continue
+        for shape in cell.shapes(layer).each():
+            if shape.is_text() and shape.text_string == name:
+                return shape.dtext.trans.disp
+    raise RuntimeError("no label %s in %s" % (name, cell.name))
+
+
+def port_x(cell, name):
+    return port_label(cell, name).x
+
+
+def port_y(cell, name):
+    return port_label(cell, name).y
+
+
 def hline(name, x1, x2, y, width):
     rect(name, x1, y - width / 2, x2, y + width / 2)
 
@@ -76,15 +95,16 @@ channels = [leaf("tdc_ch%d" % k) for k in range(1, 5)]
 rail = leaf("tdc_rail")
 lshift = leaf("tdc_lshift")
 obuf = leaf("tdc_obuf")
+test = leaf("tdc_test")
 
 # Floor plan: the bottom strip holds the buffers and buses, the channel row sits on it,
 # the VDD strap runs along the top. Channels stand at one pitch, so that the rst and por
 # trees reach every channel with the same length.
-PITCH = 82.2
+PITCH = 86.0
 ROW_Y = 13.5
-FIRST_X = 2.2
+FIRST_X = 4.0
 STRAP = 4.0
-CAP_X = {1: 26.5, 2: 25.1, 3: 25.1, 4: 25.1}
+CAP_X = {1: 28.5, 2: 27.1, 3: 27.1, 4: 27.1}
 channel_x = [FIRST_X + k * PITCH for k in range(4)]
 boxes = [put(cell, x, ROW_Y) for cell, x in zip(channels, channel_x)]
 column_x = boxes[-1].right + 1.5
@@ -98,14 +118,17 @@ HEIGHT = snap(ROW_TOP + STRAP)
 if rail_box.top > ROW_TOP - 0.6:
     raise RuntimeError("the rail reaches the VDD strap")
 
-# Tracks of the bottom strip on Metal3, top to bottom
+# Tracks of the bottom strip on Metal3, top to bottom; tn and tp run over the buffers,
+# on either side of the VDDL rail
 TRACK = {"vddf": 12.4, "rst2": 11.7, "por2": 11.0, "rst1": 10.3, "por1": 9.6,
-         "rst0": 8.9, "por0": 8.2}
+         "rst0": 8.9, "por0": 8.2, "tn": 7.5, "tp": 6.1}
 TRACK_W = 0.28
 WIRE_W = 0.3
 
-# Entries of a channel, from its left edge: rst and por on Metal3 stubs, vddf on Metal1
-ENTRY = {"rst": (-0.5, 15.2), "por": (-1.1, 15.8), "vddf": (-1.7, 26.7)}
+# Entries of a channel, from its left edge: rst, por, tn, vddl and tp on Metal3 stubs,
+# vddf on Metal1
+ENTRY = {"rst": (-0.5, 15.2), "por": (-1.1, 15.8), "vddf": (-1.7, 26.7),
+         "tn": (-2.3, 18.2), "vddl": (-2.9, 18.8), "tp": (-3.5, 19.4)}
 
 # Channel entries down to their tracks
 for x in channel_x:
@@ -187,6 +210,16 @@ for left, right in zip(ties, ends):
 rect("Metal1", 0.6, VSS_ROW[0] + 0.11, WIDTH - 0.6, VSS_ROW[1] - 0.11)
 rect("Metal1", 0.6, VDDL_ROW[0] + 0.11, WIDTH - 0.6, VDDL_ROW[1] - 0.11)
 
+# Self-test entries: tn and tp down to their buses, vddl down onto the VDDL rail
+for x in channel_x:
+    for net in ["tn", "vddl", "tp"]:
+        dx, dy = ENTRY[net]
+        low = sum(VDDL_ROW) / 2 if net == "vddl" else TRACK[net]
+        hline("Metal3", x + dx - 0.2, x + 0.3, ROW_Y + dy, 0.24)
+        via("Via2", x + dx, ROW_Y + dy)
+        vline("Metal2", x + dx, low, ROW_Y + dy, WIRE_W)
+        via("Via1" if net == "vddl" else "Via2", x + dx, low)
+
 # q of each channel straight down to its buffer's input
 for x, cell, box in zip(channel_x, channels, boxes):
     metal_at(cell, "Metal3", Q_DX, 14.0)
@@ -218,6 +251,40 @@ vline("Metal4", vddl_x, 0.0, ROW_Y + 15.9, 0.6)
 stack(vddl_x, sum(VDDL_ROW) / 2, "Metal1", "Metal4")
 label("Metal4", vddl_x, 0.3, "VDDL")
 
+# Self-test driver above the shifter, its inputs on either side of CLR
+TEST_Y = ROW_Y + 21.5
+testn_x, testp_x = (port_x(test, net) for net in ["testn", "testp"])
+test_x = clr_x - (testn_x + testp_x) / 2
+put(test, test_x, TEST_Y)
+for net, local_x in [("TESTN", testn_x), ("TESTP", testp_x)]:
+    x = test_x + local_x
+    metal_at(test, "Metal2", local_x, 0.3)
+    stack(x, TEST_Y + 0.3, "Metal2", "Metal4")
+    vline("Metal4", x, 0.0, TEST_Y + 0.3, WIRE_W)
+    label("Metal4", x, 0.3, net)
+
+# tn and tp from the driver's top edge down to their buses
+top_y = test.dbbox().height() - 0.3
+for net in ["tn", "tp"]:
+    local_x = port_x(test, net)
+    x = test_x + local_x
+    metal_at(test, "Metal2", local_x, top_y)
+    stack(x, TEST_Y + top_y, "Metal2", "Metal4")
+    vline("Metal4", x, TRACK[net], TEST_Y + top_y, WIRE_W)
+    square("Via3", x, TRACK[net], 0.19)
+    square("Metal4", x, TRACK[net], 0.4)
+    square("Metal3", x, TRACK[net], 0.4)
+    hline("Metal3", channel_x[0] + ENTRY[net][0] - 0.2, x + 0.2, TRACK[net], TRACK_W)
+
+# Driver's supplies: vddf from the rail's line, VDDL over from its pin line
+tie_y = port_y(test, "vddf")
+metal_at(test, "Metal1", vddf_x - test_x, tie_y)
+stack(vddf_x, TEST_Y + tie_y, "Metal1", "Metal4")
+vddl_tie = metal_at(test, "Metal1", port_x(test, "vddl"), tie_y)
+vline("Metal4", vddl_x, ROW_Y + 15.9, TEST_Y + tie_y, 0.6)
+stack(vddl_x, TEST_Y + tie_y, "Metal1", "Metal4")
+hline("Metal1", vddl_x, test_x + vddl_tie.center().x, TEST_Y + tie_y, 0.6)
+
 # VSS: Metal5 over the bottom strip, tabs up into each channel's vss plate strip
 VSS_TOP = ROW_Y - 1.0
 rect("Metal5", 0.0, 0.0, WIDTH, VSS_TOP)
@@ -229,10 +296,12 @@ for x in channel_x:
 for x in [5.0, column_x + 40.0, column_x + 55.0]:
     stack(x, sum(VSS_ROW) / 2, "Metal1", "Metal5")
 
-# VSS into the shifter and the rail's bottom plate
+# VSS into the shifter, the driver and the rail's bottom plate
 vss_x = column_x + 38.0
 metal_at(lshift, "Metal1", 38.0, 0.5)
 stack(vss_x, ROW_Y + 0.5, "Metal1", "Metal5")
+metal_at(test, "Metal1", vss_x - test_x, 0.5)
+stack(vss_x, TEST_Y + 0.5, "Metal1", "Metal5")
 rect("Metal5", vss_x - 1.5, VSS_TOP - 0.1, vss_x + 1.5, rail_y + 1.0)
 
 # VDD: Metal5 from each channel's top strip and the rail's resistor into the strap
@@ -261,6 +330,8 @@ for net, y1, y2, tm1 in [("VSS", 0.0, VSS_TOP, (0.5, VSS_TOP - 1.0)),
 label("Metal3", channel_x[0] + 2.0, TRACK["vddf"], "vddf")
 label("Metal3", shifter_drop["rst"] - 1.0, TRACK["rst0"], "rst")
 label("Metal3", shifter_drop["por"] - 1.0, TRACK["por0"], "por")
+for net in ["tn", "tp"]:
+    label("Metal3", channel_x[0] + 2.0, TRACK[net], net)
 for k, x in enumerate(channel_x):
     label("Metal4", x + Q_DX, ROW_Y - 0.5, "q%d" % (k + 1))
 

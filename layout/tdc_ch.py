@@ -16,13 +16,13 @@ from drawing import Drawing, snap  # noqa: E402
 # resistors sit beside the transistors.
 DIVIDERS = {
     1: {"XCNT": 34.68, "XCNB": 11.43, "XCPT": 8.97, "XCPB": 35.21,
-        "cap_x": 26.5, "cnt_x": 16.6, "cpt_x": 38.0, "top": 72.4, "lags": "divider"},
+        "cap_x": 28.5, "cnt_x": 16.6, "cpt_x": 38.0, "top": 72.4, "lags": "divider"},
     2: {"XCNT": 31.84, "XCNB": 17.89, "XCPT": 16.40, "XCPB": 32.43,
-        "cap_x": 25.1, "cnt_x": 20.49, "cpt_x": 35.03, "top": 71.18, "lags": "beside"},
+        "cap_x": 27.1, "cnt_x": 20.49, "cpt_x": 35.03, "top": 71.18, "lags": "beside"},
     3: {"XCNT": 28.98, "XCNB": 22.21, "XCPT": 21.28, "XCPB": 29.45,
-        "cap_x": 25.1, "cnt_x": 24.81, "cpt_x": 32.05, "top": 71.18, "lags": "beside"},
+        "cap_x": 27.1, "cnt_x": 24.81, "cpt_x": 32.05, "top": 71.18, "lags": "beside"},
     4: {"XCNT": 26.46, "XCNB": 25.16, "XCPT": 24.58, "XCPB": 26.76,
-        "cap_x": 25.1, "cnt_x": 27.76, "cpt_x": 29.36, "top": 71.18, "lags": "beside"},
+        "cap_x": 27.1, "cnt_x": 27.76, "cpt_x": 29.36, "top": 71.18, "lags": "beside"},
 }
 number = int(globals().get("channel", "1"))
 divider = DIVIDERS[number]
@@ -47,6 +47,14 @@ def up(net, channel, x, y):
     rect("Metal2", x - 0.12, min(y, track_y) - 0.145, x + 0.12, max(y, track_y) + 0.145)
     square("Via2", x, track_y, 0.19)
     tracks.setdefault((channel, net), []).append(x)
+
+
+def jump(x, y1, y2):
+    """Join two Metal1 points above each other on Metal2."""
+    for y in [y1, y2]:
+        square("Via1", x, y, 0.19)
+        rect("Metal1", x - 0.11, y - 0.145, x + 0.11, y + 0.145)
+    rect("Metal2", x - 0.12, min(y1, y2) - 0.145, x + 0.12, max(y1, y2) + 0.145)
 
 
 def spine_end(net, y):
@@ -145,16 +153,17 @@ def chain(specs, kind, x, y):
 
 # Floor plan
 CAP_X = divider["cap_x"]
-RING_RIGHT = 24.6
+RING_RIGHT = 26.6
 SPINE_X = {"vss": 2.4, "vddf": 3.0, "nout": 3.75, "gdn": 4.35, "qa": 4.95,
-           "q": 5.55, "np": 6.15, "bm": 6.75}
+           "q": 5.55, "np": 6.15, "bm": 6.75, "tp": 7.35}
 CHANNELS = {
     "n1": {"nout": 7.2, "gdn": 7.8, "qa": 8.4, "bm": 9.0},
-    "n2": {"q": 14.0, "qa": 14.6, "rst": 15.2, "por": 15.8, "np": 16.4, "vddf": 17.0, "bm": 17.6},
+    "n2": {"q": 14.0, "qa": 14.6, "rst": 15.2, "por": 15.8, "np": 16.4, "vddf": 17.0, "bm": 17.6,
+           "tn": 18.2, "vddl": 18.8, "tp": 19.4},
     "n3": {"bm": 21.9, "vddf": 22.5},
     "p1": {"nout": 29.7, "vss": 30.3},
     "p2": {"gdn": 35.2, "nout": 35.8, "q": 36.4, "qa": 37.0},
-    "v1": {"pm": 69.2, "np": 69.8, "vss": 70.4},
+    "v1": {"pm": 69.2, "np": 69.8, "vss": 70.4, "tp": 71.0},
 }
 
 # Substrate ring and rows of ties
@@ -173,15 +182,28 @@ for bar in [9.8, 18.4]:
     rect("Metal1", 0.5, bar + 0.11, 1.6, bar + 0.89)
     rect("Metal1", RING_RIGHT - 1.6, bar + 0.11, RING_RIGHT - 0.5, bar + 0.89)
 
-# NMOS row 1: XMDP XMDN XMIN, then XMNS next to the divider
+# NMOS row 1: XMDP XMDN XMIN, then XMNS next to the divider, and XMTC beside its gate
 mdp, mdn, mnin = chain([(2, 0.45, 1), (2, 0.45, 1), (0.3, 4, 1)], "nmosHV", 2.0, 2.0)
 mns = Mos("nmosHV", 16, 0.6, 4, 18.0, 2.0)
-row_oxide([mdp, mdn, mnin, mns], 0.27)
+mtc = Mos("pmosHV", 4, 0.4, 1, 23.5, 2.0)
+# Run the row's oxide over XMTC too: oxide edges closer than 0.86 um must merge (TGO.e)
+row_oxide([mdp, mdn, mnin, mns, mtc], 0.27)
+
+# XMTC's own well on tm. Its tie sits above the device, where the tie's buried layer keeps
+# 1 um from XMNS's N+ (NBL.e) and 0.5 um from the ring (NBL.f).
+TM_TIE = 7.2
+tap_bar("ntap1", 23.2, TM_TIE, 24.8)
+rect("NWell", mtc.activ.left - 0.62, mtc.activ.bottom - 0.62,
+     mtc.activ.right + 0.62, TM_TIE + 1.24)
 
 # NMOS row 2: XMBC XMQN XMAN XMR XMPO
 mbc, mqn, man, mr, mpo = chain([(0.3, 0.45, 1), (1, 0.45, 1), (0.5, 0.45, 1),
                                 (1, 0.45, 1), (0.5, 0.45, 1)], "nmosHV", 2.0, 11.8)
 row_oxide([mbc, mqn, man, mr, mpo], 0.27)
+
+# XMTN above XMTC, its drain strip in line with XMTC's source
+mtn = Mos("nmosHV", 2, 0.45, 1, 23.45, 11.8)
+row_oxide([mtn], 0.27)
 
 # NMOS row 3: XMPB
 (mpb,) = chain([(0.3, 20, 1)], "nmosHV", 2.0, 20.4)
@@ -228,9 +250,26 @@ up("por", "n2", *mpo.gate())
 up("bm", "n3", *mpb.pin(1))
 up("vddf", "n3", *mpb.gate())
 
-# Ports rst and por enter on their tracks from the left edge
-for net in ["rst", "por"]:
-    tracks[("n2", net)].append(0.3)
+# Join XMTC's drain to the yn stack on Metal1, under the gate bars
+# XMTC and XMTP take their drains on strip 0, the side nearest the tap node.
+drain = mtc.strips[0]
+rect("Metal1", yn_x - 0.2, 5.2, yn_x + 0.2, yn_y + 0.2)
+rect("Metal1", yn_x - 0.2, 5.2, drain.right, 5.6)
+
+# Tie XMTC's gate to the ring
+gate_x, gate_y = mtc.gate()
+rect("Metal1", gate_x, gate_y - 0.13, RING_RIGHT - 0.5, gate_y + 0.13)
+
+# Join tm from XMTC's source through the well tie to XMTN's drain
+tm_x, tm_y = mtc.pin(1)
+jump(tm_x, tm_y, mtn.pin(1)[1])
+square("Via1", tm_x, TM_TIE + 0.5, 0.19)
+up("vddl", "n2", *mtn.pin(0))
+up("tn", "n2", *mtn.gate())
+
+# Ports rst, por, tn, vddl and tp enter on their tracks from the left edge
+for net in ["rst", "por", "tn", "vddl", "tp"]:
+    tracks.setdefault(("n2", net), []).append(0.3)
 
 # PMOS well on vddf
 vddf_p1 = tap_bar("ntap1", 0.6, 26.2, 23.0)
@@ -270,6 +309,16 @@ xp_x, xp_y = mps.gate()
 stack(xp_x, xp_y, "Metal1", "TopMetal1")
 rect("TopMetal1", xp_x - 0.82, xp_y - 0.82, CAP_X + 1.6, xp_y + 0.82)
 
+# Place XMTP right of the vdd well and stack its drain straight up into the xp bar
+mtp = Mos("nmosHV", 1, 0.45, 1, 24.3, 67.0)
+row_oxide([mtp], 0.27)
+stack(*mtp.pin(0), "Metal1", "TopMetal1")
+up("tp", "v1", *mtp.gate())
+
+# Tie XMTP's source to a substrate tie of its own, on the vss plate strip
+mtp.to_rail(1, tap_bar("ptap1", 24.0, 65.0, CAP_X - 0.2))
+stack(CAP_X - 0.75, 65.5, "Metal1", "Metal5")
+
 # Divider capacitors: yn row below, xp row top-aligned above, top plates on TopMetal1
 TOP = divider["top"]
 
@@ -294,7 +343,7 @@ label("TopMetal1", CAP_X + 17.0, 54.0, "xp")
 # Bottom plates: vss strip on the left, vdd from XCNT up through XCPT and along the top
 rect("Metal5", CAP_X - 1.5, 0.0, CAP_X, TOP + 0.6)
 stack(RING_RIGHT - 0.5, 0.5, "Metal1", "Metal5")
-rect("Metal5", RING_RIGHT - 0.7, 0.2, 25.2, 0.8)
+rect("Metal5", RING_RIGHT - 0.7, 0.2, CAP_X - 1.3, 0.8)
 rect("Metal5", CAP_X + max(cnt.left, cpt.left) + 2.4, cnt.top + 0.38,
      CAP_X + min(cnt.right, cpt.right) + 0.6, cpt.bottom - 0.4)
 rect("Metal5", CAP_X + cpt.right - 4.2, cpt.top + 0.3, CAP_X + cpt.right + 0.6, TOP + 3.42)
@@ -350,7 +399,7 @@ rect("TopMetal1", cnu_x + 0.565, cnu_y + 2.085, cnu_x + 2.205, cnu_y + 7.22)
 for net, channels in [("nout", ["n1", "p1", "p2"]), ("gdn", ["n1", "p2"]),
                       ("qa", ["n1", "n2", "p2"]), ("q", ["n2", "p2"]),
                       ("np", ["n2", "v1"]), ("bm", ["n1", "n2", "n3"]),
-                      ("vddf", ["n2", "n3"]), ("vss", ["p1", "v1"])]:
+                      ("vddf", ["n2", "n3"]), ("vss", ["p1", "v1"]), ("tp", ["n2", "v1"])]:
     for channel in channels:
         spine_tap(net, channel)
 stack(SPINE_X["vss"], 0.5, "Metal1", "Metal4")
@@ -363,8 +412,10 @@ draw_tracks()
 label("Metal1", 12.0, 0.5, "vss")
 label("Metal1", 12.0, 26.7, "vddf")
 for channel, net in [("n2", "rst"), ("n2", "por"), ("n2", "q"), ("n1", "qa"),
-                     ("n1", "nout"), ("n1", "gdn"), ("n1", "bm"), ("n2", "np"), ("v1", "pm")]:
+                     ("n1", "nout"), ("n1", "gdn"), ("n1", "bm"), ("n2", "np"), ("v1", "pm"),
+                     ("n2", "tn"), ("n2", "vddl"), ("n2", "tp")]:
     label("Metal3", min(tracks[(channel, net)]) + 0.05, CHANNELS[channel][net], net)
+label("Metal2", tm_x, 9.0, "tm")
 
 ly.write(out)
 print("wrote %s: %s" % (out, top.dbbox()))

@@ -27,10 +27,11 @@ KINDS = {
 }
 
 # Ports of the macro and its leaves
-CHANNEL_PORTS = "vdd:power vddf:power vss:ground rst:input por:input q:output"
+CHANNEL_PORTS = ("vdd:power vddf:power vss:ground rst:input por:input q:output "
+                 "vddl:power tn:input tp:input")
 PORTS = {
     "esd_tdc": "VDD:power VSS:ground VDDL:power CLR:input "
-               "CODE1:output CODE2:output CODE3:output CODE4:output",
+               "CODE1:output CODE2:output CODE3:output CODE4:output TESTN:input TESTP:input",
     "tdc_rail": "vdd:power vss:ground vddf:power",
     "tdc_ch1": CHANNEL_PORTS,
     "tdc_ch2": CHANNEL_PORTS,
@@ -38,6 +39,7 @@ PORTS = {
     "tdc_ch4": CHANNEL_PORTS,
     "tdc_lshift": "vddf:power vddl:power vss:ground clr:input rst:output por:output",
     "tdc_obuf": "vddl:power vss:ground a:input y:output",
+    "tdc_test": "vddf:power vddl:power vss:ground testn:input testp:input tn:output tp:output",
 }
 
 

@@ -5,6 +5,8 @@ module esd_tdc_model (
     input  var real  vdd,
     input  var real  vss,
     input  logic     clr,
+    input  logic     testn = 1'b0,
+    input  logic     testp = 1'b0,
     output logic [3:0] code_raw
 );
 
@@ -22,10 +24,14 @@ module esd_tdc_model (
     real clear_delay = 147.2;
     real clear_min = 100.0;
     real release_delay = 3.0;
+    // Self-test level of yn, VDDL at tt
+    real vddl = 1.2;
 
     real v;
     real lag_n[4];
     real lag_p[4];
+    real test_n[4];
+    real test_p[4];
     real rail;
     real dt;
     real last_time;
@@ -33,6 +39,13 @@ module esd_tdc_model (
     logic por;
     logic rst;
     time clr_rise;
+    logic self_tested;
+    logic test_n_on;
+    logic test_p_on;
+    real test_n_start;
+    real test_p_start;
+    real test_n_release;
+    real test_p_release;
 
     // Read the parameters of the run
     initial begin
@@ -74,6 +87,7 @@ module esd_tdc_model (
         else if (name == "clear_delay") clear_delay = value;
         else if (name == "clear_min") clear_min = value;
         else if (name == "release_delay") release_delay = value;
+        else if (name == "vddl") vddl = value;
         else $fatal(1, "esd_tdc_model: unknown parameter %s", name);
     endtask
 
@@ -84,9 +98,18 @@ module esd_tdc_model (
         state = '0;
         rst = 1'b0;
         clr_rise = 0;
+        self_tested = 1'b0;
+        test_n_on = 1'b0;
+        test_p_on = 1'b0;
+        test_n_start = 0.0;
+        test_p_start = 0.0;
+        test_n_release = 0.0;
+        test_p_release = 0.0;
         for (int k = 0; k < 4; k++) begin
             lag_n[k] = 0.0;
             lag_p[k] = 0.0;
+            test_n[k] = 0.0;
+            test_p[k] = 0.0;
         end
     end
 
@@ -125,10 +148,43 @@ module esd_tdc_model (
         end
         v = vdd - vss;
         por = rail < v_por;
+        // Leave the test drives at 0 until a switch has closed, since their exponentials would
+        // slow every trip and transfer run.
+        if (self_tested) drive_taps();
         for (int k = 0; k < 4; k++) begin
             if (rst || por) state[k] = 1'b0;
-            else if (s_n[k] * (v - lag_n[k]) > von_n[k] || s_p[k] * (v - lag_p[k]) > von_p[k]) state[k] = 1'b1;
+            else if (s_n[k] * (v - lag_n[k]) + test_n[k] > von_n[k] || s_p[k] * (v - lag_p[k]) + test_p[k] > von_p[k]) state[k] = 1'b1;
         end
+    end
+
+    // Self-test drive on each tap
+    // A closed switch holds yn at VDDL and xp at VSS. Once open, each tap decays through its lag
+    // from the drive that it held.
+    task automatic drive_taps;
+        for (int k = 0; k < 4; k++) begin
+            test_n[k] = test_n_on ? vddl : test_n_start * $exp(-($realtime - test_n_release) / tau_n[k]);
+            test_p[k] = test_p_on ? v : test_p_start * $exp(-($realtime - test_p_release) / tau_p[k]);
+        end
+    endtask
+
+    // Switch the taps through the shifters on vddf
+    // The divider's share is left to the samples of the rail, so that with both test inputs low
+    // nothing here sets a bit; a tap still above V_on sets its bit again when rst falls.
+    always @(testn, testp, por, negedge rst) begin
+        if (test_n_on && !(testn === 1'b1 && por === 1'b0)) begin
+            test_n_start = vddl;
+            test_n_release = $realtime;
+        end
+        if (test_p_on && !(testp === 1'b1 && por === 1'b0)) begin
+            test_p_start = v;
+            test_p_release = $realtime;
+        end
+        test_n_on = testn === 1'b1 && por === 1'b0;
+        test_p_on = testp === 1'b1 && por === 1'b0;
+        if (test_n_on || test_p_on) self_tested = 1'b1;
+        drive_taps();
+        for (int k = 0; k < 4; k++)
+            if (!rst && !por && (test_n[k] > von_n[k] || test_p[k] > von_p[k])) state[k] = 1'b1;
     end
 
     always @(posedge rst) state = '0;

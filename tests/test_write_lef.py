@@ -206,13 +206,14 @@ def test_table_of_the_cell_is_the_default(pytestconfig, tmp_path):
 
 
 def test_macro_table(pytestconfig, tmp_path):
-    """The macro's own table names its eight ports with their kinds."""
+    """The macro's own table names its ten ports with their kinds."""
     sys.path.insert(0, str(SCRIPT.parent))
     import write_lef
     ports = write_lef.parse_ports(write_lef.PORTS["esd_tdc"])
     assert ports == {"VDD": "power", "VSS": "ground", "VDDL": "power", "CLR": "input",
-                     "CODE1": "output", "CODE2": "output", "CODE3": "output", "CODE4": "output"}
-    report(pytestconfig, "  esd_tdc: 8 ports in the table")
+                     "CODE1": "output", "CODE2": "output", "CODE3": "output", "CODE4": "output",
+                     "TESTN": "input", "TESTP": "input"}
+    report(pytestconfig, "  esd_tdc: 10 ports in the table")
 
 
 @pytest.mark.parametrize("case, draw_options, ports, message", [

@@ -2,13 +2,15 @@
 
 * Each channel latches its code high once VDD rises trip_k above its lagged copy.
 * The test sets .param trip1 to trip4 and clamp.
-.subckt esd_tdc VDD VSS VDDL CLR CODE1 CODE2 CODE3 CODE4
+.subckt esd_tdc VDD VSS VDDL CLR CODE1 CODE2 CODE3 CODE4 TESTN TESTP
 Cpins VDD VSS 10p
 Rlag VDD vddf 1meg
 Clag vddf VSS 1n
 Rrst rst VSS 1meg
 Rpor por VSS 1meg
 Rclr CLR VSS 1meg
+Rtestn TESTN VSS 1meg
+Rtestp TESTP VSS 1meg
 Xch1 VDD vddf VSS VDDL CODE1 q1 standin_channel threshold={trip1}
 Xch2 VDD vddf VSS VDDL CODE2 q2 standin_channel threshold={trip2}
 Xch3 VDD vddf VSS VDDL CODE3 q3 standin_channel threshold={trip3}

@@ -333,6 +333,37 @@ that build the same cells. Fix: every KLayout run of the Makefile that loads the
 KLayout run of tests/test_rules.py and each configuration that .ci/run starts
 get a temporary folder of their own.
 
+## Self-test
+
+**First tap switch drew its charge from vddf.** The first cut lifted yn of
+each channel from vddf through a PMOS switch (cascoded, because yn swings about
+2 V below VSS in the largest burst and a lone switch would have seen 5.65 V
+from drain to source at ff_hot). In `signoff sim signoff/esd_tdc.toml selftest
+--corner tt --schematic`, a 40 ns pulse on TESTN set no channel: yn of channel
+4 rose to only 0.42 to 0.61 V while the switch node tm fell from 2.5 V to
+0.97 V. Cause: vddf comes through 120 kOhm from a 1 pF reservoir, and four 2 pF
+taps need about ten times its charge. The same switch on an ideal 3.3 V source
+lifted a 2 pF tap to 2 V in 18 ns (scratch deck, tt). Fix: yn is lifted from
+VDDL, which is always on and stiff, through an NMOS (gate on tn at vddf level)
+and a PMOS with its gate on VSS in an n-well of its own on tm. The NMOS blocks
+the tap's swing above VDDL and the PMOS its swing below VSS, so neither device
+conducts in a burst while the test inputs are low, and no n-well junction on
+the tap can be forward biased. The PMOS has only VDDL across it, so it lifts a
+2 pF tap past 0.8 V in 77 ns at ss, -20 C and 1.08 V (scratch deck), and the
+test pulse was made 200 ns long.
+
+**Test bus driver took the slow side of the shifter.** In the same first run
+the tnb driver of tdc_test took its input from the side of the cross-coupled
+shifter that rises through the 4 um long load, which crossed the inverter
+threshold only near the end of the 40 ns pulse. Fix: both bus drivers take the
+side that the 4 um wide NMOS pulls down, so tn and tp follow the test inputs
+within a few ns (TESTP to the last code bit 5.8 ns at tt, schematic).
+
+**Self-test bench stopped on 'timestep too small'.** With a largest step of
+10 ns, the selftest deck stopped at tt at 5.83 us, as rst snapped high in the
+first clear. Fix: a largest step of 5 ns, as in the arming benches; the deck
+then ran at all three corners.
+
 ## Planted faults
 
 **C_NU returned to VSS was not caught.** The first circuit fault tried, C_NU of

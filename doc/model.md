@@ -71,6 +71,12 @@ It then runs benches/transfer_check.sp at tt (corners/transfer.toml) at 0.9, 1.1
 | first peak down | 1.596 | 0111 | 0111 |
 | first peak down | 2.269 | 1111 | 1111 |
 
+## Self-test
+
+The inputs testn and testp stand for TESTN and TESTP. Both default to low, and every bench that uses the model ties them to 1'b0, so its figures stay as they were. While testn is high and the filtered rail is above the power-on level, the model holds the NMOS drive of every channel at VDDL, which is the parameter `vddl` (1.2 V unless your parameter file sets it; the model bench does not measure it). When testn falls, or the rail drops below the power-on level, that drive decays as vddl·exp(−(t − t_release)/tau_n) and adds to the divider's share s_n·(v − L). testp works the same way on the PMOS path, with VDD minus VSS in place of VDDL and tau_p in place of tau_n. A bit sets whenever its drive exceeds V_on and rst is low, and the model checks this at each sample of the supply, at each edge of a test input and when rst falls. So a clear whose rst falls before the drive has decayed below V_on does not take, and the bit sets again. With the default parameters and VDD at 3.3 V, the drive falls below V_on about 0.32 us after the pulse for the NMOS path and about 1.33 us after it for the PMOS path. A test input that arrives while the rail is below the power-on level sets nothing.
+
+These terms were checked only against the equations above, by tests/tb_model_selftest.sv (run from tests/test_model_selftest.py), with the default parameters. They were not fitted to the transistors. The model sets the bits as soon as the test input rises, while benches/selftest.sp takes 17 to 83 ns on the NMOS path and 4 to 8 ns on the PMOS path.
+
 ## Limits of the model
 
 V_on is fixed, so the model's trip point is flat against burst shape. `scripts/plots.py model` bisects the model with the tt parameters of `make transfer` on commit f4bdd2b at nine frequencies from 125 to 500 MHz and nine decays from 8 to 50 ns, and every point stays within 0.04% of the 250 MHz figure. The transistors move (trip decks of corners/shape.toml at tt, `make plots` on commit b999afb, the 50 ns row run again on commit f4bdd2b with a read after 105 ns and the same figures, mean of both polarities):
