@@ -64,7 +64,7 @@ $(MACRO_GDS): layout/esd_tdc.py layout/drawing.py $(LEAF_GDS)
 	mkdir -p $(dir $@)
 	$(PCELL_KLAYOUT) $< -rd gds_dir=$(BUILD)/gds -rd out=$@ $(PCELL_KLAYOUT_END)
 
-$(BUILD)/gds/%.gds: layout/%.py layout/drawing.py
+$(BUILD)/gds/%.gds: layout/%.py layout/drawing.py layout/rows.py
 	mkdir -p $(dir $@)
 	$(PCELL_KLAYOUT) $< -rd out=$@ $(PCELL_KLAYOUT_END)
 

@@ -60,7 +60,7 @@ let n_cleared = counts[2]
 let p_set = counts[3]
 let p_cleared = counts[4]
 
-* delay from each test input to the last code that rises
+* delay from each test input to the rise of CODE4
 meas tran n_last when v(code4)=half_logic rise=1 from=0.5u to=1u
 meas tran p_last when v(code4)=half_logic rise=1 from=7.5u to=8u
 let n_delay = (n_last - 0.5u) * 1e9

@@ -8,84 +8,13 @@ import pya
 # Take the shared helpers from beside this script
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from drawing import Drawing, snap  # noqa: E402
+from rows import Tracks, row_helpers  # noqa: E402
 
 drawing = Drawing("tdc_test")
 ly, top = drawing.layout, drawing.top
 rect, square, label = drawing.rect, drawing.square, drawing.label
 place, boxes = drawing.place_at, drawing.boxes_at
-
-
-class Mos:
-    """One single-finger PCell transistor with its lower-left active corner at x, y.
-
-    A flipped device faces its gate head and pins downwards, a mirrored one is
-    drawn as the mirror image about its own vertical axis.
-    """
-
-    def __init__(self, kind, w, l, x, y, flip=False, mirror=False):
-        params = {"w": "%gu" % w, "l": "%gu" % l, "ng": "1"}
-        width = 0.68 + l
-        code = {(False, False): pya.DTrans.R0, (True, False): pya.DTrans.M0,
-                (False, True): pya.DTrans.M90, (True, True): pya.DTrans.R180}[(flip, mirror)]
-        trans = pya.DTrans(code, snap(x + (width if mirror else 0)), snap(y + (w if flip else 0)))
-        cell = place(kind, params, trans)
-        self.strips = boxes(cell, "Metal1", trans)
-        self.poly = boxes(cell, "GatPoly", trans)[0]
-        self.activ = boxes(cell, "Activ", trans)[0]
-        self.sign = -1 if flip else 1
-        self.inner = self.activ.bottom if flip else self.activ.top
-        if len(self.strips) != 2 or abs(self.activ.width() - width) > 0.001:
-            raise RuntimeError("unexpected %s geometry" % kind)
-
-    def gate(self, side="right"):
-        """Draw the gate head on the inner side; return the Via1 point beside the device."""
-        s, e = self.sign, self.inner
-        rect("GatPoly", self.poly.left, e + s * 0.1, self.poly.right, e + s * 0.6)
-        square("Cont", self.poly.center().x, e + s * 0.4, 0.16)
-        if side == "right":
-            rect("Metal1", self.poly.left, e + s * 0.27, self.activ.right + 0.65, e + s * 0.53)
-            return (self.activ.right + 0.4, e + s * 0.4)
-        rect("Metal1", self.activ.left - 0.65, e + s * 0.27, self.poly.right, e + s * 0.53)
-        return (self.activ.left - 0.4, e + s * 0.4)
-
-    def pin(self, index):
-        """Return the Via1 point on a strip, padded outwards for Metal1 area."""
-        strip = self.strips[index]
-        x = strip.center().x
-        if self.activ.height() < 0.6:
-            far = self.activ.top + 0.35 if self.sign < 0 else self.activ.bottom - 0.35
-            rect("Metal1", x - 0.11, far, x + 0.11, self.inner)
-        return (x, self.inner - self.sign * 0.15)
-
-    def to_rail(self, index, rail_edge):
-        strip = self.strips[index]
-        edge = rail_edge - self.sign * 0.05
-        rect("Metal1", strip.left, edge, strip.right, self.inner - self.sign * self.activ.height())
-
-
-# Tracks on Metal3 in the channel between the rows, stubs on Metal2
-tracks = {}
-
-
-def up(net, x, y):
-    """Run Metal2 from a Metal1 point at x, y to the net's track."""
-    track_y = TRACK_Y[net]
-    square("Via1", x, y, 0.19)
-    rect("Metal1", x - 0.11, y - 0.145, x + 0.11, y + 0.145)
-    rect("Metal2", x - 0.12, min(y, track_y) - 0.145, x + 0.12, max(y, track_y) + 0.145)
-    # Pins of one net that lie closer than a via pitch share one Via2
-    if all(abs(x - other) > 0.4 for other in tracks.get(net, [])):
-        square("Via2", x, track_y, 0.19)
-    tracks.setdefault(net, []).append(x)
-
-
-def draw_tracks():
-    for net, xs in tracks.items():
-        y = TRACK_Y[net]
-        rect("Metal3", min(xs) - 0.2, y - 0.12, max(xs) + 0.2, y + 0.12)
-        if len(xs) < 2:
-            raise RuntimeError("track %s has one end only" % net)
-
+Mos, row_oxide = row_helpers(drawing)
 
 stubs = []
 
@@ -97,13 +26,6 @@ def draw_stubs():
         edge_y = box.bottom if edge == "bottom" else box.top
         rect("Metal2", x - 0.12, y, x + 0.12, edge_y)
         label("Metal2", x, edge_y + (0.3 if edge == "bottom" else -0.3), net)
-
-
-def row_oxide(devices, margin_x, below, above):
-    left = min(d.activ.left for d in devices) - margin_x
-    right = max(d.activ.right for d in devices) + margin_x
-    rect("ThickGateOx", left, min(d.activ.bottom for d in devices) - below,
-         right, max(d.activ.top for d in devices) + above)
 
 
 # Floor plan: VSS tie along the bottom (logic edge), NMOS row on it, one routing
@@ -124,6 +46,8 @@ VDDF_WELL = (X_N - 5.88, RIGHT)
 ORDER = ["testn", "testp", "ni", "pi", "tn", "na", "nb"]
 TRACK_Y = {net: 6.9 + 0.6 * k for k, net in enumerate(ORDER)}
 TRACK_Y.update(pa=TRACK_Y["na"], pb=TRACK_Y["nb"], tp=TRACK_Y["tn"])
+tracks = Tracks(drawing, TRACK_Y)
+up, draw_tracks = tracks.up, tracks.draw
 
 # Substrate tie along the bottom
 place("ptap1", {"w": "%gu" % round(RIGHT - LEFT, 3), "l": "1u"}, pya.DTrans(LEFT, 0))

@@ -10,6 +10,7 @@ import sys
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from bugs import patched_copy  # noqa: E402
 from progress import report  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -18,7 +19,6 @@ SCRIPT = ROOT / "benches" / "logic.sh"
 LOGIC_TB = ROOT / "benches" / "logic_tb.sv"
 RESET_TB = ROOT / "benches" / "reset_tb.sv"
 MODEL = ROOT / "rtl" / "esd_tdc_model.sv"
-SEQUENCER = ROOT / "rtl" / "tdc_seq.sv"
 DIRECTED = ["a", "b", "c", "d", "e"]
 MINIMUM_CHECKS = 64
 
@@ -52,18 +52,7 @@ def run_script(pytestconfig, project, out):
 
 
 def patched_sequencer(pytestconfig, directory, patch):
-    """Copy rtl/tdc_seq.sv into directory, apply a test bug to the copy and return its path."""
-    copy = directory / "rtl" / "tdc_seq.sv"
-    copy.parent.mkdir(parents=True)
-    shutil.copy(SEQUENCER, copy)
-    report(pytestconfig, f"applying {patch.name} to a copy of rtl/tdc_seq.sv")
-    # Allow no fuzz and no reversed hunk, so a patch that has gone stale stops the test.
-    run = subprocess.run(["patch", "--batch", "--forward", "--fuzz=0", "--no-backup-if-mismatch",
-                          "-p1", "-d", str(directory), "-i", str(patch)],
-                         capture_output=True, text=True, timeout=60)
-    assert run.returncode == 0, f"{patch.name} no longer applies to rtl/tdc_seq.sv\n{run.stdout}{run.stderr}"
-    assert copy.read_text() != SEQUENCER.read_text(), f"{patch.name} changed nothing"
-    return copy
+    return patched_copy(pytestconfig, directory, ROOT, "rtl/tdc_seq.sv", patch)
 
 
 def scratch_project(tmp_path):

@@ -2,13 +2,13 @@
 
 import pathlib
 import re
-import shutil
 import subprocess
 import sys
 
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from bugs import patched_copy  # noqa: E402
 from progress import report  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -66,18 +66,7 @@ def failed_cases(log):
 
 
 def patched_model(pytestconfig, directory, patch):
-    """Copy the model into directory, apply a test bug to the copy and return its path."""
-    copy = directory / "rtl" / "esd_tdc_model.sv"
-    copy.parent.mkdir(parents=True)
-    shutil.copy(MODEL, copy)
-    report(pytestconfig, f"applying {patch.name} to a copy of rtl/esd_tdc_model.sv")
-    # Allow no fuzz and no reversed hunk, so a patch that has gone stale stops the test.
-    run = subprocess.run(["patch", "--batch", "--forward", "--fuzz=0", "--no-backup-if-mismatch",
-                          "-p1", "-d", str(directory), "-i", str(patch)],
-                         capture_output=True, text=True, timeout=60)
-    assert run.returncode == 0, f"{patch.name} no longer applies\n{run.stdout}{run.stderr}"
-    assert copy.read_text() != MODEL.read_text(), f"{patch.name} changed nothing"
-    return copy
+    return patched_copy(pytestconfig, directory, ROOT, "rtl/esd_tdc_model.sv", patch)
 
 
 def tau_file(directory, factor):
