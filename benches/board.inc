@@ -50,6 +50,19 @@ Xdut4 vdd4 0 vddl clr4 spare41 spare42 spare43 code4 test4 test4 esd_tdc
 .nodeset v(xdut3.rst)=0 v(xdut3.por)=0 v(xdut3.vddf)={vdd}
 .nodeset v(xdut4.rst)=0 v(xdut4.por)=0 v(xdut4.vddf)={vdd}
 
+* Guide the operating point of the self-test nodes
+* The switch node tm of each channel floats between two off devices and settles near VSS
+* through its n-well's leakage. Without these, each operating point of the trip bench took
+* about three times the Newton iterations, and the bench twice the CPU time.
+.nodeset v(xdut1.tn)=0 v(xdut1.tp)=0 v(xdut1.xch1.tm)=0 v(xdut1.xch2.tm)=0
+.nodeset v(xdut1.xch3.tm)=0 v(xdut1.xch4.tm)=0
+.nodeset v(xdut2.tn)=0 v(xdut2.tp)=0 v(xdut2.xch1.tm)=0 v(xdut2.xch2.tm)=0
+.nodeset v(xdut2.xch3.tm)=0 v(xdut2.xch4.tm)=0
+.nodeset v(xdut3.tn)=0 v(xdut3.tp)=0 v(xdut3.xch1.tm)=0 v(xdut3.xch2.tm)=0
+.nodeset v(xdut3.xch3.tm)=0 v(xdut3.xch4.tm)=0
+.nodeset v(xdut4.tn)=0 v(xdut4.tp)=0 v(xdut4.xch1.tm)=0 v(xdut4.xch2.tm)=0
+.nodeset v(xdut4.xch3.tm)=0 v(xdut4.xch4.tm)=0
+
 * Start every latch clear
 .ic v(xdut1.xch1.qa)={vdd} v(xdut1.q1)=0 v(xdut1.xch2.qa)={vdd} v(xdut1.q2)=0
 .ic v(xdut1.xch3.qa)={vdd} v(xdut1.q3)=0 v(xdut1.xch4.qa)={vdd} v(xdut1.q4)=0

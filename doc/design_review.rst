@@ -4,9 +4,10 @@ Design review
 The plan was reviewed twice before design work, by hand calculation only, and
 its layout, model, sequencer bench and flow sections were read once more against
 the built netlists. Each table keeps every case that held, its severity, what the
-design does about it, and the bench, test or run that covers it. L4 is still
-open: it belongs to the self-test, a mode not built yet, and stands in
-``signoff/pending`` as self_test.
+design does about it, and the bench, test or run that covers it. The
+self-test, the first mode added after the macro, changed the architecture, so
+its circuit was reviewed in the same way, by hand calculation and the first
+simulations of its bench, and has a table of its own at the end.
 
 First review
 ------------
@@ -309,13 +310,18 @@ Review of the plan for the drawn blocks and the macro
        trip channels 1 and 2, and a MIM beside the divider moves channel 4
        past its limit at ss_cold.
      - medium
-     - Open until the self-test is built. It will drive each tap node
-       directly through a small switch for much less than the lag, which
-       reopens each channel's layout and recentring.
-     - Nothing yet. The self-test is one of the modes that the plan adds
-       after the macro (Architecture, section Modes), and no row, cell or
-       configuration of it exists; it stands in ``signoff/pending`` as
-       self_test until its own rows cover it.
+     - The self-test drives each tap node directly. While TESTN is high, an
+       NMOS and a PMOS in series lift yn of every channel to VDDL, and while
+       TESTP is high, an NMOS pulls xp of every channel to VSS. The driver
+       cell tdc_test shifts both inputs to vddf. The switches add a few fF to
+       each 2 pF tap, so no channel needed recentring: at tt the flat macro
+       trips within 1% of nominal, as before.
+     - The five ``selftest`` rows of ``signoff/esd_tdc.toml`` on the flat
+       macro at every corner (every channel set by each input, every channel
+       cleared 5 us after it, nothing set before), the four ``test_drive``
+       rows of ``signoff/tdc_test.toml`` through the drawn driver, every
+       trip, burst and power-up row with the switches in place, and
+       ``tests/test_selftest_bench.py`` for the bench's counting.
    * - L5
      - Straps on TopMetal2 fall outside a LEF that covers Metal1 to
        TopMetal1, and LU.b goes unmeasured outside channel 1.
@@ -328,3 +334,73 @@ Review of the plan for the drawn blocks and the macro
        tie is 4.9 um), the lef check of ``signoff/esd_tdc_macro.toml``, its
        ``[[rebuilt]]`` comparison of lef/esd_tdc.lef with a fresh build, and
        ``tests/test_write_lef.py``.
+
+Review of the self-test
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 32 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - M1
+     - A single PMOS from vddf onto yn sees vddf minus the tap's lowest swing
+       from drain to source: about 5.65 V at ff_hot in the 2.275 V burst on
+       channel 1, whose yn swings about 2 V below VSS.
+     - high
+     - yn is not driven from vddf at all (M2). Its PMOS has its gate on VSS
+       and VDDL behind it, so it sees at most VDDL plus the swing.
+     - ``vds_peak_*`` rows. The worst device in the burst benches is now
+       XMTP of channel 4 (xp rises with VDD through C_PT), at 4.65 V at
+       ff_hot on the schematic, under the 5.3 V row.
+   * - M2
+     - vddf comes through 120 kOhm from a 1 pF reservoir, while four 2 pF
+       taps need about ten times its charge, so a drive from vddf collapses
+       the rail before any tap passes V_on.
+     - high
+     - Found in the first selftest run (doc/failures.md). yn is lifted from
+       VDDL, which is always on and stiff.
+     - ``selftest_nmos_paths`` at every corner.
+   * - M3
+     - A lone NMOS from VDDL with its gate at VSS conducts whenever the tap
+       swings more than a threshold below VSS, which clamps the negative
+       lobe of every burst on yn and lowers the trip point of negative-first
+       bursts. A PMOS with its n-well on VDDL forward biases its drain once
+       yn rises past VDDL plus a diode drop.
+     - high
+     - An NMOS from VDDL (gate tn, at vddf level while testing) in series
+       with a PMOS whose gate is on VSS and whose n-well is its own, on the
+       node tm between them. The NMOS blocks the tap's swing above VDDL and
+       the PMOS its swing below VSS, and no junction on the tap can be
+       forward biased. Found by hand calculation; the single-device variants
+       were not simulated.
+     - Every trip row at every corner and the burst rows, with the switches
+       in place, both polarities.
+   * - M4
+     - After a test the tap decays through the 500 kOhm lag, and while it
+       still turns the sensing device on, a clear does not take, because the
+       channel sets again when rst falls.
+     - medium
+     - The datasheet asks for a clear no sooner than 5 us after the test
+       input falls, and the bench clears at exactly that time.
+     - ``selftest_nmos_cleared`` and ``selftest_pmos_cleared`` at every
+       corner.
+   * - M5
+     - One input that drives both taps at once would let a working PMOS path
+       hide a broken NMOS path, since either one sets the latch.
+     - medium
+     - Two inputs, TESTN for the NMOS paths and TESTP for the PMOS paths,
+       each with its own shifter and bus.
+     - ``selftest_nmos_paths`` and ``selftest_pmos_paths``, and the broken-
+       path cases of ``tests/test_selftest_bench.py``.
+   * - M6
+     - A self-test overwrites the code, so an event that arrives before the
+       test and is still unread is lost.
+     - low
+     - The datasheet asks the firmware to read and clear any event before a
+       test. The sequencer has no test command in this version.
+     - The datasheet's self-test sequence; no bench.

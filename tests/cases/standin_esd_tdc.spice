@@ -11,6 +11,8 @@ Rpor por VSS 1meg
 Rclr CLR VSS 1meg
 Rtestn TESTN VSS 1meg
 Rtestp TESTP VSS 1meg
+Rtn tn VSS 1meg
+Rtp tp VSS 1meg
 Xch1 VDD vddf VSS VDDL CODE1 q1 standin_channel threshold={trip1}
 Xch2 VDD vddf VSS VDDL CODE2 q2 standin_channel threshold={trip2}
 Xch3 VDD vddf VSS VDDL CODE3 q3 standin_channel threshold={trip3}
@@ -38,4 +40,5 @@ Sset vddl code rise vss latch
 Rcode code vss 1meg
 Rq q vss 1meg
 Rqa qa vss 1meg
+Rtm tm vss 1meg
 .ends standin_channel

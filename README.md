@@ -14,7 +14,7 @@ share of the rise exceeds its switching drive, and a PMOS on the divider of VDD
 does the same about 5% higher, as a backup. Either one pulls down one side of a
 latch on vddf, a rail filtered from VDD so that the latch rides through the
 troughs of the burst. The PMOS path is cascoded and the NMOS path runs on vddf,
-so no device sees more than about 4.2 V from drain to source in the largest
+so no device sees more than about 4.7 V from drain to source in the largest
 burst. Every analog leaf is drawn from the kit's PCells by a short script of
 its own, layout/esd_tdc.py places the leaves into the macro esd_tdc and draws
 its top-level wiring by hand, and every bench of the IP runs on the flat
@@ -30,20 +30,22 @@ extraction of that drawn macro.
        │                                                    │ rst, por
        │          │q1         │q2        │q3        │q4    └──► every channel
        │      tdc_obuf   tdc_obuf   tdc_obuf   tdc_obuf        (VDDL)
+       │                     every channel ◄── tn, tp ── tdc_test ◄── TESTN, TESTP (VDDL)
        │          └── CODE1..CODE4 ─────────────────────────────► tdc_seq ──► code, event_flag, busy
  VSS ── common ground of the 3.3 V and 1.2 V domains
 ```
 
 | Block | File | Ports | Contents |
 | --- | --- | --- | --- |
-| esd_tdc | ip/esd_tdc.spice | VDD VSS VDDL CLR CODE1 CODE2 CODE3 CODE4 | top level, the instances of the leaves |
+| esd_tdc | ip/esd_tdc.spice | VDD VSS VDDL CLR CODE1 CODE2 CODE3 CODE4 TESTN TESTP | top level, the instances of the leaves |
 | esd_tdc, drawn | layout/esd_tdc.py, lef/esd_tdc.lef (generated) | the same, pins on the edges | the leaves as cell instances, straps and buses drawn by the script, 396.55 by 93.35 um |
 | tdc_rail | ip/tdc_rail.spice | vdd vss vddf | 120 kOhm rhigh and 1 pF cmim, the filtered rail |
-| tdc_ch1 to tdc_ch4 | ip/tdc_chN.spice | vdd vddf vss rst por q | dividers and lags, two sensing paths, latch, reset, power-on clear |
+| tdc_ch1 to tdc_ch4 | ip/tdc_chN.spice | vdd vddf vss rst por q vddl tn tp | dividers and lags, two sensing paths, latch, reset, power-on clear, self-test switches on both taps |
 | tdc_ch1 to tdc_ch4, drawn | layout/tdc_ch.py | the same, labelled on metal | channel N from a table of its divider plates, about 78 by 75 um |
 | tdc_lshift | ip/tdc_lshift.spice | vddf vddl vss clr rst por | clear shifter with a 100 ns glitch filter, power-on hold |
 | tdc_obuf | ip/tdc_obuf.spice | vddl vss a y | two inverters on VDDL |
-| tdc_rail, tdc_lshift, tdc_obuf, drawn | layout/tdc_rail.py, tdc_lshift.py, tdc_obuf.py | the same, labelled on metal | one short script a cell |
+| tdc_test | ip/tdc_test.spice | vddf vddl vss testn testp tn tp | two shifters of the self-test inputs to vddf, with their bus drivers |
+| tdc_rail, tdc_lshift, tdc_obuf, tdc_test, drawn | layout/tdc_rail.py, tdc_lshift.py, tdc_obuf.py, tdc_test.py | the same, labelled on metal | one short script a cell |
 | tdc_seq | rtl/tdc_seq.sv | clk rst_n code_raw[3:0] clear_req clear_code[3:0] clr code[3:0] event_flag busy | synchroniser, bubble fill, checked clear |
 
 | Pin | Direction | Level | Function |
@@ -53,6 +55,8 @@ extraction of that drawn macro.
 | VDDL | supply | 1.08 to 1.32 V, always on | clear input, code outputs and power-on hold |
 | CLR | input | VDDL | high for 1.28 us (the sequencer's clear) clears every channel, and a pulse under 144 ns (tt) left rst low in the model bench |
 | CODE1 to CODE4 | output | VDDL | latch states, CODE1 is the 1.0 V channel; low while VDD is off |
+| TESTN | input | VDDL | high for 200 ns sets every channel through its NMOS path (self-test) |
+| TESTP | input | VDDL | high for 200 ns sets every channel through its PMOS path (self-test) |
 
 The sequencer clears only when `clear_code`, the code that the firmware read,
 equals the present code. A larger burst that arrives between the read and the
@@ -64,10 +68,10 @@ clear therefore leaves `event_flag` high for another read. The flag is named
 The datasheet (doc/datasheet.md) is the user guide, with the read-and-clear
 sequence, the electrical tables and the curves. Every figure below comes from
 the `signoff run` of each configuration that `.ci/run` made on a clean clone of
-commit bb0509e, unless the row names another run. Every bench of the IP runs on
+commit 5cfe17b, unless the row names another run. Every bench of the IP runs on
 the flat extraction of the drawn macro esd_tdc (Magic, capacitance only): the
-four channels, the rail, the shifter, the four code buffers and the top-level
-wiring between them, extracted together. signoff's table calls these rows "met
+four channels, the rail, the shifter, the self-test driver, the four code
+buffers and the top-level wiring between them, extracted together. signoff's table calls these rows "met
 on the schematic", and its notes name the sequencer's standard cells as
 simulated from their SPICE netlists with no layout; the cell file of each deck
 holds the Magic extraction of the drawn macro.
@@ -79,11 +83,11 @@ with a range gives the lower and the higher of the two.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
-| trip point, channel 1 (V) | 0.75 to 1.25 | 1.000 to 1.001 | 1.095 | 0.889 |
-| trip point, channel 2 (V) | 0.90 to 1.50 | 1.199 | 1.302 | 1.066 |
-| trip point, channel 3 (V) | 1.0875 to 1.8125 | 1.447 | 1.572 to 1.584 | 1.298 |
-| trip point, channel 4 (V) | 1.3125 to 2.1875 | 1.744 | 1.895 | 1.565 |
-| trip points under 10 mismatch samples, channels 1 to 4 (V) | as above | 0.992 to 1.009, 1.189 to 1.200, 1.447 to 1.460, 1.729 to 1.760 | not run | not run |
+| trip point, channel 1 (V) | 0.75 to 1.25 | 1.000 | 1.095 | 0.889 to 0.898 |
+| trip point, channel 2 (V) | 0.90 to 1.50 | 1.199 | 1.302 | 1.066 to 1.076 |
+| trip point, channel 3 (V) | 1.0875 to 1.8125 | 1.459 | 1.584 | 1.298 |
+| trip point, channel 4 (V) | 1.3125 to 2.1875 | 1.744 to 1.759 | 1.895 to 1.910 | 1.565 |
+| trip points under 10 mismatch samples, channels 1 to 4 (V) | as above | 1.000 to 1.009, 1.189 to 1.210, 1.447 to 1.460, 1.744 to 1.759 | not run | not run |
 | set at 0.7 times, four burst benches, every channel | 0 | 0 | 0 | 0 |
 | set at 1.3 times, four burst benches, every channel | 1 | 1 | 1 | 1 |
 | each drawn channel alone, set at 0.7 times, four burst cases (`signoff/tdc_chN.toml`) | 0 | 0 | 0 | 0 |
@@ -93,16 +97,21 @@ with a range gives the lower and the higher of the two.
 | CODE1 through the drawn buffer alone, 0.7 and 1.3 V, four burst cases (`signoff/tdc_obuf.toml`) | 0 and 1 | 0 and 1 | 0 and 1 | 0 and 1 |
 | power-up code of the drawn macro alone (`signoff/esd_tdc_macro.toml`) | 0 | 0 | 0 | 0 |
 | channel 1 of the drawn macro alone set 5 us after a clear (`signoff/esd_tdc_macro.toml`) | 1 | 1 | 1 | 1 |
-| peak drain-source voltage at 2.275 V, worst bench (V) | 5.3 (project row) | 3.98 | 3.95 | 4.19 |
+| codes set by TESTN, 200 ns (`selftest`, project row) | 4 | 4 | 4 | 4 |
+| codes set by TESTP, 200 ns (`selftest`, project row) | 4 | 4 | 4 | 4 |
+| codes left after the clear 5 us after each test (`selftest`, project rows) | 0 | 0 | 0 | 0 |
+| codes set before any test (`selftest`, project row) | 0 | 0 | 0 | 0 |
+| the same four figures through the drawn test driver alone (`signoff/tdc_test.toml`) | 4, 4, 0, 0 | 4, 4, 0, 0 | 4, 4, 0, 0 | 4, 4, 0, 0 |
+| peak drain-source voltage at 2.275 V, worst bench (V) | 5.3 (project row) | 4.35 | 4.05 | 4.65 |
 | peak gate-source voltage at 2.275 V, worst bench (V) | none | 5.56 | 5.26 | 5.86 |
 | peak gate-drain voltage at 2.275 V, worst bench (V) | none | 5.56 | 5.26 | 5.86 |
 | power-up code, ramp from 0 V | 0 | 0 | 0 | 0 |
 | power-up code, after gating off a set state | 0 (project row) | 0 | 0 | 0 |
 | channel 1 set 1.3 V burst, 5 us after clear | 1 | 1 | 1 | 1 |
-| quiescent current with the sequencer, clear and set (uA) | 0.2 at tt, 2 at ff_hot | 0.0147 to 0.0152 | not run | 0.780 to 0.815 |
+| quiescent current with the sequencer, clear and set (uA) | 0.2 at tt, 2 at ff_hot | 0.0148 to 0.0152 | not run | 0.781 to 0.816 |
 | correct reads, read_clear | 4 | 4 | 4 | 4 |
 | correct reads, code_ladder | 20 at tt | 20 | not run | not run |
-| model trip error against the transistors (%) | 10 at tt | 1.61 | not run on this commit | not run on this commit |
+| model trip error against the transistors (%) | 10 at tt | 1.76 | not run on this commit | not run on this commit |
 | sequencer bench failures, in 175 checks (Icarus, model) | 0, at least 64 checks | 0 | no corner | no corner |
 | unknown outputs after reset (Icarus) | 0 | 0 | no corner | no corner |
 | setup slack, slow and fast libraries (ns) | 0 or more | 14.47 and 15.35 | | |
@@ -127,17 +136,21 @@ Each C_NT was raised and each C_NB lowered by that excess, in the schematic and
 in the layout table, and the PMOS divider moved with it so that the PMOS path
 stays about 5% above the NMOS path (5.0, 4.6, 4.9 and 5.7% in the model bench
 at tt, from V_on/s of each path). The schematic therefore now trips 2.5 to
-3.6% low. The extracted figures come from the CI run on commit bb0509e, on
-the flat extraction of the drawn macro; the schematic ones from
-`signoff sim signoff/esd_tdc.toml trip --schematic` on the same netlists
-(commit 57578dd at tt, commit 371e6b1 at ss_cold and ff_hot).
+3.6% low. The extracted figures come from the CI run on commit 5cfe17b, on
+the flat extraction of the drawn macro with the self-test switches; the
+schematic ones from `signoff sim signoff/esd_tdc.toml trip --schematic` on
+the netlists before the switches, with the estimated top-level wires that
+ip/esd_tdc.spice then held (commit 57578dd at tt, commit 371e6b1 at ss_cold
+and ff_hot). No channel was recentred for the switches: each adds a few fF to
+a 2 pF tap, and at tt the extracted trip points moved by at most one
+bisection step (channel 3, 1.447 to 1.459 V).
 
 | Trip point (V) | Limit | tt, schematic | tt, extracted | ss_cold, schematic | ss_cold, extracted | ff_hot, schematic | ff_hot, extracted |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| channel 1 | 0.75 to 1.25 | 0.975 to 0.976 | 1.000 to 1.001 | 1.070 | 1.095 | 0.855 | 0.889 |
-| channel 2 | 0.90 to 1.50 | 1.159 | 1.199 | 1.272 | 1.302 | 1.015 | 1.066 |
-| channel 3 | 1.0875 to 1.8125 | 1.399 | 1.447 | 1.536 | 1.572 to 1.584 | 1.225 to 1.237 | 1.298 |
-| channel 4 | 1.3125 to 2.1875 | 1.686 to 1.687 | 1.744 | 1.851 to 1.852 | 1.895 | 1.477 to 1.492 | 1.565 |
+| channel 1 | 0.75 to 1.25 | 0.975 to 0.976 | 1.000 | 1.070 | 1.095 | 0.855 | 0.889 to 0.898 |
+| channel 2 | 0.90 to 1.50 | 1.159 | 1.199 | 1.272 | 1.302 | 1.015 | 1.066 to 1.076 |
+| channel 3 | 1.0875 to 1.8125 | 1.399 | 1.459 | 1.536 | 1.584 | 1.225 to 1.237 | 1.298 |
+| channel 4 | 1.3125 to 2.1875 | 1.686 to 1.687 | 1.744 to 1.759 | 1.851 to 1.852 | 1.895 to 1.910 | 1.477 to 1.492 | 1.565 |
 
 At tt each extracted trip point lies within 1% of nominal for both
 polarities. At the extremes the extracted corners lie at -11.2% (channel 2,
@@ -151,8 +164,9 @@ trip row. Every row was met at every crossing except the 0.2 uA quiescent row,
 which is specified at tt only and which `signoff sim` also judges at the
 crossing of fast transistors, 85 C and 3.0 V. There the sequencer's leakage on
 VDDL gives 0.64 to 0.67 uA, under the 2 uA stretch row. Both runs were made
-on the extracted leaves with estimated wires between them and were not
-repeated on the flat macro; at tt the flat macro's trip points in CI lie
+on the extracted leaves with estimated wires between them, before the
+self-test switches, and were not repeated on the flat macro or with the
+switches. Before the switches, the flat macro's trip points at tt in CI lay
 within 0.016 V of those that the leaves with estimated wires gave in the CI
 run on commit 45ad3dd.
 
@@ -160,26 +174,34 @@ run on commit 45ad3dd.
 
 | Leaf | Script | Size (um) | Area (um2) | Extracted wiring (fF) | DRC errors | LVS | LU.b, farthest N+ from a tie (um) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tdc_ch1 | layout/tdc_ch.py | 78.41 by 75.85 | 5,947 | 157.1 | 0 | match | 4.4 |
-| tdc_ch2 | layout/tdc_ch.py | 78.06 by 74.63 | 5,826 | 162.5 | 0 | match | 4.4 |
-| tdc_ch3 | layout/tdc_ch.py | 79.52 by 74.63 | 5,935 | 163.1 | 0 | match | 4.4 |
-| tdc_ch4 | layout/tdc_ch.py | 79.95 by 74.63 | 5,967 | 164.3 | 0 | match | 4.4 |
+| tdc_ch1 | layout/tdc_ch.py | 80.41 by 75.85 | 6,099 | 173.9 | 0 | match | 4.4 |
+| tdc_ch2 | layout/tdc_ch.py | 80.06 by 74.63 | 5,975 | 179.6 | 0 | match | 4.4 |
+| tdc_ch3 | layout/tdc_ch.py | 81.52 by 74.63 | 6,084 | 180.2 | 0 | match | 4.4 |
+| tdc_ch4 | layout/tdc_ch.py | 81.95 by 74.63 | 6,116 | 181.4 | 0 | match | 4.4 |
 | tdc_rail | layout/tdc_rail.py | 31.46 by 28.63 | 901 | 10.3 | 0 | match | no N+ |
 | tdc_lshift | layout/tdc_lshift.py | 65.83 by 20.26 | 1,334 | 66.9 | 0 | match | 4.9 |
 | tdc_obuf | layout/tdc_obuf.py | 5.48 by 7.57 | 41 | 2.0 | 0 | match | 1.5 |
+| tdc_test | layout/tdc_test.py | 35.36 by 15.93 | 563 | 38.2 | 0 | match | 4.9 |
 
-The figures come from the configurations signoff/tdc_ch1.toml to tdc_obuf.toml
-and from `make rules` in the same CI run. With four buffers the leaves hold
-26,075 um2, against a macro budget of 30,000 um2, almost all of it MIM. The
-four scripts share their drawing helpers (layout/drawing.py: rectangles, labels,
-PCell placement and via stacks) and place every device and wire by hand. Each
+The figures come from the configurations signoff/tdc_ch1.toml to
+tdc_test.toml and from `make rules` in the same CI run. With four buffers the
+leaves hold 27,237 um2, against a macro budget of 30,000 um2, almost all of it
+MIM. The five scripts share their drawing helpers (layout/drawing.py:
+rectangles, labels, PCell placement and via stacks, and layout/rows.py for the
+transistor rows and tracks of the shifter and the test driver) and place every
+device and wire by hand. Each
 channel draws its four divider plates from a table, with the two capacitors
 of each divider side by side, the taps on the top plates and the two bent lag
 resistors side by side. Channel 1 keeps its resistors between the plates,
 while channels 2 to 4, whose plates fill the divider area, place them beside
-the transistors. The shifter's cross-coupled pair is placed mirrored, except
-where a and ab cross on two Metal3 tracks (extracted, a carries 6.2 fF of
-wiring and ab 4.6 fF, mostly a's lead to the glitch filter). `make rules`
+the transistors. Each channel holds its three self-test switches beside the
+sensing NMOS, inside the VSS ring, and beside the xp tap, with the cascode
+PMOS in an n-well of its own on tm. They made each channel 2.0 um wider and
+add about 0.8 fF of wiring to yn and 0.6 fF to xp (extraction of channel 1).
+The shifter's cross-coupled pair is placed mirrored, except where a and ab
+cross on two Metal3 tracks (extracted, a carries 6.2 fF of wiring and ab
+4.6 fF, mostly a's lead to the glitch filter), and the two pairs of the test
+driver are each drawn in the same way. `make rules`
 measures LU.b and the wide-metal spacing rules on every leaf, because the
 kit's DRC deck as run here checks neither LU.b nor the wide-metal rules of
 Metal2 to Metal5. No wide-line space is below its rule.
@@ -188,33 +210,36 @@ Metal2 to Metal5. No wide-line space is below its rule.
 
 ![Layout of the macro esd_tdc](doc/esd_tdc_layout.png)
 
-layout/esd_tdc.py places the seven leaves as cell instances (channels 1 to 4
-in a row, the shifter and the rail in a column at the right end, the four
-buffers under their channels) and draws the top-level wiring by hand. The
-figures come from signoff/esd_tdc_macro.toml and `make rules` in the CI run
-on commit bb0509e, on the drawn macro.
+layout/esd_tdc.py places the eight leaves as cell instances (channels 1 to 4
+in a row, the shifter, the test driver and the rail in a column at the right
+end, the four buffers under their channels) and draws the top-level wiring by
+hand. The figures come from signoff/esd_tdc_macro.toml and `make rules` in the
+CI run on commit 5cfe17b, on the drawn macro.
 
 | Figure | Limit or budget | Value |
 | --- | --- | --- |
-| size (um) | none | 396.55 by 93.35 |
-| area (um2) | 30,000 budget | 37,018 |
+| size (um) | none | 411.75 by 93.35 |
+| area (um2) | 30,000 budget | 38,437 |
 | DRC | no violation | no violation |
-| LVS | match | 131 devices and 8 ports match |
-| extracted wiring, whole macro with its leaves (fF) | none | 1,089 (357 of it top-level wiring) |
+| LVS | match | 159 devices and 10 ports match |
+| extracted wiring, whole macro with its leaves (fF) | none | 1,351 (512 of it top-level wiring) |
 | LU.b, farthest N+ or P+ from a tie (um) | 20 | 4.9 |
-| LEF pins, metal under no PIN or OBS, size | 8 pins, 0, as the GDS | 8, 0, 396.55 by 93.35 |
+| LEF pins, metal under no PIN or OBS, size | 10 pins, 0, as the GDS | 10, 0, 411.75 by 93.35 |
 | committed LEF against a fresh build | equal | equal |
 | power-up code, three corners | 0 | 0 |
 | channel 1 set 5 us after a clear, three corners | 1 | 1 |
 
-The macro is 23% over its 30,000 um2 budget. The seven leaves alone take about
-26,070 um2, almost all of it the MIM plates of the four dividers, which leaves
-under 4,000 um2 for the VDD and VSS straps, the strip of buses and buffers
-under the channels and the column of the shifter and rail, where about
-3,900 um2 stay empty above the shifter. Meeting the budget needs more compact
-channels, not a tighter top level (doc/failures.md, section Macro). The rst
-and por buses run the same length from the shifter to every channel (396.1 and
-366.6 um, equal within 0.01 um, as the script computes and checks).
+The macro is 28% over its 30,000 um2 budget. The eight leaves alone take about
+27,240 um2, almost all of it the MIM plates of the four dividers, which leaves
+under 3,000 um2 for the VDD and VSS straps, the strip of buses and buffers
+under the channels and the column of the shifter, test driver and rail. The
+self-test added 1,419 um2: three entries more a channel widened the channel
+pitch from 82.2 to 86.0 um, and the test driver sits in the empty space above
+the shifter. Meeting the budget needs more compact channels, not a tighter top
+level (doc/failures.md, section Macro). The rst and por buses run the same
+length from the shifter to every channel (409.5 and 380.0 um, equal within
+0.01 um, as the script computes and checks), and the tn and tp buses run on
+Metal3 beside the VDDL rail under the buffers.
 
 ![Drawn leaves](doc/leaves_layout.png)
 
@@ -228,8 +253,10 @@ b999afb, channel 1 extracted and the rest schematic). The quiescent deck sets
 abstol to 10 fA, so its figure is resolved rather than bounded by the solver's
 default of 1 pA (doc/corners.md).
 
-The largest drain-source voltage is 4.19 V, across the inverter PMOS XMIP of
-channel 1 at ff_hot. The gate oxide sees more. The PMOS cascode XMPC has its
+The largest drain-source voltage is 4.65 V, across the self-test switch XMTP
+of channel 4 at ff_hot, whose drain xp rises with VDD through C_PT, the
+largest upper plate of the four PMOS dividers (4.19 V across the inverter PMOS
+XMIP of channel 1 before the switches). The gate oxide sees more. The PMOS cascode XMPC has its
 gate on VSS, and when the PMOS path fires, its source and drain follow VDD. A
 2.275 V burst on 3.6 V at ff_hot then puts 5.86 V from its gate to its source
 and to its drain in channel 1. Every burst bench prints these peaks for every
@@ -295,8 +322,9 @@ scripts, and the layout rule script):
 
     make test
 
-`make layout` draws the seven analog leaves into build/gds/ (tdc_ch1.gds to
-tdc_ch4.gds, tdc_rail.gds, tdc_lshift.gds and tdc_obuf.gds), then the macro
+`make layout` draws the eight analog leaves into build/gds/ (tdc_ch1.gds to
+tdc_ch4.gds, tdc_rail.gds, tdc_lshift.gds, tdc_obuf.gds and tdc_test.gds), then
+the macro
 build/gds/esd_tdc.gds from their GDS with layout/esd_tdc.py, and writes the
 macro's LEF build/lef/esd_tdc.lef with layout/write_lef.py. `make lef` copies
 that LEF to lef/esd_tdc.lef, the committed view that
@@ -328,12 +356,14 @@ and the trip rows with 10 mismatch samples, on the flat extraction of the
 drawn macro. signoff/esd_tdc_macro.toml checks the macro's DRC, LVS,
 extraction and LEF and runs its two locked benches at every corner. Each drawn
 leaf has a configuration of its own (signoff/tdc_ch1.toml to tdc_ch4.toml,
-tdc_rail.toml, tdc_lshift.toml and tdc_obuf.toml), which checks DRC, LVS and
-extraction and runs the leaf's locked rows at every corner with that leaf
+tdc_rail.toml, tdc_lshift.toml, tdc_obuf.toml and tdc_test.toml), which checks
+DRC, LVS and extraction and runs the leaf's rows at every corner with that leaf
 alone drawn and the rest from the schematics, with the top-level wire loads
 that `make wire-loads` measures on the macro (benches/top_wires.inc, and a
-channel's share in benches/ch_burst.inc). Only SIGNOFF PASS, its last line, is
-signed off. A run in which every failed check has its row, keyed NAME:CHECK,
+channel's share in benches/ch_burst.inc). The self-test came after the limits
+were locked, so signoff/tdc_test.toml holds its own corners and four rows, and
+the five `selftest` rows of signoff/esd_tdc.toml are project rows. Only
+SIGNOFF PASS, its last line, is signed off. A run in which every failed check has its row, keyed NAME:CHECK,
 in `signoff/pending` ends with SIGNOFF OPEN. `.ci/run` installs what it
 needs, runs the tests, runs the sign-off of every configuration side by side
 (up to four at once), prints each log and verdict in order, and ends with the

@@ -23,6 +23,8 @@ Analog macro esd_tdc (ip/esd_tdc.spice):
 | VDDL | supply | 1.08 to 1.32 V, always on | clear input, code outputs and power-on hold |
 | CLR | input | VDDL | clears every channel, see the timing below |
 | CODE1 to CODE4 | output | VDDL | latch states, CODE1 is the 1.0 V channel, low while VDD is off |
+| TESTN | input | VDDL | high for 200 ns sets every channel through its NMOS path, see Self-test |
+| TESTP | input | VDDL | high for 200 ns sets every channel through its PMOS path, see Self-test |
 
 Sequencer tdc_seq (rtl/tdc_seq.sv), in the 1.2 V domain with a 50 MHz clock:
 
@@ -83,6 +85,51 @@ shorter CLR pulse left rst low, so a glitch on CLR does not clear the code. Widt
 figure and 1.28 us were not run through a whole clear, so drive CLR only from
 the sequencer.
 
+## Self-test
+
+The self-test lets the firmware check every channel in the field while VDD is
+on. A high level on TESTN closes a switch in each channel that lifts the tap
+yn of the NMOS sensing path to VDDL, so every NMOS path fires and sets its
+latch. A high level on TESTP pulls the tap xp of every PMOS path to VSS in the
+same way. Each input checks one sensing path of all four channels, with the
+pull-downs, the latches, the code buffers and the sequencer's synchronisers
+behind it. It does not check the trip points, because the switch drives the
+sensing gate far past its switching drive whatever the channel's share.
+Both inputs reach the channels through the level shifters of tdc_test on
+vddf, so they do nothing while VDD is off.
+
+Drive TESTN and TESTP from a register in the 1.2 V domain and hold both low
+at all other times. tdc_seq has no test command in this version.
+
+1. Read and clear any event first (see Read and clear), because a test
+   overwrites the code.
+2. Raise TESTN for 200 ns (ten cycles of the 50 MHz clock), then lower it.
+3. Read `code` 0.5 us after TESTN rose. It must read 1111. A bit that stays 0
+   marks a channel whose NMOS path, latch or buffer has failed.
+4. Wait 5 us after TESTN fell, then clear with `clear_code` 1111. The tap
+   returns to rest through the 500 kOhm lag, and while it still turns the
+   sensing device on, a clear does not take, because the channel sets again
+   when rst falls.
+5. Once `busy` has fallen, read `code`. It must read 0000.
+6. Repeat steps 2 to 5 with TESTP for the PMOS paths.
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- | --- |
+| codes set before any test pulse | 0 | 0 | 0 | 0 |
+| codes set 0.5 us after TESTN rises | 4 | 4 | 4 | 4 |
+| codes set after the clear 5 us after TESTN falls | 0 | 0 | 0 | 0 |
+| codes set 0.5 us after TESTP rises | 4 | 4 | 4 | 4 |
+| codes set after the clear 5 us after TESTP falls | 0 | 0 | 0 | 0 |
+| TESTN rise to CODE4 rise, at half VDDL (ns) | none | 36.0 | 88.6 | 19.5 |
+| TESTP rise to CODE4 rise, at half VDDL (ns) | none | 7.9 | 11.0 | 6.1 |
+
+These figures come from the bench `selftest` of the CI run on commit
+5cfe17b, on the flat extraction of the drawn macro with the test inputs
+driven through kit buffers on VDDL. The NMOS path is the slower one, because
+its switch lifts each 2 pF tap from VDDL through a PMOS that has only VDDL
+across it. A test draws about 10 pC from VDDL to lift the four taps, and the
+driver draws only leakage while both inputs are low.
+
 ## Power-up
 
 The macro needs no reset during the power-up of VDD. The power-on hold `por`
@@ -110,15 +157,15 @@ through 5 Ohm. The trip bench bisects it in 7 steps (0.86% of nominal each)
 for a burst whose first peak rises and one whose first peak dips, and each cell
 gives the lower and the higher of the two. Every bench runs on the flat
 extraction of the drawn macro esd_tdc (Magic, capacitance only), in which the
-seven leaves and the top-level wiring between them are extracted together.
+eight leaves and the top-level wiring between them are extracted together.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
-| trip point, channel 1 (V) | 0.75 to 1.25 | 1.000 to 1.001 | 1.095 | 0.889 |
-| trip point, channel 2 (V) | 0.90 to 1.50 | 1.199 | 1.302 | 1.066 |
-| trip point, channel 3 (V) | 1.0875 to 1.8125 | 1.447 | 1.572 to 1.584 | 1.298 |
-| trip point, channel 4 (V) | 1.3125 to 2.1875 | 1.744 | 1.895 | 1.565 |
-| trip points under 10 mismatch samples, channels 1 to 4 (V) | as above | 0.992 to 1.009, 1.189 to 1.200, 1.447 to 1.460, 1.729 to 1.760 | not run | not run |
+| trip point, channel 1 (V) | 0.75 to 1.25 | 1.000 | 1.095 | 0.889 to 0.898 |
+| trip point, channel 2 (V) | 0.90 to 1.50 | 1.199 | 1.302 | 1.066 to 1.076 |
+| trip point, channel 3 (V) | 1.0875 to 1.8125 | 1.459 | 1.584 | 1.298 |
+| trip point, channel 4 (V) | 1.3125 to 2.1875 | 1.744 to 1.759 | 1.895 to 1.910 | 1.565 |
+| trip points under 10 mismatch samples, channels 1 to 4 (V) | as above | 1.000 to 1.009, 1.189 to 1.210, 1.447 to 1.460, 1.744 to 1.759 | not run | not run |
 | channels set by a burst at 0.7 times nominal, four burst cases | none | none | none | none |
 | channels set by a burst at 1.3 times nominal, four burst cases | every one | every one | every one | every one |
 | code after a 10 us ramp of VDD and 10 us of ripple | 0000 | 0000 | 0000 | 0000 |
@@ -128,21 +175,21 @@ seven leaves and the top-level wiring between them are extracted together.
 | channel 1 after a 1.3 V burst 5 us after a clear, drawn macro alone (`signoff/esd_tdc_macro.toml`) | set | set | set | set |
 | correct reads through the sequencer, bench `readclear` | 4 | 4 | 4 | 4 |
 | correct reads of the code ladder, bench `ladder` | 20 at tt | 20 | not run | not run |
-| quiescent current, every latch clear or set (uA) | 0.2 at tt, 2 at ff_hot (stretch) | 0.0147 to 0.0152 | not run | 0.780 to 0.815 |
-| peak drain-source voltage, 2.275 V burst (V) | 5.3 | 3.98 | 3.95 | 4.19 |
+| quiescent current, every latch clear or set (uA) | 0.2 at tt, 2 at ff_hot (stretch) | 0.0148 to 0.0152 | not run | 0.781 to 0.816 |
+| peak drain-source voltage, 2.275 V burst (V) | 5.3 | 4.35 | 4.05 | 4.65 |
 | peak gate-source voltage, 2.275 V burst (V) | none | 5.56 | 5.26 | 5.86 |
 | peak gate-drain voltage, 2.275 V burst (V) | none | 5.56 | 5.26 | 5.86 |
-| largest model trip error against the transistors (%) | 10 at tt | 1.61 | 0.84 | 2.18 |
+| largest model trip error against the transistors (%) | 10 at tt | 1.76 | 0.84 | 2.18 |
 
 Every figure in this table comes from the CI run (`.ci/run` on a clean clone
-of commit bb0509e, `signoff run signoff/esd_tdc.toml` and, for the two rows
+of commit 5cfe17b, `signoff run signoff/esd_tdc.toml` and, for the two rows
 of the macro alone, `signoff/esd_tdc_macro.toml`) on the transistors of the
 flat extraction of the drawn macro, except the model error at
 ss_cold and ff_hot, which comes from the model bench in `make transfer` on
 commit f4bdd2b, before the leaves were drawn and recentred, since CI judges it
 at tt only.
 The ladder runs at tt only, and the quiescent current at tt and ff_hot. The
-10 mismatch samples of each channel spread over 17.5, 10.5, 13.0 and 30.6 mV
+10 mismatch samples of each channel spread over 8.9, 20.6, 13.0 and 15.6 mV
 (channels 1 to 4), one to two bisection steps. signoff's table labels these
 rows "met on the schematic", and its notes name the standard cells as
 simulated from their SPICE netlists with no layout; the cell file of each
@@ -241,20 +288,21 @@ sequencer's leakage.
 - The thresholds are not trimmed. Over the three corners they stay within 25%
   of nominal, and the 10 mismatch samples of CI at tt lie within two bisection
   steps of each other.
-- In the 2.275 V burst on 3.6 V, no device sees more than 4.19 V from drain to
-  source (the inverter PMOS XMIP of channel 1 at ff_hot). The gate oxide sees
-  more. The PMOS cascode of channel 1 (XMPC, gate on VSS) reaches 5.86 V from
-  gate to source and to drain at ff_hot, and the sensing NMOS of channel 1
-  (XMNS) reaches 5.67 V from gate to drain. The PMOS cascodes of channels 2
-  and 3 reach 5.83 and 5.55 V from gate to source. These figures come from the
-  burst benches of the CI run on commit bb0509e, on the extracted macro.
+- In the 2.275 V burst on 3.6 V, no device sees more than 4.65 V from drain to
+  source (the self-test switch XMTP of channel 4 at ff_hot, whose drain xp
+  rises with VDD). The gate oxide sees more. The PMOS cascode of channel 1
+  (XMPC, gate on VSS) reaches 5.86 V from gate to source and to drain at
+  ff_hot, and the sensing NMOS of channel 1 (XMNS) reaches 5.67 V from gate to
+  drain. The PMOS cascodes of channels 2 and 3 reach 5.82 and 5.52 V from gate
+  to source. These figures come from the burst benches of the CI run on
+  commit 5cfe17b, on the extracted macro.
   Every 3.3 V gate on the chip sees the same rail peak, which the rail clamp
   bounds.
 - Route CODE1 to CODE4 into the sequencer's synchronising flip-flops only,
   because they change at any time during a burst.
 - The sequencer closes timing in the kit's stock OpenROAD flow at 50 MHz with
   a 5% derate, on the slow (1.08 V, 125 C) and the fast (1.32 V, -40 C)
-  libraries. The CI run on commit bb0509e gave a setup slack of 14.47 ns
+  libraries. The CI run on commit 5cfe17b gave a setup slack of 14.47 ns
   (slow) and 15.35 ns (fast), a hold slack of 0.269 ns (slow) and 0.113 ns
   (fast), and no routing violation. Its bench `logic` runs it around the model
   in Icarus with 0 failures in 175 checks, and its reset test leaves no unknown
@@ -265,28 +313,29 @@ sequencer's leakage.
 ![Layout of the macro esd_tdc](esd_tdc_layout.png)
 
 The macro esd_tdc is drawn by layout/esd_tdc.py, which reads the GDS of the
-seven leaves and places them as cell instances: the four channels in a row,
-1 to 4 from the left, the shifter and the rail in a column at the right end,
-and the four code buffers along the bottom edge, each under its channel. The
-top-level wiring is drawn by the script, with no router: VDD and VSS straps on
-Metal5, TopMetal1 and TopMetal2 with vias into every leaf's rail, vddf and
-the rst and por trees on Metal3 tracks in the bottom strip (rst runs 396.1 um
-and por 366.6 um from the shifter to each channel, the same for all four
-within 0.01 um, as layout/esd_tdc.py computes and checks), q1 to
-q4 straight down to their buffers on Metal4, and a ptap1 row along the bottom
-edge. `make layout` writes build/gds/esd_tdc.gds and its LEF.
+eight leaves and places them as cell instances: the four channels in a row,
+1 to 4 from the left, the shifter, the test driver and the rail in a column at
+the right end, and the four code buffers along the bottom edge, each under its
+channel. The top-level wiring is drawn by the script, with no router: VDD and
+VSS straps on Metal5, TopMetal1 and TopMetal2 with vias into every leaf's
+rail, vddf and the rst and por trees on Metal3 tracks in the bottom strip (rst
+runs 409.5 um and por 380.0 um from the shifter to each channel, the same for
+all four within 0.01 um, as layout/esd_tdc.py computes and checks), the tn and
+tp buses on Metal3 beside the VDDL rail, q1 to q4 straight down to their
+buffers on Metal4, and a ptap1 row along the bottom edge. `make layout` writes build/gds/esd_tdc.gds and its LEF.
 
 | Figure | Value | Source |
 | --- | --- | --- |
-| size (um) | 396.55 by 93.35 | LEF, `make layout` |
-| area (um2) | 37,018 | signoff/esd_tdc_macro.toml, CI run on commit bb0509e |
-| extracted wiring, whole macro with its leaves (fF) | 1,089 | pex of the same run |
-| extracted wiring of the top level, the whole less the leaves' own (fF) | 357 | pex of the same run and of the leaves' configurations |
+| size (um) | 411.75 by 93.35 | LEF, `make layout` |
+| area (um2) | 38,437 | signoff/esd_tdc_macro.toml, CI run on commit 5cfe17b |
+| extracted wiring, whole macro with its leaves (fF) | 1,351 | pex of the same run |
+| extracted wiring of the top level, the whole less the leaves' own (fF) | 512 | pex of the same run and of the leaves' configurations |
 | DRC markers | 0 | drc of the same run |
 | LU.b, largest distance from N+ or P+ to a tie (um) | 4.9 | `make rules` in the same run |
-| LVS | 131 devices and 8 ports match | lvs of the same run |
+| LVS | 159 devices and 10 ports match | lvs of the same run |
 
-Top-level wire loads by net, from `make wire-loads` on commit 0c5e520 (the
+Top-level wire loads by net, from `make wire-loads` on the layout of commit
+5cfe17b (the
 flat extraction of the macro less each leaf's own extraction of the pins on
 that net, capacitance only; wire resistance is not extracted). The benches
 that run one drawn leaf with the rest of the IP from its schematic put these
@@ -295,17 +344,21 @@ quarter of each bus (benches/ch_burst.inc).
 
 | Net | Extracted macro (fF) | Leaves' own (fF) | Top-level wiring (fF) |
 | --- | --- | --- | --- |
-| vddf | 199.9 | 131.5 | 68.4 |
-| rst | 147.4 | 18.3 | 129.0 |
-| por | 151.4 | 23.2 | 128.1 |
-| CLR | 10.7 | 8.0 | 2.7 |
-| q1 to q4 | 15.3 to 15.4 | 12.2 | 3.0 to 3.1 |
+| vddf | 219.7 | 138.8 | 80.9 |
+| rst | 152.1 | 18.3 | 133.8 |
+| por | 165.9 | 23.2 | 142.7 |
+| tn | 117.4 | 26.2 | 91.2 |
+| tp | 117.8 | 42.0 | 75.8 |
+| CLR | 11.4 | 8.0 | 3.4 |
+| TESTN, TESTP | 9.2, 11.2 | 4.9, 6.9 | 4.3, 4.3 |
+| q1 to q4 | 15.4 to 15.5 | 12.3 | 3.1 to 3.2 |
 | CODE1 to CODE4 | 0.9 | 0.4 | 0.5 |
 
-The area is 23% over the 30,000 um2 budget. The seven leaves alone take about
-26,070 um2, which leaves under 4,000 um2 for the straps, the bottom strip and
-the column of the shifter and rail, where about 3,900 um2 stay empty above
-the shifter. A smaller macro needs more compact channels.
+The area is 28% over the 30,000 um2 budget. The eight leaves alone take about
+27,240 um2, which leaves under 3,000 um2 for the straps, the bottom strip and
+the column of the shifter, test driver and rail. The self-test added
+1,419 um2, mostly the wider channel pitch that its three entries a channel
+need. A smaller macro needs more compact channels.
 
 Pins, in the LEF's coordinates with the origin at the lower-left corner:
 
@@ -313,18 +366,20 @@ Pins, in the LEF's coordinates with the origin at the lower-left corner:
 | --- | --- | --- | --- | --- |
 | VDD | top, the whole length, reaching the left and right edges | TopMetal2 | y 89.52 to 93.32 | 3.80 |
 | VSS | bottom, the whole length, reaching the left and right edges | TopMetal2 | y 0.50 to 11.50 | 11.00 |
-| CODE1 | bottom | Metal2 | x 18.405 to 18.705 | 0.30 |
-| CODE2 | bottom | Metal2 | x 100.605 to 100.905 | 0.30 |
-| CODE3 | bottom | Metal2 | x 182.805 to 183.105 | 0.30 |
-| CODE4 | bottom | Metal2 | x 265.005 to 265.305 | 0.30 |
-| VDDL | bottom | Metal4 | x 337.92 to 338.52 | 0.60 |
-| CLR | bottom | Metal4 | x 355.07 to 355.37 | 0.30 |
+| CODE1 | bottom | Metal2 | x 20.205 to 20.505 | 0.30 |
+| CODE2 | bottom | Metal2 | x 106.205 to 106.505 | 0.30 |
+| CODE3 | bottom | Metal2 | x 192.205 to 192.505 | 0.30 |
+| CODE4 | bottom | Metal2 | x 278.205 to 278.505 | 0.30 |
+| VDDL | bottom | Metal4 | x 353.12 to 353.72 | 0.60 |
+| TESTN | bottom | Metal4 | x 368.92 to 369.22 | 0.30 |
+| CLR | bottom | Metal4 | x 370.27 to 370.57 | 0.30 |
+| TESTP | bottom | Metal4 | x 371.62 to 371.92 | 0.30 |
 
 Views delivered:
 
 | View | File | Made by |
 | --- | --- | --- |
-| schematic netlists | ip/esd_tdc.spice and the seven leaves in ip/ | hand-written |
+| schematic netlists | ip/esd_tdc.spice and the eight leaves in ip/ | hand-written |
 | layout | build/gds/esd_tdc.gds and the leaves' GDS | `make layout`, from layout/*.py (not committed) |
 | abstract | lef/esd_tdc.lef | layout/write_lef.py from the GDS (`make lef`), checked against a fresh build in every CI run |
 | extracted netlist | build/extracted/esd_tdc.spice, flat, capacitance only | `signoff extract signoff/esd_tdc_macro.toml esd_tdc` |
@@ -338,38 +393,43 @@ Integration notes:
   with no narrow neck on the way to the rail clamp. The channels compare VDD
   minus VSS at the pins with its lagged copies, so a drop on the straps during
   a burst is read as a smaller rise.
-- Route no signal over the channels (x 2.2 to 328.8 um, y 13.5 to 89.3 um) on any
+- Route no signal over the channels (x 4.0 to 343.95 um, y 13.5 to 89.35 um) on any
   metal. Their divider capacitors are MIM plates on Metal5 and TopMetal1, and
   the tap nodes of each divider (yn and xp, 500 kOhm to their rail) take any
   charge that a crossing line couples in, which moves the trip point. The LEF
   obstructs only the drawn shapes and leaves TopMetal2 free over the channels,
   so add a routing blockage there; the chip's own VDD or VSS may cross on
   TopMetal2.
-- VDDL is the always-on 1.2 V supply. Connect it, CLR and CODE1 to CODE4 at
-  the bottom edge, where the logic sits: CODE1 to CODE4 on Metal2 below each
-  channel, and CLR and VDDL on Metal4 below the shifter. CLR comes from the
-  sequencer's clr output, and CODE1 to CODE4 go to its synchronising
-  flip-flops only.
+- VDDL is the always-on 1.2 V supply. It also feeds the self-test switch of
+  every channel, which draws about 10 pC from it in a TESTN pulse. Connect it,
+  CLR, TESTN, TESTP and CODE1 to CODE4 at the bottom edge, where the logic
+  sits: CODE1 to CODE4 on Metal2 below each channel, and VDDL, TESTN, CLR and
+  TESTP on Metal4 below the shifter. CLR comes from the sequencer's clr
+  output, TESTN and TESTP from a register that holds them low except during a
+  test, and CODE1 to CODE4 go to the sequencer's synchronising flip-flops
+  only.
 
 ### Analog leaves
 
 ![Drawn leaves](leaves_layout.png)
 
 Every analog leaf is drawn from the kit's PCells by a short script
-(layout/tdc_ch.py for the four channels, layout/tdc_rail.py, tdc_lshift.py and
-tdc_obuf.py), passes the kit's DRC and LVS in its own configuration, and is
-simulated from its extraction in every bench. The figures come from the CI run
-on commit bb0509e, each leaf's own configuration.
+(layout/tdc_ch.py for the four channels, layout/tdc_rail.py, tdc_lshift.py,
+tdc_obuf.py and tdc_test.py), passes the kit's DRC and LVS in its own
+configuration, and is simulated from its extraction in every bench. The
+figures come from the CI run on commit 5cfe17b, each leaf's own
+configuration.
 
 | Leaf | Size (um) | Area (um2) | Extracted wiring (fF) |
 | --- | --- | --- | --- |
-| tdc_ch1 | 78.41 by 75.85 | 5,947 | 157.1 |
-| tdc_ch2 | 78.06 by 74.63 | 5,826 | 162.5 |
-| tdc_ch3 | 79.52 by 74.63 | 5,935 | 163.1 |
-| tdc_ch4 | 79.95 by 74.63 | 5,967 | 164.3 |
+| tdc_ch1 | 80.41 by 75.85 | 6,099 | 173.9 |
+| tdc_ch2 | 80.06 by 74.63 | 5,975 | 179.6 |
+| tdc_ch3 | 81.52 by 74.63 | 6,084 | 180.2 |
+| tdc_ch4 | 81.95 by 74.63 | 6,116 | 181.4 |
 | tdc_rail | 31.46 by 28.63 | 901 | 10.3 |
 | tdc_lshift | 65.83 by 20.26 | 1,334 | 66.9 |
 | tdc_obuf | 5.48 by 7.57 | 41 | 2.0 |
+| tdc_test | 35.36 by 15.93 | 563 | 38.2 |
 
 Each channel is recentred on its extraction, so its trip point at tt lies
 within 1% of nominal, and its schematic alone trips 2.5 to 3.6% low.

@@ -311,15 +311,17 @@ met at every corner in the clean-clone CI run on commit d587bc8. The IP's own
 schematic top keeps no wire loads, since LVS refuses them there; a schematic
 run of the whole IP (`signoff sim ... --schematic`) has none.
 
-**Over the area budget.** The macro measures 396.55 by 93.35 um, 37,018 um2 in
-LVS, 23% over the 30,000 um2 budget. Cause: the seven leaves alone take about
-26,070 um2 (the four channels about 23,680), so 30,000 left under 4,000 um2 for
-the straps, the bottom strip of buffers and bus tracks, the gaps between
-channels and the column that holds the shifter and the rail. The column is
-65.8 um wide for the shifter, and the rail above it leaves about 3,900 um2
-empty. Not fixed: a smaller macro needs more compact channels, whose capacitor
-plates leave unused area inside each channel, which reopens each channel's
-layout and its recentring on the extraction.
+**Over the area budget.** The macro first measured 396.55 by 93.35 um,
+37,018 um2 in LVS, 23% over the 30,000 um2 budget. Cause: the seven leaves
+alone took about 26,070 um2 (the four channels about 23,680), so 30,000 left
+under 4,000 um2 for the straps, the bottom strip of buffers and bus tracks,
+the gaps between channels and the column that holds the shifter and the rail.
+With the self-test it measures 411.75 by 93.35 um, 38,437 um2, 28% over: each
+channel grew 2.0 um wider for its switches, and the pitch grew from 82.2 to
+86.0 um for the three new entries of each channel. The test driver sits in the
+empty space above the shifter. Not fixed: a smaller macro needs more compact
+channels, whose capacitor plates leave unused area inside each channel, which
+reopens each channel's layout and its recentring on the extraction.
 
 **A fault's rebuild failed in CI on a file of the kit.** In the clean-clone
 CI run of commit 0c5e520, the rebuild (`make layout`) of the planted fault
@@ -363,6 +365,19 @@ within a few ns (TESTP to the last code bit 5.8 ns at tt, schematic).
 10 ns, the selftest deck stopped at tt at 5.83 us, as rst snapped high in the
 first clear. Fix: a largest step of 5 ns, as in the arming benches; the deck
 then ran at all three corners.
+
+**Self-test switches doubled the CPU time of the trip bench.** In the
+clean-clone CI run on commit 5cfe17b, the whole run took 95.5 minutes of CPU
+against 76.1 before the self-test. One `signoff sim signoff/esd_tdc.toml trip
+--corner tt --samples 0` on the flat macro took 104 s of CPU on commit 49b6431
+and 219 s on commit 5cfe17b, with the same trip points. Cause: the operating
+point that starts each trial. The switch node tm of each channel floats between
+two off devices and settles near VSS only through its n-well's leakage, so the
+operating point took about 800 Newton iterations in gmin stepping against
+about 270 without the cascode PMOS (scratch copies of the run with one device
+type removed: 122 s without XMTC, 130 s without XMTP). Fix: benches/board.inc
+sets a nodeset of 0 V on tm of every channel and on the tn and tp buses. The
+same trip run then took 138 s, with the same trip points.
 
 ## Planted faults
 

@@ -75,7 +75,7 @@ It then runs benches/transfer_check.sp at tt (corners/transfer.toml) at 0.9, 1.1
 
 The inputs testn and testp stand for TESTN and TESTP. Both default to low, and every bench that uses the model ties them to 1'b0, so its figures stay as they were. While testn is high and the filtered rail is above the power-on level, the model holds the NMOS drive of every channel at VDDL, which is the parameter `vddl` (1.2 V unless your parameter file sets it; the model bench does not measure it). When testn falls, or the rail drops below the power-on level, that drive decays as vddl·exp(−(t − t_release)/tau_n) and adds to the divider's share s_n·(v − L). testp works the same way on the PMOS path, with VDD minus VSS in place of VDDL and tau_p in place of tau_n. A bit sets whenever its drive exceeds V_on and rst is low, and the model checks this at each sample of the supply, at each edge of a test input and when rst falls. So a clear whose rst falls before the drive has decayed below V_on does not take, and the bit sets again. With the default parameters and VDD at 3.3 V, the drive falls below V_on about 0.32 us after the pulse for the NMOS path and about 1.33 us after it for the PMOS path. A test input that arrives while the rail is below the power-on level sets nothing.
 
-These terms were checked only against the equations above, by tests/tb_model_selftest.sv (run from tests/test_model_selftest.py), with the default parameters. They were not fitted to the transistors. The model sets the bits as soon as the test input rises, while benches/selftest.sp takes 17 to 83 ns on the NMOS path and 4 to 8 ns on the PMOS path.
+These terms were checked only against the equations above, by tests/tb_model_selftest.sv (run from tests/test_model_selftest.py), with the default parameters. They were not fitted to the transistors. The model sets the bits as soon as the test input rises, while in benches/selftest.sp CODE4 rises 19.5 to 88.6 ns after TESTN and 6.1 to 11.0 ns after TESTP over the three corners (CI run on commit 5cfe17b, flat extraction of the drawn macro).
 
 ## Limits of the model
 
