@@ -303,7 +303,12 @@ Review of the plan for the drawn blocks and the macro
        run on 2 cores was made). The run on commit d587bc8, with the same IP
        netlists and figures, took 76.1 minutes of CPU and 1,016 s of wall
        time, which on 2 cores would need at least 38 minutes; the spread
-       between runs is not traced to a cause.
+       between runs is not traced to a cause. With the self-test, ten
+       configurations and 41 rows, the run on commit cbec6bf took 104.9
+       minutes of CPU and 1,331 s of wall time on 8 cores, within the 30
+       minutes there; on 2 cores it would need at least 52 minutes, over the
+       aim. The self-test's switches made each trip run slower (104 s of CPU
+       alone before, 138 s after, with the nodesets of doc/failures.md).
    * - L4
      - A self-test step injected through a MIM on the quiet side of a
        divider reaches the gate only as (1 - s) times the step, too little to
@@ -395,8 +400,8 @@ Review of the self-test
      - medium
      - Two inputs, TESTN for the NMOS paths and TESTP for the PMOS paths,
        each with its own shifter and bus.
-     - ``selftest_nmos_paths`` and ``selftest_pmos_paths``, and the broken-
-       path cases of ``tests/test_selftest_bench.py``.
+     - ``selftest_nmos_paths`` and ``selftest_pmos_paths``, and the cases
+       with a broken path in ``tests/test_selftest_bench.py``.
    * - M6
      - A self-test overwrites the code, so an event that arrives before the
        test and is still unread is lost.

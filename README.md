@@ -68,18 +68,20 @@ clear therefore leaves `event_flag` high for another read. The flag is named
 The datasheet (doc/datasheet.md) is the user guide, with the read-and-clear
 sequence, the electrical tables and the curves. Every figure below comes from
 the `signoff run` of each configuration that `.ci/run` made on a clean clone of
-commit 5cfe17b, unless the row names another run. Every bench of the IP runs on
-the flat extraction of the drawn macro esd_tdc (Magic, capacitance only): the
-four channels, the rail, the shifter, the self-test driver, the four code
-buffers and the top-level wiring between them, extracted together. signoff's table calls these rows "met
-on the schematic", and its notes name the sequencer's standard cells as
-simulated from their SPICE netlists with no layout; the cell file of each deck
-holds the Magic extraction of the drawn macro.
-Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, wcs passives) and ff_hot
-(3.6 V, 85 C, bcs passives). A trip point is the largest rise of VDD minus VSS
-at the pins at which the channel sets, found by seven bisection steps (0.86% of
-nominal each), for a positive-first and a negative-first burst on VDD. A cell
-with a range gives the lower and the higher of the two.
+commit 5cfe17b, unless the row names another run; the run on commit cbec6bf,
+after the operating-point nodesets of the self-test nodes, gave the same
+figures. Every bench of the IP runs on the flat extraction of the drawn macro
+esd_tdc (Magic, capacitance only): the four channels, the rail, the shifter, the
+self-test driver, the four code buffers and the top-level wiring between them,
+extracted together. signoff's table calls these rows "met on the schematic", and
+its notes name the sequencer's standard cells as simulated from their SPICE
+netlists with no layout; the cell file of each deck holds the Magic extraction
+of the drawn macro. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, wcs
+passives) and ff_hot (3.6 V, 85 C, bcs passives). A trip point is the largest
+rise of VDD minus VSS at the pins at which the channel sets, found by seven
+bisection steps (0.86% of nominal each), for a positive-first and a
+negative-first burst on VDD. A cell with a range gives the lower and the higher
+of the two.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
@@ -285,29 +287,22 @@ sg13_hv_nmos W=1 L=0.45 in the schematic and W=0.5 L=0.45 in the layout").
 Both circuit faults rebuild the layout (`make layout`) and still pass DRC and LVS
 on the rebuilt channel, so the row and not LVS catches them.
 
-`.ci/run` runs the nine configurations side by side, up to four at once. On
-commit bb0509e the whole run took 61.7 minutes of CPU (60.7 user, 1.0 system)
-and 832 s of wall time on 8 cores. signoff/esd_tdc.toml took 664 s, 503 s of
-it for its 36 rows on the flat macro and 161 s for its three faults;
-signoff/esd_tdc_macro.toml took 89 s, and each leaf's configuration 19 to
-57 s. Before the switch, one trip run at tt with its 10 mismatch samples took
-1,419 s of CPU on the flat macro, about 129 s a run against 131 s on the
-leaves with estimated wires, so the flat extraction costs no time and the IP's
-configuration runs on it. On a 2-core machine the same CPU would need at
-least 31 minutes of wall time; no run on 2 cores was made. The clean-clone
-run on commit d587bc8, after the measured top-level wire loads went into the
-benches of the leaves alone, took 76.1 minutes of CPU (74.9 user, 1.2
-system) and 1,016 s of wall time on the same 8 cores: signoff/esd_tdc.toml
-817 s (607 s for its rows, 209 s for its faults), signoff/esd_tdc_macro.toml
-119 s and each leaf 17 to 75 s. Its IP rows ran the same netlists and gave
-the same figures as the run on commit bb0509e; the CI runs on commits
-0ea4c4a, bb0509e and d587bc8 took 53.0, 61.7 and 76.1 minutes of CPU, a
-spread not traced to a cause. At 76.1 minutes a 2-core machine would need at
-least 38 minutes of wall time, over the 30 minutes. Every configuration ends
-with SIGNOFF PASS in both runs. `signoff/pending` holds one row,
-self_test: the self-test of design review L4 is a mode added after the macro
-and is not built. Its key has no colon, so it is the project's own and moves
-no verdict.
+`.ci/run` runs the ten configurations side by side, up to four at once. On a
+clean clone of commit cbec6bf the whole run took 104.9 minutes of CPU (103.6
+user, 1.3 system) and 1,331 s of wall time on 8 cores: signoff/esd_tdc.toml
+1,077 s (807 s for its 41 rows on the flat macro, 270 s for its three faults),
+signoff/esd_tdc_macro.toml 122 s and each leaf 31 to 76 s. Its figures equal
+those of the run on commit 5cfe17b, which took 95.5 minutes of CPU and 1,199 s
+before the self-test nodes got their nodesets (doc/failures.md, section
+Self-test). The trip bench takes most of the time: one trip run at tt on the
+flat macro took 104 s of CPU alone before the self-test (commit 49b6431) and
+138 s with it (commit cbec6bf), and 197 to 302 s each in CI, where it shares
+the cores with three other configurations and its own samples. The earlier
+clean-clone runs on commits 0ea4c4a, bb0509e and d587bc8 took 53.0, 61.7 and
+76.1 minutes of CPU with the same IP netlists, a spread not traced to a cause.
+On a 2-core machine 104.9 minutes of CPU would need at least 52 minutes of wall
+time, over the 30 minutes that CI aims at; no run on 2 cores was made. Every
+configuration ends with SIGNOFF PASS, and `signoff/pending` is empty.
 
 ## Use
 

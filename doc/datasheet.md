@@ -187,7 +187,8 @@ of the macro alone, `signoff/esd_tdc_macro.toml`) on the transistors of the
 flat extraction of the drawn macro, except the model error at
 ss_cold and ff_hot, which comes from the model bench in `make transfer` on
 commit f4bdd2b, before the leaves were drawn and recentred, since CI judges it
-at tt only.
+at tt only. The CI run on commit cbec6bf, after the operating-point nodesets of
+the self-test nodes in the trip and burst decks, gave the same figures.
 The ladder runs at tt only, and the quiescent current at tt and ff_hot. The
 10 mismatch samples of each channel spread over 8.9, 20.6, 13.0 and 15.6 mV
 (channels 1 to 4), one to two bisection steps. signoff's table labels these
