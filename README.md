@@ -38,7 +38,7 @@ extraction of that drawn macro.
 | Block | File | Ports | Contents |
 | --- | --- | --- | --- |
 | esd_tdc | ip/esd_tdc.spice | VDD VSS VDDL CLR CODE1 CODE2 CODE3 CODE4 TESTN TESTP | top level, the instances of the leaves |
-| esd_tdc, drawn | layout/esd_tdc.py, lef/esd_tdc.lef (generated) | the same, pins on the edges | the leaves as cell instances, straps and buses drawn by the script, 396.55 by 93.35 um |
+| esd_tdc, drawn | layout/esd_tdc.py, lef/esd_tdc.lef (generated) | the same, pins on the edges | the leaves as cell instances, straps and buses drawn by the script, 411.75 by 93.35 um |
 | tdc_rail | ip/tdc_rail.spice | vdd vss vddf | 120 kOhm rhigh and 1 pF cmim, the filtered rail |
 | tdc_ch1 to tdc_ch4 | ip/tdc_chN.spice | vdd vddf vss rst por q vddl tn tp | dividers and lags, two sensing paths, latch, reset, power-on clear, self-test switches on both taps |
 | tdc_ch1 to tdc_ch4, drawn | layout/tdc_ch.py | the same, labelled on metal | channel N from a table of its divider plates, about 78 by 75 um |
