@@ -4,7 +4,7 @@
 jobs=${JOBS:-4}
 build=${BUILD:-build}
 log=$build/crossings.log
-benches="trip arming powerup burst_vdd_pos burst_vdd_neg burst_vss_pos burst_vss_neg quiescent readclear"
+benches="trip arming powerup burst_vdd_pos burst_vdd_neg burst_vss_pos burst_vss_neg quiescent readclear selftest"
 failed=""
 
 mkdir -p "$build/crossings"

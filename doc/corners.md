@@ -232,6 +232,26 @@ source stepping both give up) and the transient starts from a wrong state, so
 VDD and VDDL) is 9.48e-6 to 9.41e-5 uA at tt against 0.2 uA, and 0.00191 to
 0.00249 uA at ff_hot against the 2 uA stretch row.
 
+## Self-test at the crossings
+
+The self-test came after both records, so its bench `selftest` was run alone at
+the four crossings, on the flat extraction of the drawn macro of commit
+cbec6bf (`signoff sim signoff/esd_tdc.toml selftest` with the corner and
+supply of each crossing, and corners/crossings.toml for the passives). Every
+`selftest` row was met at every crossing. The delay is from the rise of the
+test input's source to the rise of CODE4.
+
+| Crossing | TESTN sets | cleared | TESTP sets | cleared | TESTN to CODE4 (ns) | TESTP to CODE4 (ns) |
+| --- | --- | --- | --- | --- | --- | --- |
+| ss, -20 C, 3.6 V, VDDL 1.32 V, wcs | 4 | 0 | 4 | 0 | 38.3 | 8.3 |
+| ff, 85 C, 3.0 V, VDDL 1.08 V, bcs | 4 | 0 | 4 | 0 | 32.4 | 7.8 |
+| ff, -20 C, 3.6 V, VDDL 1.32 V, wcs | 4 | 0 | 4 | 0 | 21.8 | 5.9 |
+| ss, 85 C, 3.0 V, VDDL 1.08 V, bcs | 4 | 0 | 4 | 0 | 61.6 | 11.2 |
+
+The slowest NMOS path remains the ss_cold corner of CI (88.6 ns), where VDDL
+is lowest and the PMOS of the switch has the least drive. `make crossings` now
+runs `selftest` with the other benches; the whole target was not run again.
+
 ## Running them
 
 You rerun every crossing with `make crossings`. It runs one `signoff sim` per
