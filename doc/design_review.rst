@@ -361,7 +361,8 @@ Review of the self-test
        and VDDL behind it, so it sees at most VDDL plus the swing.
      - ``vds_peak_*`` rows. The worst device in the burst benches is now
        XMTP of channel 4 (xp rises with VDD through C_PT), at 4.65 V at
-       ff_hot on the schematic, under the 5.3 V row.
+       ff_hot on the flat macro (CI run on commit 5cfe17b), under the 5.3 V
+       row.
    * - M2
      - vddf comes through 120 kOhm from a 1 pF reservoir, while four 2 pF
        taps need about ten times its charge, so a drive from vddf collapses

@@ -37,8 +37,8 @@ XMPO q por vss vss sg13_hv_nmos w=0.5u l=0.45u   ; holds q low while vddf is dow
 * yn is lifted from VDDL, because vddf holds far too little charge for four 2 pF taps. The
 * PMOS in its own n-well on tm blocks the tap's swing below VSS in a burst, and the NMOS
 * blocks its swing above VDDL, so neither conducts while the test inputs are low.
-XMTN tm tn vddl vss sg13_hv_nmos w=2u l=0.45u      ; passes VDDL to tm with its gate at vddf
+XMTN tm tn vddl vss sg13_hv_nmos w=2u l=0.45u      ; gate at vddf, about 2 V above VDDL, so tm reaches VDDL and XMTC sets the lift
 XMTC yn vss tm tm sg13_hv_pmos w=4u l=0.4u         ; lifts yn past 0.9 V within 200 ns at ss_cold (1.08 V on VDDL)
-XMTP xp tp vss vss sg13_hv_nmos w=1u l=0.45u       ; pulls xp to VSS within 20 ns, few fF on the tap
+XMTP xp tp vss vss sg13_hv_nmos w=1u l=0.45u       ; gate at vddf, sets every PMOS path within 11 ns (selftest), few fF on the tap
 
 .ends tdc_ch3

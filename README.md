@@ -198,8 +198,10 @@ resistors side by side. Channel 1 keeps its resistors between the plates,
 while channels 2 to 4, whose plates fill the divider area, place them beside
 the transistors. Each channel holds its three self-test switches beside the
 sensing NMOS, inside the VSS ring, and beside the xp tap, with the cascode
-PMOS in an n-well of its own on tm. They made each channel 2.0 um wider and
-add about 0.8 fF of wiring to yn and 0.6 fF to xp (extraction of channel 1).
+PMOS in an n-well of its own on tm. They made each channel 2.0 um wider. In
+the extraction of channel 1 that `make wire-loads` made on the layout of
+commit 5cfe17b, the new nets couple 0.50 fF to yn (0.47 fF of it from tm) and
+0.12 fF to xp (from tp), besides the devices' own junctions.
 The shifter's cross-coupled pair is placed mirrored, except where a and ab
 cross on two Metal3 tracks (extracted, a carries 6.2 fF of wiring and ab
 4.6 fF, mostly a's lead to the glitch filter), and the two pairs of the test

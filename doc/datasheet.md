@@ -127,8 +127,9 @@ These figures come from the bench `selftest` of the CI run on commit
 5cfe17b, on the flat extraction of the drawn macro with the test inputs
 driven through kit buffers on VDDL. The NMOS path is the slower one, because
 its switch lifts each 2 pF tap from VDDL through a PMOS that has only VDDL
-across it. A test draws about 10 pC from VDDL to lift the four taps, and the
-driver draws only leakage while both inputs are low.
+across it. A test draws about 10 pC from VDDL to lift the four taps (four 2 pF
+taps to 1.2 V, by calculation, not simulated). While both inputs are low the
+driver draws only leakage, and the quiescent rows of the same run include it.
 
 ## Power-up
 
@@ -402,7 +403,8 @@ Integration notes:
   so add a routing blockage there; the chip's own VDD or VSS may cross on
   TopMetal2.
 - VDDL is the always-on 1.2 V supply. It also feeds the self-test switch of
-  every channel, which draws about 10 pC from it in a TESTN pulse. Connect it,
+  every channel, which draws about 10 pC from it in a TESTN pulse (by
+  calculation). Connect it,
   CLR, TESTN, TESTP and CODE1 to CODE4 at the bottom edge, where the logic
   sits: CODE1 to CODE4 on Metal2 below each channel, and VDDL, TESTN, CLR and
   TESTP on Metal4 below the shifter. CLR comes from the sequencer's clr
