@@ -302,7 +302,9 @@ flat macro took 104 s of CPU alone before the self-test (commit 49b6431) and
 the cores with three other configurations and its own samples. The earlier
 clean-clone runs on commits 0ea4c4a, bb0509e and d587bc8 took 53.0, 61.7 and
 76.1 minutes of CPU with the same IP netlists, a spread not traced to a cause.
-On a 2-core machine 104.9 minutes of CPU would need at least 52 minutes of wall
+The last clean-clone run, on commit 6122615, which changed only comments and
+documents, took 94.2 minutes of CPU and 1,229 s with the same figures. On a
+2-core machine 104.9 minutes of CPU would need at least 52 minutes of wall
 time, over the 30 minutes that CI aims at; no run on 2 cores was made. Every
 configuration ends with SIGNOFF PASS, and `signoff/pending` is empty.
 
