@@ -9,7 +9,7 @@ JOBS ?= 4
 all: rtl layout
 
 # Sequencer, and the firmware that the benches run in d_cosim
-rtl: $(BUILD)/rtl/tdc_seq.vvp $(BUILD)/rtl/fw_reads.vvp $(BUILD)/rtl/tdc_seq.spice
+rtl: $(BUILD)/rtl/tdc_seq.vvp $(BUILD)/rtl/fw_reads.vvp $(BUILD)/rtl/fw_banks.vvp $(BUILD)/rtl/tdc_seq.spice
 
 $(BUILD)/rtl/tdc_seq.vvp: rtl/tdc_seq.sv
 	mkdir -p $(dir $@)
@@ -18,6 +18,10 @@ $(BUILD)/rtl/tdc_seq.vvp: rtl/tdc_seq.sv
 $(BUILD)/rtl/fw_reads.vvp: benches/fw_reads.sv rtl/tdc_seq.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s fw_reads -o $@ $^
+
+$(BUILD)/rtl/fw_banks.vvp: benches/fw_banks.sv rtl/tdc_seq.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -s fw_banks -o $@ $^
 
 # Sequencer in the kit's standard cells, as SPICE for the quiescent bench
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell

@@ -12,8 +12,10 @@ Vmark mark 0 pwl(0 0 6.5u 0 6.51u 1)
 Rmark mark 0 1meg
 
 * self-test inputs held low
-Xtie_dut test_dut vddl 0 sg13g2_tielo
-Xdut vdd 0 vddl clr code1 code2 code3 code4 test_dut test_dut esd_tdc
+* Each input has a tie cell of its own, so the leaf benches can load each pin's wire
+Xtie_testn testn vddl 0 sg13g2_tielo
+Xtie_testp testp vddl 0 sg13g2_tielo
+Xdut vdd 0 vddl clr code1 code2 code3 code4 testn testp esd_tdc
 
 * Tighten chgtol to 1 fC, because the rst driver and the latches switch nodes that hold only a few fC.
 * At the default 10 fC their truncation error was judged against 10 fC rather than their own charge,

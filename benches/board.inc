@@ -30,6 +30,22 @@ Vvddl vddl 0 {vddl}
 Vclear clear 0 0
 .csparam logic_level={vddl}
 
+* n-well to substrate diodes of each copy's VDD pin
+* The kit's MOS carry no well diode, and the extraction is capacitance only, so a supply
+* that falls below VSS in a burst would conduct into the substrate unseen. The wells on
+* VDD are those of XMPS and XMPC, 23.6 by 7.2 um in each of the four channels. ddnwpsub,
+* the kit's deep n-well to substrate junction, is the nearest model of a lightly doped
+* n-well on the p substrate.
+Vwell1 vdd1 well1 0
+Xwell1 well1 0 ddnwpsub w=7.2u l=23.6u mf=4
+Vwell2 vdd2 well2 0
+Xwell2 well2 0 ddnwpsub w=7.2u l=23.6u mf=4
+Vwell3 vdd3 well3 0
+Xwell3 well3 0 ddnwpsub w=7.2u l=23.6u mf=4
+Vwell4 vdd4 well4 0
+Xwell4 well4 0 ddnwpsub w=7.2u l=23.6u mf=4
+.save vwell1#branch vwell2#branch vwell3#branch vwell4#branch
+
 * Copy k is judged on its channel k
 * Each copy of the IP is placed at the top level, because signoff renames the inner probes
 * of a flat macro extraction only there (xdut1.xch1.qa becomes xdut1.xch1_qa).
@@ -54,13 +70,13 @@ Xdut4 vdd4 0 vddl clr4 spare41 spare42 spare43 code4 test4 test4 esd_tdc
 * The switch node tm of each channel floats between two off devices and settles near VSS
 * through its n-well's leakage. Without these, each operating point of the trip bench took
 * about three times the Newton iterations, and the bench twice the CPU time.
-.nodeset v(xdut1.tn)=0 v(xdut1.tp)=0 v(xdut1.xch1.tm)=0 v(xdut1.xch2.tm)=0
+.nodeset v(xdut1.tn)={vddl} v(xdut1.tp)=0 v(xdut1.xch1.tm)=0 v(xdut1.xch2.tm)=0
 .nodeset v(xdut1.xch3.tm)=0 v(xdut1.xch4.tm)=0
-.nodeset v(xdut2.tn)=0 v(xdut2.tp)=0 v(xdut2.xch1.tm)=0 v(xdut2.xch2.tm)=0
+.nodeset v(xdut2.tn)={vddl} v(xdut2.tp)=0 v(xdut2.xch1.tm)=0 v(xdut2.xch2.tm)=0
 .nodeset v(xdut2.xch3.tm)=0 v(xdut2.xch4.tm)=0
-.nodeset v(xdut3.tn)=0 v(xdut3.tp)=0 v(xdut3.xch1.tm)=0 v(xdut3.xch2.tm)=0
+.nodeset v(xdut3.tn)={vddl} v(xdut3.tp)=0 v(xdut3.xch1.tm)=0 v(xdut3.xch2.tm)=0
 .nodeset v(xdut3.xch3.tm)=0 v(xdut3.xch4.tm)=0
-.nodeset v(xdut4.tn)=0 v(xdut4.tp)=0 v(xdut4.xch1.tm)=0 v(xdut4.xch2.tm)=0
+.nodeset v(xdut4.tn)={vddl} v(xdut4.tp)=0 v(xdut4.xch1.tm)=0 v(xdut4.xch2.tm)=0
 .nodeset v(xdut4.xch3.tm)=0 v(xdut4.xch4.tm)=0
 
 * Start every latch clear

@@ -78,6 +78,13 @@ foreach level 0.7 1.3
       end
       if $level = 1.3
         .include build/benches/vds_peak.inc
+        * Take the well current only while the pin is below VSS, because the junction's
+        * displacement current flows at every edge of the burst.
+        let below = v(vdd4) lt 0
+        let well_peak = 1e3 * vecmax(abs(vwell4#branch) * below)
+        let vdd_low = vecmin(v(vdd4))
+        echo "vdd_min_v = $&vdd_low"
+        echo "well_below_vss_ma = $&well_peak"
       end
     end
   end

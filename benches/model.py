@@ -18,7 +18,7 @@ POLARITIES = ("pos", "neg")
 WORKERS = 3
 VON_STEPS = 8
 TRIP_STEPS = 7
-CLEAR_STEPS = 7
+CLEAR_STEPS = 8
 MODEL_STEPS = 14
 
 # Middle of the 50 ps edge of the step deck
@@ -184,6 +184,9 @@ Xclear clr clear_in vddl 0 sg13g2_buf_1
 Xtie_dut test_dut vddl 0 sg13g2_tielo
 Xdut vdd 0 vddl clr code1 code2 code3 code4 test_dut test_dut esd_tdc
 """ + COMMON + """\
+* Tighten chgtol to 1 fC, as in the arming benches, for the fast nodes of the shifter
+* On a 1.8 V supply the first clear edge otherwise stopped on 'timestep too small' at node a.
+.option chgtol=1e-15
 .save v(clr) v(xdut.rst) v(xdut.vddf)
 
 .control
@@ -193,7 +196,7 @@ set wr_vecnames
 let steps = {steps}
 let level = logic_level
 let low = 20n
-let high = 400n
+let high = 1u
 let width = 0
 let width_ns = 0
 let duration = 0
@@ -205,6 +208,8 @@ tran 100p 1.2u 0 1n
 wrdata clear.txt v(clr) v(xdut.rst) v(xdut.vddf)
 
 * Bisect the shortest clear that reaches rst
+* The bracket reaches 1 us, because the filter's limited current charges d more slowly on
+* a 1.8 V bank, where the extracted macro needed more than 400 ns.
 while trial lt steps
   let trial = trial + 1
   let width = (low + high) / 2

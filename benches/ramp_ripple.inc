@@ -6,8 +6,10 @@ Vripple vdd_in supply sin(0 0.1 100meg 11.5u)
 Rvdd vdd_in VDD 5
 Rvss board 0 5
 * self-test inputs held low
-Xtie_dut test_dut VDDL 0 sg13g2_tielo
-Xdut VDD 0 VDDL CLR CODE1 CODE2 CODE3 CODE4 test_dut test_dut esd_tdc
+* Each input has a tie cell of its own, so the leaf benches can load each pin's wire
+Xtie_testn testn VDDL 0 sg13g2_tielo
+Xtie_testp testp VDDL 0 sg13g2_tielo
+Xdut VDD 0 VDDL CLR CODE1 CODE2 CODE3 CODE4 testn testp esd_tdc
 
 * Logic supply, clear held low, code loads
 Vvddl VDDL 0 {vddl}

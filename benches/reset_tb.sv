@@ -1,22 +1,28 @@
 // Sequencer reset test
 `timescale 1ns / 1ps
 
-module reset_tb;
+module reset_tb #(
+    parameter int BANKS = 1
+);
 
+    localparam int WIDTH = 4 * BANKS;
+    localparam int OUTPUTS = WIDTH + 3;
     localparam int EDGES = 16;
     localparam real HOLD = 100.0;
 
     logic clk = 1'bx;
     logic rst_n = 1'bx;
-    logic [3:0] code_raw = 4'bxxxx;
+    logic [WIDTH-1:0] code_raw = 'x;
     logic clear_req = 1'bx;
-    logic [3:0] clear_code = 4'bxxxx;
+    logic [WIDTH-1:0] clear_code = 'x;
     logic clr;
-    logic [3:0] code;
+    logic [WIDTH-1:0] code;
     logic event_flag;
     logic busy;
 
-    tdc_seq sequencer (
+    tdc_seq #(
+        .BANKS(BANKS)
+    ) sequencer (
         .clk(clk),
         .rst_n(rst_n),
         .code_raw(code_raw),
@@ -29,8 +35,8 @@ module reset_tb;
     );
 
     initial begin
-        logic [6:0] outputs;
-        logic [6:0] unknown;
+        logic [OUTPUTS-1:0] outputs;
+        logic [OUTPUTS-1:0] unknown;
         unknown = '0;
 
         // Hold reset with every other input unknown
@@ -42,9 +48,9 @@ module reset_tb;
         // Release with known inputs from the same instant
         // An unknown left on code_raw would reach code on the third edge.
         clk = 1'b0;
-        code_raw = 4'b0000;
+        code_raw = '0;
         clear_req = 1'b0;
-        clear_code = 4'b0000;
+        clear_code = '0;
         rst_n = 1'b1;
 
         // Collect the unknown output bits on each edge
@@ -52,13 +58,13 @@ module reset_tb;
             #10 clk = 1'b1;
             #1;
             outputs = {clr, code, event_flag, busy};
-            for (int i = 0; i < 7; i++)
+            for (int i = 0; i < OUTPUTS; i++)
                 if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown[i] = 1'b1;
             $display("edge %0d: clr %b code %b event_flag %b busy %b", n, clr, code, event_flag, busy);
             #9 clk = 1'b0;
         end
 
-        $display("unknown_after_reset = %0d", $countones(unknown));
+        $display("unknown_after_reset_banks%0d = %0d", BANKS, $countones(unknown));
         $display("reset_tb done");
         $finish;
     end

@@ -7,6 +7,8 @@ export DESIGN_NICKNAME = tdc_seq
 export PLATFORM = ihp-sg13g2
 
 export VERILOG_FILES = $(FLOW_DIR)/../rtl/tdc_seq.sv
+# Two banks, as shipped
+export VERILOG_TOP_PARAMS = BANKS 2
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
 # Corners

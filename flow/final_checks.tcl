@@ -51,3 +51,12 @@ foreach inst [[ord::get_db_block] getInsts] {
   }
 }
 puts "cells $cells"
+
+# Count the channel inputs, four a bank
+set raw_bits 0
+foreach bterm [[ord::get_db_block] getBTerms] {
+  if {[string match {code_raw\[*\]} [$bterm getName]]} {
+    incr raw_bits
+  }
+}
+puts "code_raw bits $raw_bits"

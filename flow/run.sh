@@ -52,7 +52,15 @@ if ! FLOW_RESULTS=$results SLOW_LIB_FILES=$(setting SLOW_LIB_FILES) FAST_LIB_FIL
   echo "flow: the final checks failed" >&2
   exit 1
 fi
-grep -E "^(Design area|cells) " "$work/final_checks.log" | sed 's/^/flow: /' >&2
+grep -E "^(Design area|cells|code_raw bits) " "$work/final_checks.log" | sed 's/^/flow: /' >&2
+
+# Check that the layout has the configured number of banks
+banks=$(setting VERILOG_TOP_PARAMS | sed -n 's/.*BANKS \([0-9][0-9]*\).*/\1/p')
+bits=$(sed -n 's/^code_raw bits //p' "$work/final_checks.log")
+if [ -z "$banks" ] || [ "$bits" != "$((4 * banks))" ]; then
+  echo "flow: code_raw has ${bits:-no} bits, not four for each of ${banks:-no} banks" >&2
+  exit 1
+fi
 
 # Read the figures
 python3 scripts/flow_figures.py "$work/final_checks.log" "$logs/5_2_route.log"

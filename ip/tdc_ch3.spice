@@ -8,8 +8,14 @@ XCPT xp vdd cap_cmim w=21.28u l=21.28u         ; 683 fF, s_p = 0.657 from the pl
 XCPB xp vss cap_cmim w=29.45u l=29.45u         ; 1.31 pF
 XMPS pm xp vdd vdd sg13_hv_pmos w=16u l=0.5u   ; sensing device, 8 um2 for matching
 XMPC np vss pm vdd sg13_hv_pmos w=16u l=0.5u   ; cascode, keeps XMPS under 5.3 V in a 2.275 V burst
-XMBC np vddf bm vss sg13_hv_nmos w=0.3u l=0.45u  ; cascode, limits bm and the gate of XMDP to vddf
-XMPB bm vddf vss vss sg13_hv_nmos w=0.3u l=20u   ; weak bleeder
+* The pass device hands np to the pull-down gate bm at its full level, so XMDP turns on
+* hard on a 1.8 V supply too, where an NMOS follower from vddf left bm a threshold below
+* vddf. It blocks np below its threshold, which holds bm low while the bleeder is still
+* off early in a ramp with VDDL down. bm then follows np to the burst's peak, so the
+* bleeder is split in two to keep each half under 5.3 V.
+XMBC bm vss np np sg13_hv_pmos w=0.3u l=1u       ; pass device in its own well on np, long for little leakage early in a ramp
+XMPB bm vddf bmh vss sg13_hv_nmos w=0.3u l=10u   ; weak bleeder, upper half
+XMPB2 bmh vddf vss vss sg13_hv_nmos w=0.3u l=10u  ; weak bleeder, lower half, bmh at most a threshold below vddf
 XMDP qa bm vss vss sg13_hv_nmos w=2u l=0.45u     ; pull-down onto qa, outruns XMAP within one half-cycle
 
 * NMOS sensing path on vddf
@@ -35,9 +41,10 @@ XMPO q por vss vss sg13_hv_nmos w=0.5u l=0.45u   ; holds q low while vddf is dow
 
 * self-test switches onto the tap nodes
 * yn is lifted from VDDL, because vddf holds far too little charge for four 2 pF taps. The
-* PMOS in its own n-well on tm blocks the tap's swing below VSS in a burst, and the NMOS
-* blocks its swing above VDDL, so neither conducts while the test inputs are low.
-XMTN tm tn vddl vss sg13_hv_nmos w=2u l=0.45u      ; gate at vddf, about 2 V above VDDL, so tm reaches VDDL and XMTC sets the lift
+* lift is a PMOS on VDDL whose gate tn is a VDDL level, low while testing, so its drive is
+* VDDL on either supply. The PMOS in its own n-well on tm blocks the tap's swing below VSS
+* in a burst, and the VDDL switch is off while tn is high, so neither conducts while idle.
+XMTN tm tn vddl vddl sg13_hv_pmos w=4u l=0.4u      ; gate swing of a full VDDL, tm reaches VDDL within the 200 ns pulse
 XMTC yn vss tm tm sg13_hv_pmos w=4u l=0.4u         ; lifts yn past 0.9 V within 200 ns at ss_cold (1.08 V on VDDL)
 XMTP xp tp vss vss sg13_hv_nmos w=1u l=0.45u       ; gate at vddf, sets every PMOS path within 11 ns (selftest), few fF on the tap
 

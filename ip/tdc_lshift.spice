@@ -12,6 +12,9 @@ XMN_A a clr vss vss sg13_hv_nmos w=4u l=0.45u          ; gate sees only VDDL
 XMN_AB ab clrb vss vss sg13_hv_nmos w=4u l=0.45u        ; gate sees only VDDL
 XMP_A a ab vddf vddf sg13_hv_pmos w=0.3u l=4u           ; long load, loses to XMN_A
 XMP_AB ab a vddf vddf sg13_hv_pmos w=0.3u l=4u          ; long load, loses to XMN_AB
+* With VDDL still at 0 neither pull-down is on, so a weak pull-up holds a high, and rst low,
+* until VDDL rises.
+XMP_AW a vss vddf vddf sg13_hv_pmos w=0.3u l=40u        ; idle pull-up, about 1 uA, far weaker than XMN_A
 
 * glitch filter
 * The always-on long PMOS limits the current into node d to about 1 uA, so d takes over 100 ns at every

@@ -251,10 +251,12 @@ vline("Metal4", vddl_x, 0.0, ROW_Y + 15.9, 0.6)
 stack(vddl_x, sum(VDDL_ROW) / 2, "Metal1", "Metal4")
 label("Metal4", vddl_x, 0.3, "VDDL")
 
-# Self-test driver above the shifter, its inputs on either side of CLR
+# Self-test driver above the shifter. Its offset puts every wire that it sends down through
+# the shifter clear of the shifter's own drops, and its substrate tie under the VSS strip.
 TEST_Y = ROW_Y + 21.5
+TEST_DX = 18.8
+test_x = column_x + TEST_DX
 testn_x, testp_x = (port_x(test, net) for net in ["testn", "testp"])
-test_x = clr_x - (testn_x + testp_x) / 2
 put(test, test_x, TEST_Y)
 for net, local_x in [("TESTN", testn_x), ("TESTP", testp_x)]:
     x = test_x + local_x
@@ -276,14 +278,16 @@ for net in ["tn", "tp"]:
     square("Metal3", x, TRACK[net], 0.4)
     hline("Metal3", channel_x[0] + ENTRY[net][0] - 0.2, x + 0.2, TRACK[net], TRACK_W)
 
-# Driver's supplies: vddf from the rail's line, VDDL over from its pin line
+# Driver's supplies: vddf from the rail's line, VDDL straight up from the VDDL rail
 tie_y = port_y(test, "vddf")
 metal_at(test, "Metal1", vddf_x - test_x, tie_y)
 stack(vddf_x, TEST_Y + tie_y, "Metal1", "Metal4")
-vddl_tie = metal_at(test, "Metal1", port_x(test, "vddl"), tie_y)
-vline("Metal4", vddl_x, ROW_Y + 15.9, TEST_Y + tie_y, 0.6)
-stack(vddl_x, TEST_Y + tie_y, "Metal1", "Metal4")
-hline("Metal1", vddl_x, test_x + vddl_tie.center().x, TEST_Y + tie_y, 0.6)
+test_vddl = port_label(test, "vddl")
+metal_at(test, "Metal1", test_vddl.x, test_vddl.y)
+test_vddl_x = test_x + test_vddl.x
+stack(test_vddl_x, sum(VDDL_ROW) / 2, "Metal1", "Metal4")
+vline("Metal4", test_vddl_x, sum(VDDL_ROW) / 2, TEST_Y + test_vddl.y, WIRE_W)
+stack(test_vddl_x, TEST_Y + test_vddl.y, "Metal1", "Metal4")
 
 # VSS: Metal5 over the bottom strip, tabs up into each channel's vss plate strip
 VSS_TOP = ROW_Y - 1.0
@@ -300,8 +304,9 @@ for x in [5.0, column_x + 40.0, column_x + 55.0]:
 vss_x = column_x + 38.0
 metal_at(lshift, "Metal1", 38.0, 0.5)
 stack(vss_x, ROW_Y + 0.5, "Metal1", "Metal5")
-metal_at(test, "Metal1", vss_x - test_x, 0.5)
-stack(vss_x, TEST_Y + 0.5, "Metal1", "Metal5")
+test_vss_y = port_y(test, "vss")
+metal_at(test, "Metal1", vss_x - test_x, test_vss_y)
+stack(vss_x, TEST_Y + test_vss_y, "Metal1", "Metal5")
 rect("Metal5", vss_x - 1.5, VSS_TOP - 0.1, vss_x + 1.5, rail_y + 1.0)
 
 # VDD: Metal5 from each channel's top strip and the rail's resistor into the strap

@@ -158,11 +158,11 @@ SPINE_X = {"vss": 2.4, "vddf": 3.0, "nout": 3.75, "gdn": 4.35, "qa": 4.95,
            "q": 5.55, "np": 6.15, "bm": 6.75, "tp": 7.35}
 CHANNELS = {
     "n1": {"nout": 7.2, "gdn": 7.8, "qa": 8.4, "bm": 9.0},
-    "n2": {"q": 14.0, "qa": 14.6, "rst": 15.2, "por": 15.8, "np": 16.4, "vddf": 17.0, "bm": 17.6,
-           "tn": 18.2, "vddl": 18.8, "tp": 19.4},
+    "n2": {"q": 14.0, "qa": 14.6, "rst": 15.2, "por": 15.8, "tn": 18.2, "vddl": 18.8, "tp": 19.4},
     "n3": {"bm": 21.9, "vddf": 22.5},
     "p1": {"nout": 29.7, "vss": 30.3},
     "p2": {"gdn": 35.2, "nout": 35.8, "q": 36.4, "qa": 37.0},
+    "b1": {"np": 42.6, "bm": 43.2, "vss": 43.8},
     "v1": {"pm": 69.2, "np": 69.8, "vss": 70.4, "tp": 71.0},
 }
 
@@ -196,18 +196,32 @@ tap_bar("ntap1", 23.2, TM_TIE, 24.8)
 rect("NWell", mtc.activ.left - 0.62, mtc.activ.bottom - 0.62,
      mtc.activ.right + 0.62, TM_TIE + 1.24)
 
-# NMOS row 2: XMBC XMQN XMAN XMR XMPO
-mbc, mqn, man, mr, mpo = chain([(0.3, 0.45, 1), (1, 0.45, 1), (0.5, 0.45, 1),
-                                (1, 0.45, 1), (0.5, 0.45, 1)], "nmosHV", 2.0, 11.8)
-row_oxide([mbc, mqn, man, mr, mpo], 0.27)
+# NMOS row 2: XMQN XMAN XMR XMPO
+# The row starts at 4.53 um so that the q track runs past x = 12, where the macro drops q
+# to its buffer.
+mqn, man, mr, mpo = chain([(1, 0.45, 1), (0.5, 0.45, 1), (1, 0.45, 1), (0.5, 0.45, 1)],
+                          "nmosHV", 4.53, 11.8)
+row_oxide([mqn, man, mr, mpo], 0.27)
 
 # XMTN above XMTC, its drain strip in line with XMTC's source
-mtn = Mos("nmosHV", 2, 0.45, 1, 23.45, 11.8)
-row_oxide([mtn], 0.27)
+mtn = Mos("pmosHV", 4, 0.4, 1, 23.5, 11.8)
+row_oxide([mtn], 0.62)
 
-# NMOS row 3: XMPB
-(mpb,) = chain([(0.3, 20, 1)], "nmosHV", 2.0, 20.4)
-row_oxide([mpb], 0.27)
+# XMTN's own well on vddl, its tie a column on the left
+# A tie above the gate would leave under 0.1 um to spare between the rows of substrate ties
+# (NBL.f), so it stands beside the device. Its foot is raised 0.3 um to keep its buried
+# layer 3.2 um from that of XMTC's tie on tm, corner to corner (NBL.c).
+VDDL_TIE = mtn.activ.left - 1.95
+tap_column("ntap1", VDDL_TIE, mtn.activ.bottom + 0.3, mtn.top)
+rect("NWell", VDDL_TIE - 0.24, mtn.activ.bottom - 0.62, mtn.activ.right + 0.62, mtn.top + 0.62)
+
+# Join the tie to XMTN's source
+source = mtn.strips[0]
+rect("Metal1", VDDL_TIE + 0.5, mtn.activ.bottom + 1.8, source.right, mtn.activ.bottom + 2.2)
+
+# NMOS row 3: XMPB XMPB2, the bleeder in two halves
+mpb, mpb2 = chain([(0.3, 10, 1), (0.3, 10, 1)], "nmosHV", 2.0, 20.4)
+row_oxide([mpb, mpb2], 0.27)
 
 # Sources to the substrate ties
 for device in [mdp, mdn, mnin]:
@@ -216,7 +230,7 @@ for index in [0, 2, 4]:
     mns.to_rail(index, vss_n1)
 for device in [mqn, man, mr, mpo]:
     device.to_rail(0, vss_n2)
-mpb.to_rail(0, vss_n3)
+mpb2.to_rail(1, vss_n3)
 
 # Row 1 wiring
 up("qa", "n1", *mdp.pin(1))
@@ -234,9 +248,6 @@ stack(yn_x, yn_y, "Metal1", "TopMetal1")
 rect("TopMetal1", yn_x - 0.82, yn_y - 0.82, CAP_X + 1.6, yn_y + 0.82)
 
 # Row 2 wiring
-up("np", "n2", *mbc.pin(1))
-up("bm", "n2", *mbc.pin(0))
-up("vddf", "n2", *mbc.gate())
 up("q", "n2", *mqn.pin(1))
 up("qa", "n2", *mqn.gate())
 up("qa", "n2", *man.pin(1))
@@ -247,8 +258,12 @@ up("q", "n2", *mpo.pin(1))
 up("por", "n2", *mpo.gate())
 
 # Row 3 wiring
-up("bm", "n3", *mpb.pin(1))
+up("bm", "n3", *mpb.pin(0))
 up("vddf", "n3", *mpb.gate())
+up("vddf", "n3", *mpb2.gate())
+
+# Join the halves on bmh
+rect("Metal1", mpb.strips[1].left, mpb.activ.bottom + 0.05, mpb2.strips[0].right, mpb.top - 0.05)
 
 # Join XMTC's drain to the yn stack on Metal1, under the gate bars
 # XMTC and XMTP take their drains on strip 0, the side nearest the tap node.
@@ -291,6 +306,22 @@ up("q", "p2", *mqp.pin(1))
 up("qa", "p2", *mqp.gate())
 up("qa", "p2", *mapp.pin(1))
 up("q", "p2", *mapp.gate())
+
+# XMBC in a well of its own on np, above the vddf well
+# np can follow VDD below VSS through XMPC's drain junction, as the vdd well does on the
+# second bank, so this well stands far from the NMOS drains rather than in row 2.
+mbc = Mos("pmosHV", 0.3, 1, 1, 3.0, 39.6)
+row_oxide([mbc], 0.62)
+NP_TIE = 40.8
+tap_bar("ntap1", 2.8, NP_TIE, 4.4)
+rect("NWell", mbc.activ.left - 0.62, mbc.activ.bottom - 0.62, mbc.activ.right + 0.62, NP_TIE + 1.24)
+
+# Take source and well tie to np, drain to bm, gate to vss
+np_x, np_y = mbc.pin(0)
+up("np", "b1", np_x, np_y)
+square("Via1", np_x, NP_TIE + 0.5, 0.19)
+up("bm", "b1", *mbc.pin(1))
+up("vss", "b1", *mbc.gate())
 
 # PMOS well on vdd: XMPC, then XMPS next to the divider
 vdd_v1 = tap_bar("ntap1", 0.4, 62.0, 23.0)
@@ -398,8 +429,8 @@ rect("TopMetal1", cnu_x + 0.565, cnu_y + 2.085, cnu_x + 2.205, cnu_y + 7.22)
 # Spines between channels
 for net, channels in [("nout", ["n1", "p1", "p2"]), ("gdn", ["n1", "p2"]),
                       ("qa", ["n1", "n2", "p2"]), ("q", ["n2", "p2"]),
-                      ("np", ["n2", "v1"]), ("bm", ["n1", "n2", "n3"]),
-                      ("vddf", ["n2", "n3"]), ("vss", ["p1", "v1"]), ("tp", ["n2", "v1"])]:
+                      ("np", ["b1", "v1"]), ("bm", ["n1", "n3", "b1"]), ("vddf", ["n3"]),
+                      ("vss", ["p1", "b1", "v1"]), ("tp", ["n2", "v1"])]:
     for channel in channels:
         spine_tap(net, channel)
 stack(SPINE_X["vss"], 0.5, "Metal1", "Metal4")
@@ -412,10 +443,11 @@ draw_tracks()
 label("Metal1", 12.0, 0.5, "vss")
 label("Metal1", 12.0, 26.7, "vddf")
 for channel, net in [("n2", "rst"), ("n2", "por"), ("n2", "q"), ("n1", "qa"),
-                     ("n1", "nout"), ("n1", "gdn"), ("n1", "bm"), ("n2", "np"), ("v1", "pm"),
+                     ("n1", "nout"), ("n1", "gdn"), ("n1", "bm"), ("b1", "np"), ("v1", "pm"),
                      ("n2", "tn"), ("n2", "vddl"), ("n2", "tp")]:
     label("Metal3", min(tracks[(channel, net)]) + 0.05, CHANNELS[channel][net], net)
 label("Metal2", tm_x, 9.0, "tm")
+label("Metal1", mpb.activ.right + 0.7, mpb.activ.center().y, "bmh")
 
 ly.write(out)
 print("wrote %s: %s" % (out, top.dbbox()))

@@ -17,12 +17,14 @@ place, boxes = drawing.place_at, drawing.boxes_at
 Mos, row_oxide = row_helpers(drawing)
 
 # Floor plan: NMOS row on the bottom tie, flipped PMOS row under the well ties,
-# one routing channel between them, XMP_LIM above the vddf tie
+# one routing channel between them, XMP_LIM and XMP_AW stacked above the vddf tie
 N_ROW = 1.9
 P_ROW = 13.4
 WELL_TIE = 15.4
-LIM_ROW = 17.4
+LIM_ROW = 17.3
+AW_ROW = LIM_ROW + 0.6
 TOP_TIE = 19.2
+A_DROP = -2.9
 LEFT = -30.5
 RIGHT = 34.6
 ORDER = ["clr", "clrb", "pok", "por", "vddf", "rst", "db", "d", "ab", "a"]
@@ -71,17 +73,26 @@ row_oxide(pmos, 0.62, 0.62, 0.62)
 place("ntap1", {"w": "19.3u", "l": "1u"}, pya.DTrans(LEFT - 0.3, WELL_TIE))
 rect("NWell", LEFT - 0.7, P_ROW - 0.8, LEFT + 19.5, WELL_TIE + 1.3)
 place("ntap1", {"w": "42.1u", "l": "1u"}, pya.DTrans(-8.8, WELL_TIE))
-rect("NWell", -9.1, P_ROW - 0.8, RIGHT - 0.9, LIM_ROW + 1.0)
+rect("NWell", -9.1, P_ROW - 0.8, RIGHT - 0.9, AW_ROW + 0.95)
 for device in [mp_clrb, mp_k, mp_kh, mp_por, mp_a, mp_db, mp_rst]:
     device.to_rail(0, WELL_TIE + 0.03)
 mp_ab.to_rail(1, WELL_TIE + 0.03)
 
-# XMP_LIM above the vddf tie, drain (left) over the source of XMP_D, gate to the top tie
+# XMP_LIM above the vddf tie, drain (left) over the source of XMP_D, and the flipped XMP_AW
+# over it. Both gates are on vss, so their end caps overlap into one poly, with one contact
+# above XMP_AW up to the top tie.
 lim = Mos("pmosHV", 0.3, 40, -7.68, LIM_ROW)
-row_oxide([lim], 0.62, 0.62, 0.62)
+aw = Mos("pmosHV", 0.3, 40, -7.68, AW_ROW, flip=True)
+row_oxide([lim, aw], 0.62, 0.62, 0.62)
 lim.to_rail(1, WELL_TIE + 0.97)
-lim.gate()
-rect("Metal1", 10.0, LIM_ROW + 0.3 + 0.3, 10.5, TOP_TIE + 0.5)
+head_y = aw.activ.top + 0.35
+rect("GatPoly", 10.0, aw.poly.top - 0.05, 10.5, head_y + 0.15)
+square("Cont", 10.25, head_y, 0.16)
+rect("Metal1", 10.0, head_y - 0.13, 10.5, TOP_TIE + 0.5)
+
+# Join the sources of XMP_AW and XMP_LIM (right strips) on Metal1
+source = lim.strips[1]
+rect("Metal1", source.left, source.top - 0.05, source.right, aw.strips[1].bottom + 0.05)
 
 # Node m: source of XMP_D straight up to the drain of XMP_LIM on Metal2
 m_x, m_low = mp_d.pin(0)
@@ -124,6 +135,15 @@ up("clr", *mn_a.gate("left"))
 up("clrb", *mn_ab.gate("right"))
 up("ab", *mp_a.gate("left"))
 up("a", *mp_ab.gate("right"))
+
+# XMP_AW drain over to a on Metal2 above node m, then down to the a track clear of the pair
+aw_x, aw_y = aw.pin(0)
+square("Via1", aw_x, aw_y, 0.19)
+rect("Metal1", aw_x - 0.11, aw_y - 0.145, aw_x + 0.11, aw_y + 0.145)
+rect("Metal2", aw_x - 0.145, aw_y - 0.12, A_DROP + 0.12, aw_y + 0.12)
+rect("Metal2", A_DROP - 0.12, TRACK_Y["a"] - 0.145, A_DROP + 0.12, aw_y + 0.12)
+square("Via2", A_DROP, TRACK_Y["a"], 0.19)
+tracks["a"].append(A_DROP)
 
 # Glitch filter switch XMP_D XMN_D
 up("a", *mn_d.gate("left"))

@@ -7,13 +7,13 @@ import pya
 
 # Take the shared helpers from beside this script
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import Drawing, snap  # noqa: E402
+from drawing import Drawing  # noqa: E402
 from rows import Tracks, row_helpers  # noqa: E402
 
 drawing = Drawing("tdc_test")
 ly, top = drawing.layout, drawing.top
 rect, square, label = drawing.rect, drawing.square, drawing.label
-place, boxes = drawing.place_at, drawing.boxes_at
+place = drawing.place_at
 Mos, row_oxide = row_helpers(drawing)
 
 stubs = []
@@ -28,104 +28,119 @@ def draw_stubs():
         label("Metal2", x, edge_y + (0.3 if edge == "bottom" else -0.3), net)
 
 
-# Floor plan: VSS tie along the bottom (logic edge), NMOS row on it, one routing
-# channel, flipped PMOS row under the VDDL and vddf well ties along the top (channel edge).
-# The n shifter is centred on X_N, the p shifter on X_P, each mirrored about its centre.
+# Floor plan: one row of devices on the tie row along the bottom (logic edge), the vddf
+# PMOS on the left, the NMOS in the middle and the VDDL PMOS on the right, all facing up
+# into one routing channel. XMP_PW lies flipped across the whole width in a vddf band
+# over the channel, under its own well tie along the top (channel edge).
 N_ROW = 1.9
-P_ROW = 11.6
-WELL_TIE = 14.6
-TOP = WELL_TIE + 1.3
+PW_ROW = 7.4
+BAND_TIE = 8.6
+TOP = BAND_TIE + 1.3
 LEFT = -0.7
-X_N = 12.5
-X_P = X_N + 14.1
-RIGHT = X_P + 8.0
-VDDL_WELL = (LEFT, 4.6)
-VDDF_WELL = (X_N - 5.88, RIGHT)
+X_P = 7.6
+X_N = 18.4
+X_I = 21.8
+X_V = 27.0
+VDDF_WELL = (LEFT, X_P + 5.9)
+VDDL_WELL = (X_V - 0.65, X_V + 4.5)
+VSS_DROP = X_N + 3.0
+VDDF_JOIN = 4.6
 
-# Tracks of the n and p halves share heights, since their spans do not overlap
-ORDER = ["testn", "testp", "ni", "pi", "tn", "na", "nb"]
-TRACK_Y = {net: 6.9 + 0.6 * k for k, net in enumerate(ORDER)}
-TRACK_Y.update(pa=TRACK_Y["na"], pb=TRACK_Y["nb"], tp=TRACK_Y["tn"])
+# Tracks: the pair's nets end before the inverters' begin, so they share heights
+LEVELS = [("pa", "tn"), ("pb", "pi"), ("tp", "testp"), ("testn",)]
+TRACK_Y = {net: 6.9 + 0.6 * k for k, nets in enumerate(LEVELS) for net in nets}
 tracks = Tracks(drawing, TRACK_Y)
 up, draw_tracks = tracks.up, tracks.draw
 
-# Substrate tie along the bottom
-place("ptap1", {"w": "%gu" % round(RIGHT - LEFT, 3), "l": "1u"}, pya.DTrans(LEFT, 0))
+# vddf PMOS: bus driver XMP_TP, then the loads XMP_PA XMP_PB mirrored about X_P
+mp_tp = Mos("pmosHV", 2, 0.4, 0.0, N_ROW)
+mp_pa = Mos("pmosHV", 0.3, 4, X_P - 5.18, N_ROW)
+mp_pb = Mos("pmosHV", 0.3, 4, X_P + 0.5, N_ROW, mirror=True)
 
-# Input inverters on VDDL: XMN_NI XMP_NI, XMN_PI XMP_PI
-mn_ni = Mos("nmosHV", 0.6, 0.45, 0.0, N_ROW)
-mp_ni = Mos("pmosHV", 1, 0.4, 0.0, P_ROW, flip=True)
-mn_pi = Mos("nmosHV", 0.6, 0.45, 2.7, N_ROW)
-mp_pi = Mos("pmosHV", 1, 0.4, 2.7, P_ROW, flip=True)
+# NMOS: bus driver XMN_TP beside the pair XMN_PA XMN_PB mirrored about X_N, then the inverters
+mn_tp = Mos("nmosHV", 2, 0.45, X_N - 4.13, N_ROW)
+mn_pa = Mos("nmosHV", 4, 0.45, X_N - 1.63, N_ROW)
+mn_pb = Mos("nmosHV", 4, 0.45, X_N + 0.5, N_ROW, mirror=True)
+mn_pi = Mos("nmosHV", 0.6, 0.45, X_I, N_ROW)
+mn_tn = Mos("nmosHV", 1, 0.45, X_I + 2.7, N_ROW)
 
-# Shifter pairs mirrored about their centres, with the driver NMOS beside the outer pull-down
-mn_na = Mos("nmosHV", 4, 0.45, X_N - 1.63, N_ROW)
-mn_nb = Mos("nmosHV", 4, 0.45, X_N + 0.5, N_ROW, mirror=True)
-mn_tn = Mos("nmosHV", 2, 0.45, X_N - 4.13, N_ROW)
-mn_pa = Mos("nmosHV", 4, 0.45, X_P - 1.63, N_ROW)
-mn_pb = Mos("nmosHV", 4, 0.45, X_P + 0.5, N_ROW, mirror=True)
-mn_tp = Mos("nmosHV", 2, 0.45, X_P - 4.13, N_ROW)
-nmos = [mn_ni, mn_pi, mn_na, mn_nb, mn_tn, mn_pa, mn_pb, mn_tp]
-row_oxide(nmos, 0.27, 0.52, 0.62)
-for device in nmos:
-    device.to_rail(1 if device in (mn_nb, mn_pb) else 0, 0.97)
+# VDDL PMOS of the inverters: XMP_PI XMP_TN
+mp_pi = Mos("pmosHV", 1, 0.4, X_V, N_ROW)
+mp_tn = Mos("pmosHV", 1, 0.4, X_V + 2.7, N_ROW)
 
-# Long loads mirrored the same way, driver PMOS right of each pair
-mp_na = Mos("pmosHV", 0.3, 4, X_N - 5.18, P_ROW, flip=True)
-mp_nb = Mos("pmosHV", 0.3, 4, X_N + 0.5, P_ROW, flip=True, mirror=True)
-mp_tn = Mos("pmosHV", 2, 0.4, X_N + 6.2, P_ROW, flip=True)
-mp_pa = Mos("pmosHV", 0.3, 4, X_P - 5.18, P_ROW, flip=True)
-mp_pb = Mos("pmosHV", 0.3, 4, X_P + 0.5, P_ROW, flip=True, mirror=True)
-mp_tp = Mos("pmosHV", 2, 0.4, X_P + 6.2, P_ROW, flip=True)
-pmos = [mp_ni, mp_pi, mp_na, mp_nb, mp_tn, mp_pa, mp_pb, mp_tp]
-row_oxide(pmos, 0.62, 0.62, 0.62)
+# Weak pull-up XMP_PW on pa, flipped so that its gate faces the channel
+pw = Mos("pmosHV", 0.3, 40, 0.0, PW_ROW, flip=True)
+row_devices = [mp_tp, mp_pa, mp_pb, mn_tp, mn_pa, mn_pb, mn_pi, mn_tn, mp_pi, mp_tn]
+row_oxide(row_devices + [pw], 0.62, 0.62, 0.62)
 
-# Wells and their ties, 2 um of p-well between the VDDL and vddf wells
-for left, right in [VDDL_WELL, VDDF_WELL]:
-    place("ntap1", {"w": "%gu" % round(right - left - 0.8, 3), "l": "1u"},
-          pya.DTrans(snap(left + 0.4), WELL_TIE))
-    rect("NWell", left, P_ROW - 0.8, right, TOP)
-for device in pmos:
-    device.to_rail(1 if device in (mp_nb, mp_pb) else 0, WELL_TIE + 0.03)
+# Tie row: vddf and VDDL well ties on either side of the substrate tie
+place("ntap1", {"w": "%gu" % round(VDDF_WELL[1] - 0.3, 3), "l": "1u"}, pya.DTrans(-0.2, 0.0))
+place("ptap1", {"w": "%gu" % round(VDDL_WELL[0] - VDDF_WELL[1] - 0.95, 3), "l": "1u"},
+      pya.DTrans(VDDF_WELL[1] + 0.5, 0.0))
+place("ntap1", {"w": "%gu" % round(VDDL_WELL[1] - VDDL_WELL[0] - 0.9, 3), "l": "1u"},
+      pya.DTrans(VDDL_WELL[0] + 0.45, 0.0))
+for device in row_devices:
+    device.to_rail(1 if device in (mp_pb, mn_pb) else 0, 0.97)
 
-# Input inverters, with testn and testp down to the logic edge
-for net, inverted, mn, mp in [("testn", "ni", mn_ni, mp_ni), ("testp", "pi", mn_pi, mp_pi)]:
-    up(inverted, *mn.pin(1))
+# Wells: the vddf well runs up into the band, the VDDL well keeps 3 um below it
+band_right = pw.activ.right + 0.7
+rect("NWell", VDDF_WELL[0], -0.3, VDDF_WELL[1], TOP)
+rect("NWell", VDDF_WELL[0], PW_ROW - 0.7, band_right, TOP)
+rect("NWell", VDDL_WELL[0], -0.3, VDDL_WELL[1], N_ROW + 1.7)
+
+# Band tie over XMP_PW, joined to the vddf tie below on Metal2
+place("ntap1", {"w": "%gu" % round(pw.activ.width() + 0.4, 3), "l": "1u"}, pya.DTrans(-0.2, BAND_TIE))
+pw.to_rail(1, BAND_TIE + 0.03)
+for y in [0.5, BAND_TIE + 0.5]:
+    square("Via1", VDDF_JOIN, y, 0.19)
+rect("Metal2", VDDF_JOIN - 0.12, 0.355, VDDF_JOIN + 0.12, BAND_TIE + 0.645)
+
+# XMP_PW gate down to the substrate tie on Metal2, between the pair and the inverters
+pw.gate("right")
+gate_y = pw.activ.bottom - 0.4
+for y in [0.5, gate_y]:
+    square("Via1", VSS_DROP, y, 0.19)
+rect("Metal2", VSS_DROP - 0.12, 0.355, VSS_DROP + 0.12, gate_y + 0.145)
+
+# Input inverters, with testn and testp down to the logic edge and tn up to the channel edge
+for net, output, mn, mp in [("testn", "tn", mn_tn, mp_tn), ("testp", "pi", mn_pi, mp_pi)]:
+    up(output, *mn.pin(1))
     gate_x, gate_y = mn.gate()
     up(net, gate_x, gate_y)
     stubs.append((net, gate_x, gate_y, "bottom"))
-    up(inverted, *mp.pin(1))
+    drain_x, drain_y = mp.pin(1)
+    up(output, drain_x, drain_y)
     up(net, *mp.gate())
+    if output == "tn":
+        stubs.append((output, drain_x, drain_y, "top"))
 
-# Shifters and bus drivers, with tn and tp up to the channel edge. Everything in a pair is
-# mirrored about its centre but the two tracks where a and b cross, one pitch apart.
-for side in ["n", "p"]:
-    mn_a, mn_b, mn_t = {"n": (mn_na, mn_nb, mn_tn), "p": (mn_pa, mn_pb, mn_tp)}[side]
-    mp_a, mp_b, mp_t = {"n": (mp_na, mp_nb, mp_tn), "p": (mp_pa, mp_pb, mp_tp)}[side]
-    a, b, inverted, bus = side + "a", side + "b", side + "i", "t" + side
-    up(a, *mn_a.pin(1))
-    up(a, *mp_a.pin(1))
-    up(b, *mn_b.pin(0))
-    up(b, *mp_b.pin(0))
-    up("test" + side, *mn_a.gate("left"))
-    up(inverted, *mn_b.gate("right"))
-    up(b, *mp_a.gate("left"))
-    up(a, *mp_b.gate("right"))
+# Shifter pair: everything is mirrored about its centre but the two tracks where pa and pb
+# cross, one pitch apart
+up("pa", *mn_pa.pin(1))
+up("pb", *mn_pb.pin(0))
+up("testp", *mn_pa.gate("left"))
+up("pi", *mn_pb.gate("right"))
+up("pa", *mp_pa.pin(1))
+up("pb", *mp_pb.pin(0))
+up("pb", *mp_pa.gate("left"))
+up("pa", *mp_pb.gate("right"))
+up("pa", *pw.pin(0))
 
-    up(a, *mn_t.gate("left"))
-    up(bus, *mn_t.pin(1))
-    up(a, *mp_t.gate("right"))
-    drain_x, drain_y = mp_t.pin(1)
-    up(bus, drain_x, drain_y)
-    stubs.append((bus, drain_x, drain_y, "top"))
+# Bus driver on vddf, with tp up to the channel edge
+up("pa", *mn_tp.gate("left"))
+up("tp", *mn_tp.pin(1))
+up("pa", *mp_tp.gate("right"))
+drain_x, drain_y = mp_tp.pin(1)
+up("tp", drain_x, drain_y)
+stubs.append(("tp", drain_x, drain_y, "top"))
 draw_tracks()
 draw_stubs()
 
 # Rail and inner net labels
-label("Metal1", (LEFT + RIGHT) / 2, 0.5, "vss")
-label("Metal1", sum(VDDL_WELL) / 2, WELL_TIE + 0.5, "vddl")
-label("Metal1", sum(VDDF_WELL) / 2, WELL_TIE + 0.5, "vddf")
-for net in ["ni", "pi", "na", "nb", "pa", "pb"]:
+label("Metal1", (VDDF_WELL[1] + VDDL_WELL[0]) / 2, 0.5, "vss")
+label("Metal1", sum(VDDL_WELL) / 2, 0.5, "vddl")
+label("Metal1", pw.activ.center().x, BAND_TIE + 0.5, "vddf")
+for net in ["pi", "pa", "pb"]:
     label("Metal3", min(tracks[net]) + 0.05, TRACK_Y[net], net)
 
 # Move the origin to the lower-left corner of the cell

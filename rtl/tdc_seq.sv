@@ -2,22 +2,25 @@
 `timescale 1ns / 1ps
 
 module tdc_seq #(
+    parameter int BANKS = 1,
     parameter int CLEAR_CYCLES = 64,
     parameter int ARM_CYCLES = 32
 ) (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic [3:0] code_raw,
-    input  logic       clear_req,
-    input  logic [3:0] clear_code,
-    output logic       clr,
-    output logic [3:0] code,
-    output logic       event_flag,
-    output logic       busy
+    input  logic               clk,
+    input  logic               rst_n,
+    input  logic [4*BANKS-1:0] code_raw,
+    input  logic               clear_req,
+    input  logic [4*BANKS-1:0] clear_code,
+    output logic               clr,
+    output logic [4*BANKS-1:0] code,
+    output logic               event_flag,
+    output logic               busy
 );
 
     localparam int LONGEST = (CLEAR_CYCLES > ARM_CYCLES) ? CLEAR_CYCLES : ARM_CYCLES;
     localparam int COUNT_BITS = $clog2(LONGEST + 1);
+
+    if (BANKS < 1 || BANKS > 2) $error("tdc_seq: BANKS must be 1 or 2");
 
     typedef enum logic [1:0] {
         IDLE,
@@ -25,9 +28,9 @@ module tdc_seq #(
         ARM
     } state_t;
 
-    logic [3:0] sync_first;
-    logic [3:0] sync_second;
-    logic [3:0] filled;
+    logic [4*BANKS-1:0] sync_first;
+    logic [4*BANKS-1:0] sync_second;
+    logic [4*BANKS-1:0] filled;
     state_t state;
     logic [COUNT_BITS-1:0] count;
 
@@ -42,11 +45,14 @@ module tdc_seq #(
         end
     end
 
-    // Fill below the highest channel set
-    assign filled[3] = sync_second[3];
-    assign filled[2] = |sync_second[3:2];
-    assign filled[1] = |sync_second[3:1];
-    assign filled[0] = |sync_second[3:0];
+    // Fill each bank below its highest channel set
+    for (genvar bank = 0; bank < BANKS; bank++) begin : bank_fill
+        localparam int LOW = 4 * bank;
+        assign filled[LOW+3] = sync_second[LOW+3];
+        assign filled[LOW+2] = |sync_second[LOW+3:LOW+2];
+        assign filled[LOW+1] = |sync_second[LOW+3:LOW+1];
+        assign filled[LOW] = |sync_second[LOW+3:LOW];
+    end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) code <= '0;
@@ -87,6 +93,6 @@ module tdc_seq #(
     end
 
     assign busy = (state != IDLE);
-    assign event_flag = (code != 4'b0000) && !busy;
+    assign event_flag = (code != '0) && !busy;
 
 endmodule

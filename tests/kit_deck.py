@@ -18,6 +18,7 @@ def typical(params):
     return [
         f".lib {MODELS}/cornerMOSlv.lib mos_tt",
         f".lib {MODELS}/cornerMOShv.lib mos_tt",
+        f".lib {MODELS}/cornerDIO.lib dio_tt",
         f".lib {MODELS}/cornerRES.lib res_typ",
         f".lib {MODELS}/cornerCAP.lib cap_typ",
         ".option seed=1 method=gear reltol=1e-4",

@@ -39,6 +39,7 @@ def run_deck(deck, tmp_path, trips, clamp=100.0):
     header = [
         f".lib {MODELS}/cornerMOSlv.lib mos_tt",
         f".lib {MODELS}/cornerMOShv.lib mos_tt",
+        f".lib {MODELS}/cornerDIO.lib dio_tt",
         ".option seed=1 method=gear reltol=1e-4",
         ".temp 27",
         f".param vdd={VDD} vddl=1.2 clamp={clamp}",

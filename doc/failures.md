@@ -379,6 +379,48 @@ type removed: 122 s without XMTC, 130 s without XMTP). Fix: benches/board.inc
 sets a nodeset of 0 V on tm of every channel and on the tn and tp buses. The
 same trip run then took 138 s, with the same trip points.
 
+## Second bank
+
+**Clamping the pull-down gate above vddf overstressed the bleeder.** The first
+fix for the PMOS path on a 1.8 V supply took XMPC's drain straight to bm and
+clamped bm with a PMOS from bm to vddf (gate and n-well on vddf). In
+`signoff sim signoff/esd_tdc.toml burst_vdd_pos --corner ff_hot --schematic`,
+the bleeder of channel 1 then saw 5.69 V from drain to source. Cause: the
+sensing device delivers about a milliampere at the burst's peak, which a small
+clamp can't hold, and a clamp large enough to hold it would dump that current
+into vddf, which has only its 1 pF reservoir. Fix: no clamp. A PMOS pass device
+(gate on VSS, in its own n-well on np) hands np to bm at its full level, and
+the bleeder is split into two halves in series, so bm may follow np to the
+burst's peak. The same run then gave at most 5.00 V, on the upper half of the
+bleeder.
+
+**The direct drive set every latch when VDDL came up last.** The same first
+fix gave code 15 in `signoff sim signoff/esd_tdc_io.toml supply_order --corner
+tt --schematic`, while the committed circuit gave 0 on a clean worktree. A
+scratch copy of the run with extra probes showed bm of channel 1 at 0.41 V when
+vddf was 0.61 V, 5 us into the ramp, and the latch set 1 us later. Cause: XMPC's
+drain junction, in the n-well on VDD, couples the ramp into bm while the
+bleeder, gated by vddf, is still off, and with VDDL at 0 por does not hold q.
+The NMOS follower had blocked np from bm until vddf was a threshold up. A
+scratch copy without the clamp set the latch too. Fix: the PMOS pass device
+blocks np until np is a threshold above VSS. Scratch copies kept bm at most at
+0.195 V with l = 0.45 um and at 0.087 V with l = 1 um, and every latch clear;
+the pass device is 1 um long. The supply-order bench then gave code 0 at tt
+with 10 mismatch samples (schematic).
+
+**Model bench's clear deck stopped on a 1.8 V supply.** With the weak pull-up
+on node a of the shifter, the clear deck of the model bench stopped on
+'timestep too small' at node a on the first clr edge at tt on 1.8 V. Fix: the
+deck tightens chgtol to 1 fC, as the arming and self-test benches do, and then
+ran.
+
+**The PMOS path moved away from the NMOS path.** With the pass device, the
+model bench at tt (schematic) found V_on of the PMOS path at 1.002 V on 3.3 V
+and 0.924 V on 1.8 V, against 0.866 and 0.827 V for the NMOS path, so with the
+committed shares the PMOS path of channel 1 tripped 10.5% above the NMOS path
+on the first bank and 6.7% on the second. Fix: the PMOS shares are recentred
+(section Layout of channels 2 to 4 and recentring).
+
 ## Planted faults
 
 **C_NU returned to VSS was not caught.** The first circuit fault tried, C_NU of
