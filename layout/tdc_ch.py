@@ -15,14 +15,14 @@ from drawing import Drawing, snap  # noqa: E402
 # unequal plates. The nearly equal plates of channels 2 to 4 fill the divider area, so their
 # resistors sit beside the transistors.
 DIVIDERS = {
-    1: {"XCNT": 34.68, "XCNB": 11.43, "XCPT": 8.97, "XCPB": 35.21,
-        "cap_x": 28.5, "cnt_x": 16.6, "cpt_x": 38.0, "top": 72.4, "lags": "divider"},
-    2: {"XCNT": 31.84, "XCNB": 17.89, "XCPT": 16.40, "XCPB": 32.43,
-        "cap_x": 27.1, "cnt_x": 20.49, "cpt_x": 35.03, "top": 71.18, "lags": "beside"},
-    3: {"XCNT": 28.98, "XCNB": 22.21, "XCPT": 21.28, "XCPB": 29.45,
-        "cap_x": 27.1, "cnt_x": 24.81, "cpt_x": 32.05, "top": 71.18, "lags": "beside"},
-    4: {"XCNT": 26.46, "XCNB": 25.16, "XCPT": 24.58, "XCPB": 26.76,
-        "cap_x": 27.1, "cnt_x": 27.76, "cpt_x": 29.36, "top": 71.18, "lags": "beside"},
+    1: {"XCNT": 34.68, "XCNB": 11.43, "XCPT": 7.17, "XCPB": 35.62,
+        "cap_x": 28.5, "cnt_x": 16.6, "cpt_x": 38.41, "top": 72.4, "lags": "divider"},
+    2: {"XCNT": 31.84, "XCNB": 17.89, "XCPT": 15.91, "XCPB": 32.67,
+        "cap_x": 27.1, "cnt_x": 20.49, "cpt_x": 35.27, "top": 71.18, "lags": "beside"},
+    3: {"XCNT": 28.98, "XCNB": 22.21, "XCPT": 20.91, "XCPB": 29.71,
+        "cap_x": 27.1, "cnt_x": 24.81, "cpt_x": 32.31, "top": 71.18, "lags": "beside"},
+    4: {"XCNT": 26.46, "XCNB": 25.16, "XCPT": 24.20, "XCPB": 27.11,
+        "cap_x": 27.1, "cnt_x": 27.76, "cpt_x": 29.71, "top": 71.18, "lags": "beside"},
 }
 number = int(globals().get("channel", "1"))
 divider = DIVIDERS[number]
