@@ -135,14 +135,22 @@ signoff: rtl layout
 crossings: rtl layout
 	JOBS=$(JOBS) BUILD=$(BUILD) sh scripts/crossings.sh
 
-# Trip points under 100 mismatch samples at typical, outside CI
+# Trip points under 100 mismatch samples at typical on each bank, outside CI
+# The search runs to 0.1% of nominal (benches/trip_fine.sp), finer than the mismatch it records.
+MISMATCH_SAMPLES ?= 100
+
 mismatch: layout
 	mkdir -p $(BUILD)
-	@echo "mismatch: 100 samples of the trip bench at tt on $(JOBS) cores, log in $(BUILD)/mismatch.log"
-	/usr/bin/time -v -o $(BUILD)/mismatch.time signoff sim $(CONFIG) trip --corner tt --samples 100 -j $(JOBS) --out $(BUILD)/mismatch > $(BUILD)/mismatch.log 2>&1 || { cat $(BUILD)/mismatch.log; exit 1; }
-	tail -n 12 $(BUILD)/mismatch.log
-	python3 scripts/trip_stats.py $(BUILD)/mismatch/spec/trip > $(BUILD)/mismatch_stats.md
-	cat $(BUILD)/mismatch_stats.md
+	@for bank in esd_tdc esd_tdc_io; do \
+		config=corners/mismatch$${bank#esd_tdc}.toml; \
+		out=$(BUILD)/mismatch$${bank#esd_tdc}; \
+		echo "mismatch: $(MISMATCH_SAMPLES) samples of trip_fine at tt of $$config on $(JOBS) cores, log in $$out.log"; \
+		/usr/bin/time -v -o $$out.time signoff sim $$config trip_fine --corner tt --samples $(MISMATCH_SAMPLES) \
+			-j $(JOBS) --out $$out > $$out.log 2>&1 || { cat $$out.log; exit 1; }; \
+		tail -n 12 $$out.log; \
+		python3 scripts/trip_stats.py $$out/spec/trip_fine > $$out.md || exit 1; \
+		cat $$out.md; \
+	done
 
 # Runs and plots of the datasheet, outside CI (the model's curves take the tt parameters of make transfer)
 plots: rtl layout layout-png transfer

@@ -20,7 +20,7 @@ Rvss burst_vss 0 5
 Xrail vdd 0 vddf tdc_rail
 Xlshift vddf vddl 0 clr rst por tdc_lshift
 Xobuf vddl 0 q code tdc_obuf
-Xtest vddf vddl 0 test test tn tp tdc_test
+Xtest vddl 0 test test tn tp tdc_test
 
 * One channel's share of the macro's top-level wires, from `make wire-loads` (flat extraction
 * of the drawn macro less the leaves' own, capacitance only): a quarter of each bus, and the

@@ -19,8 +19,10 @@ Xload2 load2 CODE2 VDDL 0 sg13g2_inv_1
 Xload3 load3 CODE3 VDDL 0 sg13g2_inv_1
 Xload4 load4 CODE4 VDDL 0 sg13g2_inv_1
 
-* Use the power-up bench's shunt and vntol, against timestep failures at regenerative flips
-.option rshunt=1e12 vntol=1e-5
+* Use the power-up bench's shunt and vntol, against timestep failures at regenerative flips,
+* and the arming bench's chgtol of 1 fC, without which one mismatch sample at tt stopped on
+* 'timestep too small' early in the ramp
+.option rshunt=1e12 vntol=1e-5 chgtol=1e-15
 
 .save v(VDD) v(VDDL) v(xdut.vddf) v(xdut.tp) v(xdut.rst)
 .save v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(xdut.q1) v(xdut.q2) v(xdut.q3) v(xdut.q4)

@@ -1,7 +1,8 @@
-* Trip bisection of four copies, burst shape from burst_frequency and burst_damping
+* Trip bisection of four copies, burst shape from burst_frequency and burst_damping, bracket
+* from trip_low to trip_high times nominal at the pins in trip_steps halvings
 .control
 compose trip values 1.0 1.2 1.45 1.75
-let steps = 7
+let steps = trip_steps
 let max_step = 150p * 250meg / burst_frequency
 let reached = 0
 let failed = 0
@@ -26,12 +27,12 @@ let bad = 0
 
 foreach polarity 1 -1
 
-  * Bracket 0.5 to 1.6 times nominal at the pins
+  * Bracket trip_low to trip_high times nominal at the pins
   * The largest rise comes a quarter period after the start, or three quarters when the burst dips first.
   let quarters = 1 + 2 * ($polarity lt 0)
   let gain = exp(quarters * burst_damping / (4 * burst_frequency))
-  let low = 0.5 * trip * gain
-  let high = 1.6 * trip * gain
+  let low = trip_low * trip * gain
+  let high = trip_high * trip * gain
   let low_seen = 0 * trip
   let high_seen = 0 * trip
   let low_pin = 0 * trip

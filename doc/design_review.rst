@@ -410,3 +410,111 @@ Review of the self-test
      - The datasheet asks the firmware to read and clear any event before a
        test. The sequencer has no test command in this version.
      - The datasheet's self-test sequence; no bench.
+
+Review of the second bank
+-------------------------
+
+The second bank, on a 1.65 to 1.95 V I/O supply, was reviewed by reading the
+plan against the built project, and B1, B2 and B4 were reproduced on the flat
+extraction of the macro before the change. Each case below was then run again
+on the changed design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 32 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - B1
+     - The self-test's NMOS lift was an NMOS from VDDL with its gate on tn at
+       vddf level, a source follower that passes VDDL only while vddf stands
+       a threshold above VDDL. On 1.8 V it lifted yn to 0.64 V at tt and
+       64 mV at ss_cold, below the drive that the NMOS paths need.
+     - high
+     - The lift switch XMTN is a PMOS on VDDL, in an n-well of its own on
+       VDDL, whose gate tn is driven by an inverter on VDDL from TESTN. Its
+       drive is VDDL on either supply, and the TESTN shifter to vddf is gone.
+       The TESTP switch XMTP takes its gate from VDDL too (B4), 4 um wide.
+       In a burst that lifts yn more than a junction above VDDL, XMTC and the
+       drain junction of XMTN clamp yn into VDDL. That happens only past
+       twice the sensing drive, after the channel has set.
+     - ``selftest_nmos_paths`` and ``selftest_nmos_cleared`` of
+       signoff/esd_tdc_io.toml and signoff/esd_tdc.toml at every corner.
+   * - B2
+     - The NMOS cascode XMBC, gate on vddf, handed np to the pull-down gate bm
+       as a source follower, so bm stayed a threshold below vddf: 0.79 V at
+       tt on 1.8 V and 0.66 V at ss_cold on 1.65 V, and no latch flipped
+       through the PMOS path.
+     - high
+     - XMBC is a PMOS pass device with its gate on VSS, in an n-well of its
+       own on np, so bm follows np to its full level. The first fix, a clamp
+       of bm a junction above vddf, overstressed the bleeder and set every
+       latch when VDDL came up last (doc/failures.md, section Second bank).
+       With the pass device bm may reach the burst's peak, so the bleeder is
+       split into two halves in series, and a third weak bleeder holds np at
+       VSS at rest, without which the operating point of every mismatch
+       sample needed four times the CPU time. The PMOS shares were recentred so the
+       PMOS path trips 6.6% above the NMOS path on 3.3 V and 3.5% on 1.8 V,
+       one set of plates for both banks.
+     - ``selftest_pmos_paths`` and ``model_agreement`` of both
+       configurations, whose model bench bisects V_on of the PMOS path, and
+       the ``vds_peak_*`` rows of signoff/esd_tdc.toml.
+   * - B3
+     - A negative-first burst of 2.275 V takes VDDIO about 0.86 V below VSS
+       at ss_cold on 1.65 V. Every n-well on VDDIO is then forward biased into
+       the substrate, which neither the kit's MOS models nor a capacitance-only
+       extraction show.
+     - medium
+     - The burst and trip boards (benches/board.inc) add the n-well to
+       substrate diodes of the macro's VDD pin, with the area of the four
+       vdd wells of the layout (23.6 by 7.2 um each), modelled by the kit's
+       deep n-well to substrate diode, the nearest to a lightly doped well on
+       the substrate. The burst benches print the lowest pin voltage and the
+       current through these diodes while the pin is below VSS. The
+       datasheet asks for a reverse clamp that holds VDDIO above VSS minus
+       0.7 V. In the layout nout, qa and q lie 49 to 56 um from the vdd well,
+       with the substrate ties of the NMOS ring between, and LU.b holds.
+     - ``vdd_min_v`` and ``well_below_vss_ma`` of the burst benches of
+       signoff/esd_tdc_io.toml at every corner, and ``make rules``.
+   * - B4
+     - With VDDIO up and VDDL at 0, every pull-down of the clear and test
+       shifters was off, so each cross-coupled pair sat near mid-rail and
+       resolved on mismatch, and a tp that resolved high would set every
+       PMOS path.
+     - medium
+     - The test driver has no shifter at all: tn and tp are driven on VDDL
+       (B1), so both are low while VDDL is down. A weak pull-up on the TESTP
+       pair alone was tried first and did not hold tp low at ff_hot, where the
+       pair sat at half of vddf early in the ramp (doc/failures.md). The clear
+       shifter keeps its pair, whose rst can only clear, with a weak PMOS
+       pull-up with its gate on VSS on node a, about 1 uA and far weaker than
+       the pull-down that fights it in a clear, so it rests idle with no VDDL.
+     - ``supply_order`` and ``supply_order_mismatch`` (10 samples) of both
+       configurations: the bank's supply settled with VDDL at 0, then VDDL
+       ramped, code 0000 at every corner.
+   * - B5
+     - A second configuration adds about 60 minutes of CPU, which takes CI
+       past 30 minutes.
+     - medium
+     - The two-bank bench runs the sequencer through d_cosim, the self-test
+       fault aims at the short burst bench of channel 1's configuration, and
+       .ci/run starts the two banks' configurations first.
+     - The CPU and wall time that .ci/run prints, on a clean clone with both
+       configurations.
+   * - B6
+     - The model's 3% goal on burst shape is finer than the trip search of
+       the benches resolves.
+     - low
+     - Belongs to the burst-following model, which is not built in this
+       version.
+     - Not covered yet: the model bench's shape row comes with that model.
+   * - B7
+     - The mismatch record resolved only the bisection step, so its sigma
+       measured the step.
+     - low
+     - ``make mismatch`` runs its own trip deck with a narrow bracket, to
+       0.1% of nominal.
+     - doc/corners.md's mismatch record.

@@ -8,7 +8,7 @@ Xrail VDD VSS vddf tdc_rail
 Xlshift vddf VDDL VSS CLR rst por tdc_lshift
 
 * self-test driver
-Xtest vddf VDDL VSS TESTN TESTP tn tp tdc_test
+Xtest VDDL VSS TESTN TESTP tn tp tdc_test
 
 * channels
 Xch1 VDD vddf VSS rst por q1 VDDL tn tp tdc_ch1

@@ -13,9 +13,11 @@ XMPC np vss pm vdd sg13_hv_pmos w=16u l=0.5u   ; cascode, keeps XMPS under 5.3 V
 * vddf. It blocks np below its threshold, which holds bm low while the bleeder is still
 * off early in a ramp with VDDL down. bm then follows np to the burst's peak, so the
 * bleeder is split in two to keep each half under 5.3 V.
-XMBC bm vss np np sg13_hv_pmos w=0.3u l=1u       ; pass device in its own well on np, long for little leakage early in a ramp
+XMBC bm vss np np sg13_hv_pmos w=1u l=1u         ; pass device in its own well on np, long for little leakage early in a ramp, 1 um wide so bm keeps up with np at the sensing drive
 XMPB bm vddf bmh vss sg13_hv_nmos w=0.3u l=10u   ; weak bleeder, upper half
 XMPB2 bmh vddf vss vss sg13_hv_nmos w=0.3u l=10u  ; weak bleeder, lower half, bmh at most a threshold below vddf
+XMPN np vddf bmh vss sg13_hv_nmos w=0.3u l=10u   ; weak bleeder of np into the middle node, so np rests at VSS and the operating point converges
+XCNP np vss cap_cmim w=2.5u l=2.5u            ; 10 fF, divides the ramp that XMPC's drain junction couples into np, so the pass device stays off while vddf is too low for the bleeders
 XMDP qa bm vss vss sg13_hv_nmos w=2u l=0.45u     ; pull-down onto qa, outruns XMAP within one half-cycle
 
 * NMOS sensing path on vddf
@@ -46,6 +48,6 @@ XMPO q por vss vss sg13_hv_nmos w=0.5u l=0.45u   ; holds q low while vddf is dow
 * in a burst, and the VDDL switch is off while tn is high, so neither conducts while idle.
 XMTN tm tn vddl vddl sg13_hv_pmos w=4u l=0.4u      ; gate swing of a full VDDL, tm reaches VDDL within the 200 ns pulse
 XMTC yn vss tm tm sg13_hv_pmos w=4u l=0.4u         ; lifts yn past 0.9 V within 200 ns at ss_cold (1.08 V on VDDL)
-XMTP xp tp vss vss sg13_hv_nmos w=1u l=0.45u       ; gate at vddf, sets every PMOS path within 11 ns (selftest), few fF on the tap
+XMTP xp tp vss vss sg13_hv_nmos w=4u l=0.45u       ; gate at VDDL level, 4 um to pull the 2 pF tap down within the test pulse at ss_cold (1.08 V), a few fF on the tap
 
 .ends tdc_ch4

@@ -254,7 +254,7 @@ label("Metal4", vddl_x, 0.3, "VDDL")
 # Self-test driver above the shifter. Its offset puts every wire that it sends down through
 # the shifter clear of the shifter's own drops, and its substrate tie under the VSS strip.
 TEST_Y = ROW_Y + 21.5
-TEST_DX = 18.8
+TEST_DX = 37.47
 test_x = column_x + TEST_DX
 testn_x, testp_x = (port_x(test, net) for net in ["testn", "testp"])
 put(test, test_x, TEST_Y)
@@ -278,10 +278,7 @@ for net in ["tn", "tp"]:
     square("Metal3", x, TRACK[net], 0.4)
     hline("Metal3", channel_x[0] + ENTRY[net][0] - 0.2, x + 0.2, TRACK[net], TRACK_W)
 
-# Driver's supplies: vddf from the rail's line, VDDL straight up from the VDDL rail
-tie_y = port_y(test, "vddf")
-metal_at(test, "Metal1", vddf_x - test_x, tie_y)
-stack(vddf_x, TEST_Y + tie_y, "Metal1", "Metal4")
+# Bring the driver's VDDL straight up from the VDDL rail to its well tie
 test_vddl = port_label(test, "vddl")
 metal_at(test, "Metal1", test_vddl.x, test_vddl.y)
 test_vddl_x = test_x + test_vddl.x

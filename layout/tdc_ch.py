@@ -266,7 +266,7 @@ up("vddf", "n3", *mpb2.gate())
 rect("Metal1", mpb.strips[1].left, mpb.activ.bottom + 0.05, mpb2.strips[0].right, mpb.top - 0.05)
 
 # Join XMTC's drain to the yn stack on Metal1, under the gate bars
-# XMTC and XMTP take their drains on strip 0, the side nearest the tap node.
+# XMTC takes its drain on strip 0, the side nearest the tap node.
 drain = mtc.strips[0]
 rect("Metal1", yn_x - 0.2, 5.2, yn_x + 0.2, yn_y + 0.2)
 rect("Metal1", yn_x - 0.2, 5.2, drain.right, 5.6)
@@ -310,9 +310,9 @@ up("q", "p2", *mapp.gate())
 # XMBC in a well of its own on np, above the vddf well
 # np can follow VDD below VSS through XMPC's drain junction, as the vdd well does on the
 # second bank, so this well stands far from the NMOS drains rather than in row 2.
-mbc = Mos("pmosHV", 0.3, 1, 1, 3.0, 39.6)
+mbc = Mos("pmosHV", 1, 1, 1, 3.0, 39.6)
 row_oxide([mbc], 0.62)
-NP_TIE = 40.8
+NP_TIE = 41.5
 tap_bar("ntap1", 2.8, NP_TIE, 4.4)
 rect("NWell", mbc.activ.left - 0.62, mbc.activ.bottom - 0.62, mbc.activ.right + 0.62, NP_TIE + 1.24)
 
@@ -322,6 +322,23 @@ up("np", "b1", np_x, np_y)
 square("Via1", np_x, NP_TIE + 0.5, 0.19)
 up("bm", "b1", *mbc.pin(1))
 up("vss", "b1", *mbc.gate())
+
+# XMPN below XMBC, with a substrate tie of its own
+# Its drain is on np, which can fall below VSS, so like XMBC's well it stays out of the VSS
+# ring, away from the NMOS drains. Its drain strip lies under XMBC's source and its source
+# strip above the join of the bleeder halves on bmh.
+mpn = Mos("nmosHV", 0.3, 10, 1, 3.0, 37.0)
+row_oxide([mpn], 0.27)
+tap_column("ptap1", SPINE_X["vss"] - 1.0, 36.4, 37.9)
+
+# Take drain to np, source down to bmh, gate down to the vddf tie, tie to the vss spine
+# The gate drop stands right of the vddf well's upper row and its tracks.
+drain_x, drain_y = mpn.pin(0)
+jump(drain_x, drain_y, np_y)
+jump(*mpn.pin(1), mpb.activ.center().y)
+jump(11.0, 31.5, mpn.gate()[1])
+stack(SPINE_X["vss"], drain_y, "Metal1", "Metal4")
+spine_end("vss", drain_y)
 
 # PMOS well on vdd: XMPC, then XMPS next to the divider
 vdd_v1 = tap_bar("ntap1", 0.4, 62.0, 23.0)
@@ -340,14 +357,24 @@ xp_x, xp_y = mps.gate()
 stack(xp_x, xp_y, "Metal1", "TopMetal1")
 rect("TopMetal1", xp_x - 0.82, xp_y - 0.82, CAP_X + 1.6, xp_y + 0.82)
 
-# Place XMTP right of the vdd well and stack its drain straight up into the xp bar
-mtp = Mos("nmosHV", 1, 0.45, 1, 24.3, 67.0)
+# Place XMTP right of the vdd well, two fingers on a shared middle drain
+mtp = Mos("nmosHV", 4, 0.45, 2, 24.3, 67.0)
 row_oxide([mtp], 0.27)
-stack(*mtp.pin(0), "Metal1", "TopMetal1")
 up("tp", "v1", *mtp.gate())
 
-# Tie XMTP's source to a substrate tie of its own, on the vss plate strip
-mtp.to_rail(1, tap_bar("ptap1", 24.0, 65.0, CAP_X - 0.2))
+# Stack the drain up into the xp bar over the left strip
+# Straight above the middle strip, the stack's Metal5 would stand 0.01 um from the vss plate
+# strip of channels 2 to 4, so the drain steps left on Metal4 first.
+drain_x, drain_y = mtp.pin(1)
+bar_x = mtp.strips[0].center().x
+stack(drain_x, drain_y, "Metal1", "Metal4")
+rect("Metal4", bar_x - 0.2, drain_y - 0.2, drain_x + 0.2, drain_y + 0.2)
+stack(bar_x, drain_y, "Metal4", "TopMetal1")
+
+# Tie XMTP's sources to a substrate tie of its own, on the vss plate strip
+mtp_tie = tap_bar("ptap1", 24.0, 65.0, CAP_X - 0.2)
+for index in [0, 2]:
+    mtp.to_rail(index, mtp_tie)
 stack(CAP_X - 0.75, 65.5, "Metal1", "Metal5")
 
 # Divider capacitors: yn row below, xp row top-aligned above, top plates on TopMetal1
@@ -425,6 +452,14 @@ spine_end("vddf", cnu_y - 0.3)
 stack(SPINE_X["nout"], cnu_y + 6.4, "Metal4", "TopMetal1")
 spine_end("nout", cnu_y + 6.4)
 rect("TopMetal1", cnu_x + 0.565, cnu_y + 2.085, cnu_x + 2.205, cnu_y + 7.22)
+
+# XCNP np vss above XCNU, top plate on the np spine, bottom plate out to the vss spine
+cnp_x, cnp_y = SPINE_X["np"] - 1.25, 55.0
+place("cmim", {"w": "2.5u", "l": "2.5u"}, cnp_x, cnp_y)
+rect("Metal5", SPINE_X["vss"] - 0.2, cnp_y - 0.6, cnp_x, cnp_y - 0.2)
+square("Via4", SPINE_X["vss"], cnp_y - 0.4, 0.19)
+stack(SPINE_X["np"], cnp_y + 5.25, "Metal4", "TopMetal1")
+rect("TopMetal1", SPINE_X["np"] - 0.82, cnp_y + 1.25, SPINE_X["np"] + 0.82, cnp_y + 6.07)
 
 # Spines between channels
 for net, channels in [("nout", ["n1", "p1", "p2"]), ("gdn", ["n1", "p2"]),

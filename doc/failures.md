@@ -421,6 +421,44 @@ committed shares the PMOS path of channel 1 tripped 10.5% above the NMOS path
 on the first bank and 6.7% on the second. Fix: the PMOS shares are recentred
 (section Layout of channels 2 to 4 and recentring).
 
+**np floated, and each mismatch sample took four times as long.** With the
+PMOS pass device, every mismatch sample of the trip bench in `signoff run
+signoff/esd_tdc_io.toml` took about 13 minutes against 3 minutes for the
+corners, and each of its operating points failed gmin and source stepping.
+Cause: np rests between XMPC and the pass device, both below threshold, with
+nothing else to define it. Scratch copies of one sample's operating point took
+58 s against 8 s for the committed circuit (schematic, 1.8 V), and 8 s with
+the NMOS follower put back. Fix: a third weak bleeder from np into the middle
+node of the split bleeder, so np rests at VSS; the same scratch operating
+point then took 7 s.
+
+**The TESTP shifter set every PMOS path while VDDL was down.** With the weak
+pull-up on pa, `signoff sim signoff/esd_tdc_io.toml supply_order --schematic`
+still gave code 15 at ff_hot (1.95 V, 85 C) while tt and ss_cold gave 0. A
+scratch copy with probes showed pa and pb near half of vddf while vddf passed
+0.5 to 0.75 V, where the pull-up was below threshold, and tp at 0.57 to
+0.65 V, which pulled xp of channel 1 down to 0.065 V and fired its PMOS path.
+Fix: tp is driven on VDDL by two inverters from TESTP, with no shifter, as tn
+is, so it is low whenever VDDL is down. The switch XMTP then sees only VDDL on
+its gate and is 4 um wide, against 1 um on vddf. The same scratch copy then
+left every latch clear.
+
+**The pass device let the ramp through at ff_hot on 3.6 V.** With tp on VDDL,
+`signoff sim signoff/esd_tdc.toml supply_order --schematic` still gave code 3
+at ff_hot. A scratch copy with probes showed np of channel 1 at 0.43 V and bm
+at 0.42 V when VDD was 0.55 V and vddf 0.51 V, 3 us into the ramp, and the
+latch set there. Cause: XMPC's drain junction in the n-well on VDD couples the
+ramp into np, about 80% of it, and the 3.6 V ramp is twice as steep as the
+1.8 V one, while at 85 C the pass device's threshold is lower and the bleeders,
+gated by vddf, are still below threshold. Fix: a MIM from np to VSS (C_NP)
+divides that coupling. The same scratch copy kept np at most at 0.27 V and bm
+at 0.13 V with 20 fF, and every latch clear; with 40 fF, 0.17 and 0.11 V. But
+20 fF raised V_on of the PMOS path from 0.924 to 1.022 V on 1.8 V (model bench,
+tt, schematic), past what a share below 1 can bring back to about 5% above the
+NMOS path in channel 1. The pass device was widened from 0.3 to 1 um so bm keeps
+up with np, and C_NP is 10 fF: V_on 0.967 V, and in the scratch copy np at most
+0.37 V, bm 0.25 V, every latch clear at ff_hot on 3.6 V.
+
 ## Planted faults
 
 **C_NU returned to VSS was not caught.** The first circuit fault tried, C_NU of
