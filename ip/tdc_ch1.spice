@@ -4,8 +4,8 @@
 
 * PMOS sensing path on VDD
 XRP xp vdd vss rhigh w=0.5u l=16.51u b=8      ; 500 kOhm lag, tau near 1 us with the 2 pF divider, l and b of the bent PCell
-XCPT xp vdd cap_cmim w=7.17u l=7.17u          ; 78 fF, s_p = 0.961 from the plate ratio, set so the PMOS path trips 6.6% above the NMOS path on 3.3 V and 3.5% on 1.8 V (model bench on the flat macro, tt)
-XCPB xp vss cap_cmim w=35.62u l=35.62u         ; 1.91 pF
+XCPT xp vdd cap_cmim w=3.00u l=3.00u          ; 14 fF, s_p = 0.993 from the plate ratio, set so the PMOS path trips 7 to 9% above the NMOS path on 3.3 V and 3 to 5% on 1.8 V (model bench on the flat macro, tt)
+XCPB xp vss cap_cmim w=35.65u l=35.65u         ; 1.91 pF
 XMPS pm xp vdd vdd sg13_hv_pmos w=16u l=0.5u   ; sensing device, 8 um2 for matching
 XMPC np vss pm vdd sg13_hv_pmos w=16u l=0.5u   ; cascode, keeps XMPS under 5.3 V in a 2.275 V burst
 * The pass device hands np to the pull-down gate bm at its full level, so XMDP turns on

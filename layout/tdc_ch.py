@@ -15,14 +15,14 @@ from drawing import Drawing, snap  # noqa: E402
 # unequal plates. The nearly equal plates of channels 2 to 4 fill the divider area, so their
 # resistors sit beside the transistors.
 DIVIDERS = {
-    1: {"XCNT": 34.68, "XCNB": 11.43, "XCPT": 7.17, "XCPB": 35.62,
-        "cap_x": 28.5, "cnt_x": 16.6, "cpt_x": 38.41, "top": 72.4, "lags": "divider"},
-    2: {"XCNT": 31.84, "XCNB": 17.89, "XCPT": 15.91, "XCPB": 32.67,
-        "cap_x": 27.1, "cnt_x": 20.49, "cpt_x": 35.27, "top": 71.18, "lags": "beside"},
-    3: {"XCNT": 28.98, "XCNB": 22.21, "XCPT": 20.91, "XCPB": 29.71,
-        "cap_x": 27.1, "cnt_x": 24.81, "cpt_x": 32.31, "top": 71.18, "lags": "beside"},
-    4: {"XCNT": 26.46, "XCNB": 25.16, "XCPT": 24.20, "XCPB": 27.11,
-        "cap_x": 27.1, "cnt_x": 27.76, "cpt_x": 29.71, "top": 71.18, "lags": "beside"},
+    1: {"XCNT": 34.68, "XCNB": 11.43, "XCPT": 3.00, "XCPB": 35.65,
+        "cap_x": 28.5, "cnt_x": 16.6, "cpt_x": 38.44, "top": 72.4, "lags": "divider"},
+    2: {"XCNT": 31.84, "XCNB": 17.89, "XCPT": 13.97, "XCPB": 33.55,
+        "cap_x": 27.1, "cnt_x": 20.49, "cpt_x": 36.15, "top": 71.18, "lags": "beside"},
+    3: {"XCNT": 28.98, "XCNB": 22.21, "XCPT": 19.72, "XCPB": 30.52,
+        "cap_x": 27.1, "cnt_x": 24.81, "cpt_x": 33.12, "top": 71.18, "lags": "beside"},
+    4: {"XCNT": 26.46, "XCNB": 25.16, "XCPT": 23.35, "XCPB": 27.85,
+        "cap_x": 27.1, "cnt_x": 27.76, "cpt_x": 30.45, "top": 71.18, "lags": "beside"},
 }
 number = int(globals().get("channel", "1"))
 divider = DIVIDERS[number]
@@ -394,7 +394,9 @@ cpb = plate("XCPB", 0.6, TOP - divider["XCPB"])                         # XCPB x
 xcpt_y = cpb.bottom if divider["lags"] == "divider" else TOP - divider["XCPT"]
 cpt = plate("XCPT", divider["cpt_x"], xcpt_y)                           # XCPT xp vdd
 rect("TopMetal1", CAP_X + cnb.right - 0.87, 5.0, CAP_X + cnt.left + 1.2, 8.0)
-rect("TopMetal1", CAP_X + cpb.right - 0.68, cpt.bottom + 3.9, CAP_X + cpt.left + 1.4, cpt.bottom + 6.9)
+# Join the xp plates 3 um tall, lower on a plate too small for the usual height
+xp_join = cpt.bottom + max(0.0, min(3.9, cpt.height() / 2 - 1.5))
+rect("TopMetal1", CAP_X + cpb.right - 0.68, xp_join, CAP_X + cpt.left + 1.4, xp_join + min(3.0, cpt.height()))
 label("TopMetal1", CAP_X + 7.0, 7.0, "yn")
 label("TopMetal1", CAP_X + 17.0, 54.0, "xp")
 
@@ -404,7 +406,7 @@ stack(RING_RIGHT - 0.5, 0.5, "Metal1", "Metal5")
 rect("Metal5", RING_RIGHT - 0.7, 0.2, CAP_X - 1.3, 0.8)
 rect("Metal5", CAP_X + max(cnt.left, cpt.left) + 2.4, cnt.top + 0.38,
      CAP_X + min(cnt.right, cpt.right) + 0.6, cpt.bottom - 0.4)
-rect("Metal5", CAP_X + cpt.right - 4.2, cpt.top + 0.3, CAP_X + cpt.right + 0.6, TOP + 3.42)
+rect("Metal5", CAP_X + max(cpt.right - 4.2, cpt.left - 0.6), cpt.top + 0.3, CAP_X + cpt.right + 0.6, TOP + 3.42)
 rect("Metal5", 0.2, TOP + 1.42, CAP_X + cpt.right + 0.6, TOP + 3.42)
 rect("Metal5", 0.2, 62.2, 1.6, TOP + 3.42)
 stack(0.9, 62.5, "Metal1", "Metal5")
