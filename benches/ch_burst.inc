@@ -25,12 +25,12 @@ Xtest vddl 0 test test tn tp tdc_test
 * One channel's share of the macro's top-level wires, from `make wire-loads` (flat extraction
 * of the drawn macro less the leaves' own, capacitance only): a quarter of each bus, and the
 * whole of the channel's own q wire. The other three channels' gates on the buses are not here.
-Cw_vddf vddf 0 20f   ; a quarter of the 80.5 fF vddf bus
+Cw_vddf vddf 0 20f   ; a quarter of the 80.0 fF vddf bus
 Cw_q q 0 3f          ; the channel's latch output to its buffer, 3.1 fF
-Cw_rst rst 0 34f     ; a quarter of the 134.6 fF reset bus
-Cw_por por 0 36f     ; a quarter of the 142.6 fF power-on bus
-Cw_tn tn 0 23f       ; a quarter of the 92.0 fF self-test bus of the NMOS paths
-Cw_tp tp 0 18f       ; a quarter of the 70.9 fF self-test bus of the PMOS paths
+Cw_rst rst 0 34f     ; a quarter of the 134.3 fF reset bus
+Cw_por por 0 36f     ; a quarter of the 142.7 fF power-on bus
+Cw_tn tn 0 23f       ; a quarter of the 91.9 fF self-test bus of the NMOS paths
+Cw_tp tp 0 19f       ; a quarter of the 75.5 fF self-test bus of the PMOS paths
 
 * Clear driver, self-test inputs held low and code load on VDDL
 Rclear clear clear_in 1k

@@ -378,12 +378,15 @@ Review of the self-test
        bursts. A PMOS with its n-well on VDDL forward biases its drain once
        yn rises past VDDL plus a diode drop.
      - high
-     - An NMOS from VDDL (gate tn, at vddf level while testing) in series
-       with a PMOS whose gate is on VSS and whose n-well is its own, on the
-       node tm between them. The NMOS blocks the tap's swing above VDDL and
-       the PMOS its swing below VSS, and no junction on the tap can be
-       forward biased. Found by hand calculation; the single-device variants
-       were not simulated.
+     - A switch from VDDL in series with a PMOS whose gate is on VSS and
+       whose n-well is its own, on the node tm between them. The switch was
+       first an NMOS with its gate at vddf level and is now a PMOS on VDDL
+       (B1). The PMOS on VSS blocks the tap's swing below VSS, and no
+       junction on the tap itself can be forward biased. The NMOS switch also
+       blocked the swing above VDDL; the PMOS switch lets a swing of yn past
+       VDDL plus a junction into VDDL, which happens only past twice the
+       sensing drive, after the channel has set (B1). Found by hand
+       calculation; the single-device variants were not simulated.
      - Every trip row at every corner and the burst rows, with the switches
        in place, both polarities.
    * - M4
@@ -400,7 +403,7 @@ Review of the self-test
        hide a broken NMOS path, since either one sets the latch.
      - medium
      - Two inputs, TESTN for the NMOS paths and TESTP for the PMOS paths,
-       each with its own shifter and bus.
+       each with its own bus driver (now on VDDL, B1 and B4).
      - ``selftest_nmos_paths`` and ``selftest_pmos_paths``, and the cases
        with a broken path in ``tests/test_selftest_bench.py``.
    * - M6
