@@ -1,21 +1,25 @@
 # ESD transient-to-digital converter
 
-This IP records system-level ESD disturbances on the power-gated 3.3 V supply
-of a display driver. Four channels watch the rise of VDD minus VSS during a
-burst and latch when it passes 1.0, 1.2, 1.45 and 1.75 V. The latched bits form
-a thermometer code, which the firmware reads through a 1.2 V sequencer to choose
-a partial or full recovery, and then clears. The block is built in IHP SG13G2
-with sg13_hv MOS, rhigh resistors and cap_cmim capacitors, and draws only
-leakage when idle.
+This IP records system-level ESD disturbances on the supplies of a display
+driver. Each bank of four channels watches the rise of its supply minus VSS
+during a burst and latches when it passes 1.0, 1.2, 1.45 and 1.75 V. The
+latched bits form a thermometer code, which the firmware reads through a 1.2 V
+sequencer to choose a partial or full recovery, and then clears. One drawn
+macro serves both banks: the first on the power-gated 3.3 V supply (3.0 to
+3.6 V), the second on the I/O supply (1.65 to 1.95 V), and one sequencer reads
+both as one 8-bit code. The block is built in IHP SG13G2 with sg13_hv MOS,
+rhigh resistors and cap_cmim capacitors, and draws only leakage when idle.
 
 Each channel holds lagged copies of its rails behind 500 kOhm and a 2 pF
 capacitive divider. An NMOS whose gate sits on the divider of VSS fires when its
 share of the rise exceeds its switching drive, and a PMOS on the divider of VDD
-does the same about 5% higher, as a backup. Either one pulls down one side of a
-latch on vddf, a rail filtered from VDD so that the latch rides through the
-troughs of the burst. The PMOS path is cascoded and the NMOS path runs on vddf,
-so no device sees more than about 4.7 V from drain to source in the largest
-burst. Every analog leaf is drawn from the kit's PCells by a short script of
+does the same a few percent higher, as a backup. Either one pulls down one side
+of a latch on vddf, a rail filtered from VDD so that the latch rides through the
+troughs of the burst. The PMOS path is cascoded, hands its output to the
+pull-down through a PMOS pass device so that it works on 1.8 V too, and the NMOS
+path runs on vddf, so no device sees more than about 5 V from drain to source
+in the largest burst. The self-test switches and buses run on VDDL, so they
+work on either supply and do nothing while VDDL is down. Every analog leaf is drawn from the kit's PCells by a short script of
 its own, layout/esd_tdc.py places the leaves into the macro esd_tdc and draws
 its top-level wiring by hand, and every bench of the IP runs on the flat
 extraction of that drawn macro.
@@ -42,15 +46,15 @@ extraction of that drawn macro.
 | tdc_rail | ip/tdc_rail.spice | vdd vss vddf | 120 kOhm rhigh and 1 pF cmim, the filtered rail |
 | tdc_ch1 to tdc_ch4 | ip/tdc_chN.spice | vdd vddf vss rst por q vddl tn tp | dividers and lags, two sensing paths, latch, reset, power-on clear, self-test switches on both taps |
 | tdc_ch1 to tdc_ch4, drawn | layout/tdc_ch.py | the same, labelled on metal | channel N from a table of its divider plates, about 78 by 75 um |
-| tdc_lshift | ip/tdc_lshift.spice | vddf vddl vss clr rst por | clear shifter with a 100 ns glitch filter, power-on hold |
+| tdc_lshift | ip/tdc_lshift.spice | vddf vddl vss clr rst por | clear shifter with a glitch filter and an idle pull-up, power-on hold |
 | tdc_obuf | ip/tdc_obuf.spice | vddl vss a y | two inverters on VDDL |
-| tdc_test | ip/tdc_test.spice | vddf vddl vss testn testp tn tp | two shifters of the self-test inputs to vddf, with their bus drivers |
+| tdc_test | ip/tdc_test.spice | vddl vss testn testp tn tp | the two self-test buses, each driven on VDDL |
 | tdc_rail, tdc_lshift, tdc_obuf, tdc_test, drawn | layout/tdc_rail.py, tdc_lshift.py, tdc_obuf.py, tdc_test.py | the same, labelled on metal | one short script a cell |
-| tdc_seq | rtl/tdc_seq.sv | clk rst_n code_raw[3:0] clear_req clear_code[3:0] clr code[3:0] event_flag busy | synchroniser, bubble fill, checked clear |
+| tdc_seq | rtl/tdc_seq.sv | clk rst_n code_raw[4·BANKS-1:0] clear_req clear_code[4·BANKS-1:0] clr code[4·BANKS-1:0] event_flag busy | synchroniser and bubble fill for each bank, one checked clear, BANKS = 1 or 2 |
 
 | Pin | Direction | Level | Function |
 | --- | --- | --- | --- |
-| VDD | supply | 3.0 to 3.6 V, power-gated | monitored supply |
+| VDD | supply | first bank 3.0 to 3.6 V, power-gated; second bank on the I/O supply, 1.65 to 1.95 V | monitored supply |
 | VSS | ground | 0 V | monitored ground, shared with the 1.2 V logic |
 | VDDL | supply | 1.08 to 1.32 V, always on | clear input, code outputs and power-on hold |
 | CLR | input | VDDL | high for 1.28 us (the sequencer's clear) clears every channel, and a pulse under 144 ns (tt) left rst low in the model bench |

@@ -1,7 +1,9 @@
 # ESD transient-to-digital converter, IHP SG13G2
 
-The converter records the largest rise of a 3.3 V supply (VDD minus VSS)
-during a system-level ESD burst as a 4-bit thermometer code. Its four channels
+The converter records the largest rise of a supply (VDD minus VSS) during a
+system-level ESD burst as a 4-bit thermometer code. One macro serves a
+power-gated 3.3 V supply or a 1.8 V I/O supply, and two macros read through one
+sequencer tell which domain was hit (see Second bank). Its four channels
 trip at 1.0, 1.2, 1.45 and 1.75 V. Each channel compares the supply with copies
 of VDD and VSS lagged by about 1 us through a capacitive divider, so a fast
 burst sets it while a slow ramp of the supply does not. A set channel holds its
@@ -18,7 +20,7 @@ Analog macro esd_tdc (ip/esd_tdc.spice):
 
 | Pin | Direction | Level | Function |
 | --- | --- | --- | --- |
-| VDD | supply | 3.0 to 3.6 V, power-gated, ramp of 10 us or longer | monitored supply |
+| VDD | supply | 3.0 to 3.6 V power-gated, or 1.65 to 1.95 V as the I/O bank, ramp of 10 us or longer | monitored supply |
 | VSS | ground | 0 V | monitored ground, shared with the 1.2 V domain |
 | VDDL | supply | 1.08 to 1.32 V, always on | clear input, code outputs and power-on hold |
 | CLR | input | VDDL | clears every channel, see the timing below |
@@ -32,16 +34,17 @@ Sequencer tdc_seq (rtl/tdc_seq.sv), in the 1.2 V domain with a 50 MHz clock:
 | --- | --- | --- | --- |
 | clk | input | 1 | sequencer clock, 50 MHz (20 ns) |
 | rst_n | input | 1 | asynchronous reset, active low |
-| code_raw | input | 4 | CODE1 to CODE4 of the macro |
+| code_raw | input | 4·BANKS | CODE1 to CODE4 of each macro, the first bank in the low four bits |
 | clear_req | input | 1 | clear request, sampled on the rising edge of clk |
-| clear_code | input | 4 | the code that the firmware read |
-| clr | output | 1 | to CLR of the macro |
-| code | output | 4 | synchronised and filled code |
+| clear_code | input | 4·BANKS | the code that the firmware read |
+| clr | output | 1 | to CLR of every macro |
+| code | output | 4·BANKS | synchronised code, each bank filled on its own |
 | event_flag | output | 1 | code is not 0000 and no clear is running |
 | busy | output | 1 | a clear or the arming wait after it is running |
 
 | Parameter | Default | Function |
 | --- | --- | --- |
+| BANKS | 1 | macros read, 1 or 2; the flow builds 2 |
 | CLEAR_CYCLES | 64 | clock cycles of clr high (1.28 us at 50 MHz) |
 | ARM_CYCLES | 32 | clock cycles of busy after clr falls (0.64 us at 50 MHz) |
 
@@ -95,8 +98,9 @@ same way. Each input checks one sensing path of all four channels, with the
 pull-downs, the latches, the code buffers and the sequencer's synchronisers
 behind it. It does not check the trip points, because the switch drives the
 sensing gate far past its switching drive whatever the channel's share.
-Both inputs reach the channels through the level shifters of tdc_test on
-vddf, so they do nothing while VDD is off.
+Both inputs drive their switches through inverters of tdc_test on VDDL, so
+the switches see the same drive on either supply and stay off while VDDL is
+down. They do nothing while VDD is off.
 
 Drive TESTN and TESTP from a register in the 1.2 V domain and hold both low
 at all other times. tdc_seq has no test command in this version.
@@ -309,6 +313,55 @@ sequencer's leakage.
   (fast), and no routing violation. Its bench `logic` runs it around the model
   in Icarus with 0 failures in 175 checks, and its reset test leaves no unknown
   output.
+
+## Second bank
+
+A display driver takes disturbances through its interface onto its I/O
+supply as well as onto the 3.3 V supply. A second macro esd_tdc, with its VDD
+pin on the I/O supply VDDIO, records them on the same scale, and one sequencer
+at BANKS = 2 reads both, so the firmware knows which domain was hit.
+
+Connect the two macros as follows:
+
+| Pin | First bank | Second bank |
+| --- | --- | --- |
+| VDD | the 3.3 V supply | VDDIO |
+| VSS | the common ground | the common ground |
+| VDDL | the 1.2 V supply | the 1.2 V supply |
+| CLR | clr of tdc_seq | clr of tdc_seq |
+| TESTN, TESTP | the test register | the same test register |
+| CODE1 to CODE4 | code_raw[0] to code_raw[3] | code_raw[4] to code_raw[7] |
+
+The read and clear is the one above with 8 bits. `code` shows each bank
+filled on its own (the first bank in the low four bits), `event_flag` rises
+while either bank is set, and a clear is accepted only if all 8 bits of
+`clear_code` equal the present and the next code. One clr clears both banks.
+
+| Supply of the bank | Status |
+| --- | --- |
+| 3.0 to 3.6 V | signed off, every row at tt, ss_cold and ff_hot (signoff/esd_tdc.toml) |
+| 1.65 to 1.95 V | signed off, every row at its own corners (signoff/esd_tdc_io.toml) |
+| 2.25 to 2.75 V | run once at its crossings (`make crossings`), not signed off |
+
+The second bank's corners are tt (1.8 V, VDDL 1.2 V, 27 C), ss_cold (1.65 V,
+VDDL 1.08 V, -20 C, wcs passives) and ff_hot (1.95 V, VDDL 1.32 V, 85 C, bcs
+passives), with the first bank's supply at 3.3, 3.0 and 3.6 V in the bench
+that runs both banks.
+
+The supplies may come up in either order. With the bank's supply settled and
+VDDL still at 0, neither test bus can turn on and the clear shifter rests
+idle, so the code reads 0000 once VDDL has ramped (rows `supply_order` and
+`supply_order_mismatch`, both banks).
+
+A negative-first burst of 2.275 V takes VDDIO below VSS by up to 0.87 V at
+ss_cold on 1.65 V, which forward biases every n-well on VDDIO into the
+substrate. The chip's reverse clamp on VDDIO must hold it above VSS minus
+0.7 V. The burst benches add the n-well to substrate diodes of the macro's
+VDD pin and print the lowest pin voltage and the current through them while
+the pin is below VSS.
+
+Two banks take two macros, 2 by 38,437 um2 (76,874 um2), and the sequencer at
+BANKS = 2.
 
 ## Layout
 
