@@ -4,7 +4,7 @@
 
 * PMOS sensing path on VDD
 XRP xp vdd vss rhigh w=0.5u l=16.51u b=8      ; 500 kOhm lag, tau near 1 us with the 2 pF divider, l and b of the bent PCell
-XCPT xp vdd cap_cmim w=3.00u l=3.00u          ; 14 fF, s_p = 0.993 from the plate ratio, set so the PMOS path trips 7 to 9% above the NMOS path on 3.3 V and 3 to 5% on 1.8 V (model bench on the flat macro, tt)
+XCPT xp vdd cap_cmim w=3.00u l=3.00u          ; 14 fF, s_p = 0.993 from the plate ratio, set so the PMOS path trips 5 to 7% above the NMOS path on 3.3 V and 2 to 4% on 1.8 V (model bench on the flat macro, tt)
 XCPB xp vss cap_cmim w=35.65u l=35.65u         ; 1.91 pF
 XMPS pm xp vdd vdd sg13_hv_pmos w=16u l=0.5u   ; sensing device, 8 um2 for matching
 XMPC np vss pm vdd sg13_hv_pmos w=16u l=0.5u   ; cascode, keeps XMPS under 5.3 V in a 2.275 V burst
@@ -14,9 +14,9 @@ XMPC np vss pm vdd sg13_hv_pmos w=16u l=0.5u   ; cascode, keeps XMPS under 5.3 V
 * off early in a ramp with VDDL down. bm then follows np to the burst's peak, so the
 * bleeder is split in two to keep each half under 5.3 V.
 XMBC bm vss np np sg13_hv_pmos w=1u l=1u         ; pass device in its own well on np, long for little leakage early in a ramp, 1 um wide so bm keeps up with np at the sensing drive
-XMPB bm vddf bmh vss sg13_hv_nmos w=0.3u l=10u   ; weak bleeder, upper half
-XMPB2 bmh vddf vss vss sg13_hv_nmos w=0.3u l=10u  ; weak bleeder, lower half, bmh at most a threshold below vddf
-XMPN np vddf bmh vss sg13_hv_nmos w=0.3u l=10u   ; weak bleeder of np into the middle node, so np rests at VSS and the operating point converges
+XMPB bm vddf bmh vss sg13_hv_nmos w=0.3u l=2u    ; weak bleeder, upper half, short so bmh follows bm's jump in a burst
+XMPB2 bmh vddf vss vss sg13_hv_nmos w=0.3u l=10u  ; weak bleeder, lower half, sets the bleeders' current, bmh at most a threshold below vddf
+XMPN np vddf bmh vss sg13_hv_nmos w=0.3u l=2u    ; weak bleeder of np into the middle node, so np rests at VSS and the operating point converges
 XCNP np vss cap_cmim w=2.5u l=2.5u            ; 10 fF, divides the ramp that XMPC's drain junction couples into np, so the pass device stays off while vddf is too low for the bleeders
 XMDP qa bm vss vss sg13_hv_nmos w=2u l=0.45u     ; pull-down onto qa, outruns XMAP within one half-cycle
 

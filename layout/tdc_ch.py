@@ -220,7 +220,7 @@ source = mtn.strips[0]
 rect("Metal1", VDDL_TIE + 0.5, mtn.activ.bottom + 1.8, source.right, mtn.activ.bottom + 2.2)
 
 # NMOS row 3: XMPB XMPB2, the bleeder in two halves
-mpb, mpb2 = chain([(0.3, 10, 1), (0.3, 10, 1)], "nmosHV", 2.0, 20.4)
+mpb, mpb2 = chain([(0.3, 2, 1), (0.3, 10, 1)], "nmosHV", 2.0, 20.4)
 row_oxide([mpb, mpb2], 0.27)
 
 # Sources to the substrate ties
@@ -327,7 +327,7 @@ up("vss", "b1", *mbc.gate())
 # Its drain is on np, which can fall below VSS, so like XMBC's well it stays out of the VSS
 # ring, away from the NMOS drains. Its drain strip lies under XMBC's source and its source
 # strip above the join of the bleeder halves on bmh.
-mpn = Mos("nmosHV", 0.3, 10, 1, 3.0, 37.0)
+mpn = Mos("nmosHV", 0.3, 2, 1, 3.0, 37.0)
 row_oxide([mpn], 0.27)
 tap_column("ptap1", SPINE_X["vss"] - 1.0, 36.4, 37.9)
 
@@ -336,7 +336,9 @@ tap_column("ptap1", SPINE_X["vss"] - 1.0, 36.4, 37.9)
 drain_x, drain_y = mpn.pin(0)
 jump(drain_x, drain_y, np_y)
 jump(*mpn.pin(1), mpb.activ.center().y)
-jump(11.0, 31.5, mpn.gate()[1])
+gate_x, gate_y = mpn.gate()
+rect("Metal1", gate_x, gate_y - 0.13, 11.2, gate_y + 0.13)
+jump(11.0, 31.5, gate_y)
 stack(SPINE_X["vss"], drain_y, "Metal1", "Metal4")
 spine_end("vss", drain_y)
 

@@ -459,6 +459,18 @@ NMOS path in channel 1. The pass device was widened from 0.3 to 1 um so bm keeps
 up with np, and C_NP is 10 fF: V_on 0.967 V, and in the scratch copy np at most
 0.37 V, bm 0.25 V, every latch clear at ff_hot on 3.6 V.
 
+**The bleeders saw 5.6 V at the slow and cold crossing.** `make crossings`
+on the flat macro put the np bleeder of channel 1 at 5.60 V from drain to
+source at ss, -20 C and 3.6 V in all four burst benches, over the 5.3 V row,
+while every corner of CI stayed under it. Cause: np and bm jump to the
+burst's peak within a nanosecond, and the upper halves of the bleeders, 10 um
+long and slow at -20 C, could not lift the middle node bmh that fast, so the
+whole jump stood across them. Fix: the two upper halves (XMPB and XMPN) are
+2 um long, and the lower half alone, still 10 um long, sets the bleeders'
+current. `signoff sim signoff/esd_tdc.toml burst_vdd_pos --corner ss_cold --at
+vdd=3.6 --at vddl=1.32 --schematic` then gave at most 4.55 V (XMTP of channel
+4), and 4.70 V with 4 um upper halves.
+
 ## Planted faults
 
 **C_NU returned to VSS was not caught.** The first circuit fault tried, C_NU of
