@@ -460,7 +460,9 @@ on the changed design.
        split into two halves in series, and a third weak bleeder holds np at
        VSS at rest, without which the operating point of every mismatch
        sample needed four times the CPU time. The PMOS shares were recentred so the
-       PMOS path trips 6.6% above the NMOS path on 3.3 V and 3.5% on 1.8 V,
+       PMOS path trips 5.2 to 7.4% above the NMOS path on 3.3 V and 2.1 to 4.2%
+       on 1.8 V (model bench on the flat macro, tt), the most for channel 1,
+       whose share is already near 1,
        one set of plates for both banks.
      - ``selftest_pmos_paths`` and ``model_agreement`` of both
        configurations, whose model bench bisects V_on of the PMOS path, and

@@ -3,7 +3,7 @@
 
 jobs=${JOBS:-4}
 build=${BUILD:-build}
-log=$build/crossings.log
+log=$build/crossings${ONLY:+_$(echo "$ONLY" | cut -d" " -f1)}.log
 core_benches="trip arming powerup burst_vdd_pos burst_vdd_neg burst_vss_pos burst_vss_neg quiescent readclear selftest supply_order"
 io_benches="trip arming powerup burst_vdd_pos burst_vdd_neg burst_vss_pos burst_vss_neg quiescent selftest supply_order banks"
 failed=""
@@ -12,10 +12,12 @@ mkdir -p "$build/crossings"
 : > "$log"
 
 # Run one crossing into its own folder and keep its output
+# ONLY, when set, names the crossings to run, so two banks can run side by side.
 cross() {
     label=$1
     benches=$2
     shift 2
+    case " ${ONLY:-$label} " in *" $label "*) ;; *) return 0 ;; esac
     echo "crossings: $label: signoff sim $* $benches --samples 0 -j $jobs" | tee -a "$log"
     if signoff sim "$@" $benches --samples 0 -j "$jobs" --out "$build/crossings/$label" >> "$log" 2>&1; then
         echo "crossings: $label passed" | tee -a "$log"
@@ -32,8 +34,8 @@ cross fast_wcs_cold "$core_benches" corners/crossings.toml --corner ff_wcs_cold
 cross slow_bcs_hot "$core_benches" corners/crossings.toml --corner ss_bcs_hot
 
 # Second bank on 1.65 to 1.95 V, the same crossings
-cross io_slow_cold_high "$io_benches" signoff/esd_tdc_io.toml --corner ss_cold --at vdd=1.95 --at vddl=1.32 --at vcore=3.6
-cross io_fast_hot_low "$io_benches" signoff/esd_tdc_io.toml --corner ff_hot --at vdd=1.65 --at vddl=1.08 --at vcore=3.0
+cross io_slow_cold_high "$io_benches" signoff/esd_tdc_io.toml --corner ss_cold --at vdd=1.95 --at vddl=1.32
+cross io_fast_hot_low "$io_benches" signoff/esd_tdc_io.toml --corner ff_hot --at vdd=1.65 --at vddl=1.08
 cross io_fast_wcs_cold "$io_benches" corners/crossings_io.toml --corner ff_wcs_cold
 cross io_slow_bcs_hot "$io_benches" corners/crossings_io.toml --corner ss_bcs_hot
 
@@ -47,4 +49,4 @@ if [ -n "$failed" ]; then
     echo "crossings: FAILED:$failed" | tee -a "$log"
     exit 1
 fi
-echo "crossings: every crossing passed" | tee -a "$log"
+echo "crossings: every crossing run passed" | tee -a "$log"

@@ -342,8 +342,10 @@ ip/*.spice, because the burst decks include them from there and a fault's
 rebuilt copy then gets the probes of its patched netlist.
 `make flow` takes the sequencer through the stock OpenROAD flow
 (`FLOW_HOME`, default /opt/orfs/flow). Outside CI, on JOBS cores (default 4),
-`make crossings` and `make mismatch` run the crossings and the 100 mismatch
-samples, `make transfer` runs the model bench at three corners and the model's
+`make crossings` runs the crossings of both banks and of a 2.5 V I/O
+supply, `make mismatch` runs MISMATCH_SAMPLES mismatch samples (default 100)
+of a trip search to 0.1% of nominal (benches/trip_fine.sp) on each bank,
+`make transfer` runs the model bench at three corners and the model's
 code against amplitude, and `make plots` runs the datasheet's simulations and
 draws its PNG files into doc/ (it installs matplotlib). `make wire-loads`
 extracts the macro and each leaf (`signoff extract`) and prints the
@@ -356,7 +358,9 @@ its slang front end, OpenROAD with OpenROAD-flow-scripts, the IHP SG13G2 kit
 under `$PDK_ROOT`, KLayout with the kit's PCells, and the Python klayout
 module. `signoff run signoff/esd_tdc.toml` runs every bench at every corner
 and the trip rows with 10 mismatch samples, on the flat extraction of the
-drawn macro. signoff/esd_tdc_macro.toml checks the macro's DRC, LVS,
+drawn macro, and `signoff run signoff/esd_tdc_io.toml` does the same for the
+second bank at the I/O corners, with the bench that reads both banks through
+the sequencer at BANKS = 2. signoff/esd_tdc_macro.toml checks the macro's DRC, LVS,
 extraction and LEF and runs its two locked benches at every corner. Each drawn
 leaf has a configuration of its own (signoff/tdc_ch1.toml to tdc_ch4.toml,
 tdc_rail.toml, tdc_lshift.toml, tdc_obuf.toml and tdc_test.toml), which checks

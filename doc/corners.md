@@ -11,19 +11,45 @@ transistors with cold, low supply and wcs passives (ss_cold) and fast
 transistors with hot, high supply and bcs passives (ff_hot). The specification's
 ranges also allow the four crossings below, which CI does not run.
 
-Two records are kept. The first two sections below come from the runs on commit
-371e6b1, in which every analog leaf (the four channels, the rail, the shifter
-and the code buffer) runs from its extracted layout (Magic, capacitance only)
-and the wires between leaves are the estimated loads of ip/esd_tdc.spice.
-`signoff sim` labels these rows "met on the schematic", but its run notes list
-the seven leaves as extracted. The later sections keep the first record, made
-on the schematic netlists of commit 4fd42c4 before any leaf was drawn, with
-junction areas and estimated wire loads. Between the two, every channel was
-drawn and its divider recentred on its extraction (doc/failures.md). Since
-then ip/esd_tdc.spice has lost its estimated wires, and CI runs every row at
-the three corners on the flat extraction of the drawn macro (CI run on commit
-bb0509e: trip points at tt within 0.016 V of the leaves' figures); the
-crossings and the 100-sample mismatch run below were not repeated on it.
+The second bank, the same macro on a 1.65 to 1.95 V I/O supply, has corners of
+its own (tt 1.8 V, ss_cold 1.65 V and ff_hot 1.95 V) and the same four
+crossings, and a 2.5 V I/O supply is run at its crossings without being signed
+off.
+
+The first two sections below are the record of the present design, on the
+flat extraction of the drawn macro of commit e7db25b (Magic, capacitance
+only), for both banks. The later sections keep the earlier records: on the
+extracted leaves with estimated wires between them (commit 371e6b1), and on
+the schematic netlists before any leaf was drawn (commit 4fd42c4). Since those
+records the channels gained the self-test switches and the changes for the
+second bank (doc/failures.md, section Second bank).
+
+## Crossings on the flat macro
+
+`make crossings` ran on commit e7db25b, in three calls of scripts/crossings.sh
+side by side (ONLY names the crossings of each call, JOBS=2 to 4). Each
+crossing runs every bench of its bank at the corner and supply given, with
+no mismatch samples. `signoff sim` judges every row at a crossing whatever
+the row's corners, so the rows specified at tt alone (`quiescent` and
+`banks_reads`) show as missed where they do not apply; they are listed below
+and the design is unchanged for them.
+
+First bank:
+
+| Crossing | Trip points, channels 1 to 4 (V) | Burst rows | Peak drain-source (V) | Power-up, regated, arming | Self-test, supply order | TESTN / TESTP to CODE4 (ns) | Quiescent (uA) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| ss, -20 C, 3.6 V, VDDL 1.32 V, wcs | 1.103, 1.322, 1.595, 1.921 | met | 4.55 | met | met | 54.4 / 15.6 | 0.0024 |
+| ff, 85 C, 3.0 V, VDDL 1.08 V, bcs | 0.880, 1.055, 1.273 to 1.285, 1.534 to 1.549 | met | 4.20 | met | met | 43.3 / 16.1 | 0.637 to 0.667 |
+| ff, -20 C, 3.6 V, VDDL 1.32 V, wcs | 0.949, 1.137, 1.371 to 1.383, 1.651 to 1.665 | met | 4.55 | met | met | 29.6 / 9.8 | 0.037 to 0.038 |
+| ss, 85 C, 3.0 V, VDDL 1.08 V, bcs | 1.042 to 1.043, 1.241 to 1.249, 1.507 to 1.509, 1.804 to 1.817 | met | 4.23 | met | met | 87.1 / 28.7 | 0.012 |
+
+The one row missed is `quiescent` at ff, 85 C and 3.0 V (0.637 to 0.667 uA,
+almost all of it the leakage of the synthesised sequencer on VDDL), which is
+specified at tt alone and meets the 2 uA stretch row there. The read benches
+gave 4 correct reads at every crossing. Before the upper halves of the
+PMOS-path bleeders were shortened, the same crossings put 5.60 V across the
+np bleeder at ss, -20 C and 3.6 V (doc/failures.md); the table is the run
+after the fix.
 
 ## Crossings on the extracted leaves
 
@@ -257,16 +283,20 @@ runs `selftest` with the other benches; the whole target was not run again.
 You rerun every crossing with `make crossings`. It runs one `signoff sim` per
 crossing, with its own folder under build/crossings/ for its decks and logs,
 and collects the output in build/crossings.log. It ends with "every crossing
-passed", or fails and names the crossings that did not. Because each call has
-its own `--out`, its spec/ tables land in its own folder, and calls never share
-a run folder. JOBS sets the cores (default 4). The run on the schematic took
-889 s of CPU and 8 min 47 s of wall time on two cores. The run on the extracted
-leaves was not timed.
+run passed", or fails and names the crossings that did not. Because each call
+has its own `--out`, its spec/ tables land in its own folder, and calls never
+share a run folder. JOBS sets the cores (default 4), and ONLY, a list of
+crossing names, runs those alone (into build/crossings_FIRSTNAME.log), so
+that the banks can run side by side.
 
-You rerun the mismatch with `make mismatch`. It runs
-`signoff sim signoff/esd_tdc.toml trip --corner tt --samples 100 -j JOBS`
-into build/mismatch/ and then `scripts/trip_stats.py`, which reads each
-sample's log and writes build/mismatch_stats.md. signoff gives sample N the
-ngspice seed N (`.option seed=N` with the kit's mismatch libraries), so the
-draws are fixed and the samples can run side by side. `--seed` gives another
-draw.
+You rerun the mismatch record with `make mismatch`. For each bank it runs
+`signoff sim corners/mismatch.toml trip_fine --corner tt --samples N -j JOBS`
+(corners/mismatch_io.toml for the second bank) into build/mismatch/ and
+build/mismatch_io/, and then `scripts/trip_stats.py`, which reads each
+sample's log and writes build/mismatch.md and build/mismatch_io.md.
+MISMATCH_SAMPLES sets N (default 100). benches/trip_fine.sp bisects
+0.9 to 1.1 times nominal in 8 steps, 0.08% of nominal each, so the record
+resolves the mismatch rather than the 0.86% step of the CI's trip bench.
+signoff gives sample N the ngspice seed N (`.option seed=N` with the kit's
+mismatch libraries), so the draws are fixed and the samples can run side by
+side. `--seed` gives another draw.

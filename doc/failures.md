@@ -418,8 +418,15 @@ ran.
 model bench at tt (schematic) found V_on of the PMOS path at 1.002 V on 3.3 V
 and 0.924 V on 1.8 V, against 0.866 and 0.827 V for the NMOS path, so with the
 committed shares the PMOS path of channel 1 tripped 10.5% above the NMOS path
-on the first bank and 6.7% on the second. Fix: the PMOS shares are recentred
-(section Layout of channels 2 to 4 and recentring).
+on the first bank and 6.7% on the second. Fix: the PMOS shares were raised by
+1.5 to 2.6%. Every later change to the PMOS path (np's bleeder and C_NP, the
+wider pass device, the shorter bleeder halves) moved V_on again, and the shares
+were raised once more, with channel 1's top plate at 3 um. The model bench on
+the flat macro at tt then put V_on of the PMOS path at 1.076 V on 3.3 V and
+0.991 V on 1.8 V, against 0.901 and 0.854 V for the NMOS path, so the PMOS path
+trips 5.2 to 7.4% above the NMOS path on the first bank and 2.1 to 4.2% on the
+second, the most in channel 1. One set of plates can't put both banks at 5%,
+because the two paths' V_on differ by 3% more on 3.3 V than on 1.8 V.
 
 **np floated, and each mismatch sample took four times as long.** With the
 PMOS pass device, every mismatch sample of the trip bench in `signoff run
