@@ -483,7 +483,9 @@ on the changed design.
        0.7 V. In the layout nout, qa and q lie 49 to 56 um from the vdd well,
        with the substrate ties of the NMOS ring between, and LU.b holds.
      - ``vdd_min_v`` and ``well_below_vss_ma`` of the burst benches of
-       signoff/esd_tdc_io.toml at every corner, and ``make rules``.
+       signoff/esd_tdc_io.toml at every corner, and ``make rules``. The
+       current includes the junctions' displacement current, so it is an
+       upper bound of the forward current.
    * - B4
      - With VDDIO up and VDDL at 0, every pull-down of the clear and test
        shifters was off, so each cross-coupled pair sat near mid-rail and
@@ -520,6 +522,8 @@ on the changed design.
      - The mismatch record resolved only the bisection step, so its sigma
        measured the step.
      - low
-     - ``make mismatch`` runs its own trip deck with a narrow bracket, to
-       0.1% of nominal.
-     - doc/corners.md's mismatch record.
+     - ``make mismatch`` runs its own trip deck (benches/trip_fine.sp),
+       bisecting 0.9 to 1.1 times nominal in 8 steps, 0.08% of nominal, on
+       each bank.
+     - doc/corners.md's mismatch record on commit e7db25b: 20 samples a
+       bank, not the target's 100, with sigma 2.7 to 5.2 mV.

@@ -72,68 +72,70 @@ clear therefore leaves `event_flag` high for another read. The flag is named
 The datasheet (doc/datasheet.md) is the user guide, with the read-and-clear
 sequence, the electrical tables and the curves. Every figure below comes from
 the `signoff run` of each configuration that `.ci/run` made on a clean clone of
-commit 5cfe17b, unless the row names another run; the run on commit cbec6bf,
-after the operating-point nodesets of the self-test nodes, gave the same
-figures. Every bench of the IP runs on the flat extraction of the drawn macro
-esd_tdc (Magic, capacitance only): the four channels, the rail, the shifter, the
-self-test driver, the four code buffers and the top-level wiring between them,
-extracted together. signoff's table calls these rows "met on the schematic", and
-its notes name the sequencer's standard cells as simulated from their SPICE
-netlists with no layout; the cell file of each deck holds the Magic extraction
-of the drawn macro. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, wcs
-passives) and ff_hot (3.6 V, 85 C, bcs passives). A trip point is the largest
-rise of VDD minus VSS at the pins at which the channel sets, found by seven
-bisection steps (0.86% of nominal each), for a positive-first and a
-negative-first burst on VDD. A cell with a range gives the lower and the higher
-of the two.
+commit 128ca3b, unless the row names another run. Every bench of both banks
+runs on the flat extraction of the drawn macro esd_tdc (Magic, capacitance
+only): the four channels, the rail, the shifter, the self-test driver, the four
+code buffers and the top-level wiring between them, extracted together.
+signoff's table calls these rows "met on the schematic", and its notes name the
+sequencer's standard cells as simulated from their SPICE netlists with no
+layout; the cell file of each deck holds the Magic extraction of the drawn
+macro. The first bank's corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C,
+wcs passives) and ff_hot (3.6 V, 85 C, bcs passives), the second bank's the
+same at 1.8, 1.65 and 1.95 V (signoff/esd_tdc_io.toml). A trip point is the
+largest rise of VDD minus VSS at the pins at which the channel sets, found by
+seven bisection steps (0.86% of nominal each), for a positive-first and a
+negative-first burst on VDD. A cell with a range gives the lower and the
+higher of the two.
 
-| Figure | Limit | tt | ss_cold | ff_hot |
-| --- | --- | --- | --- | --- |
-| trip point, channel 1 (V) | 0.75 to 1.25 | 1.000 | 1.095 | 0.889 to 0.898 |
-| trip point, channel 2 (V) | 0.90 to 1.50 | 1.199 | 1.302 | 1.066 to 1.076 |
-| trip point, channel 3 (V) | 1.0875 to 1.8125 | 1.459 | 1.584 | 1.298 |
-| trip point, channel 4 (V) | 1.3125 to 2.1875 | 1.744 to 1.759 | 1.895 to 1.910 | 1.565 |
-| trip points under 10 mismatch samples, channels 1 to 4 (V) | as above | 1.000 to 1.009, 1.189 to 1.210, 1.447 to 1.460, 1.744 to 1.759 | not run | not run |
-| set at 0.7 times, four burst benches, every channel | 0 | 0 | 0 | 0 |
-| set at 1.3 times, four burst benches, every channel | 1 | 1 | 1 | 1 |
-| each drawn channel alone, set at 0.7 times, four burst cases (`signoff/tdc_chN.toml`) | 0 | 0 | 0 | 0 |
-| each drawn channel alone, set at 1.3 times, four burst cases (`signoff/tdc_chN.toml`) | 1 | 1 | 1 | 1 |
-| power-up code with the drawn rail alone (`signoff/tdc_rail.toml`) | 0 | 0 | 0 | 0 |
-| channel 1 set 5 us after a clear through the drawn shifter alone (`signoff/tdc_lshift.toml`) | 1 | 1 | 1 | 1 |
-| CODE1 through the drawn buffer alone, 0.7 and 1.3 V, four burst cases (`signoff/tdc_obuf.toml`) | 0 and 1 | 0 and 1 | 0 and 1 | 0 and 1 |
-| power-up code of the drawn macro alone (`signoff/esd_tdc_macro.toml`) | 0 | 0 | 0 | 0 |
-| channel 1 of the drawn macro alone set 5 us after a clear (`signoff/esd_tdc_macro.toml`) | 1 | 1 | 1 | 1 |
-| codes set by TESTN, 200 ns (`selftest`, project row) | 4 | 4 | 4 | 4 |
-| codes set by TESTP, 200 ns (`selftest`, project row) | 4 | 4 | 4 | 4 |
-| codes left after the clear 5 us after each test (`selftest`, project rows) | 0 | 0 | 0 | 0 |
-| codes set before any test (`selftest`, project row) | 0 | 0 | 0 | 0 |
-| the same four figures through the drawn test driver alone (`signoff/tdc_test.toml`) | 4, 4, 0, 0 | 4, 4, 0, 0 | 4, 4, 0, 0 | 4, 4, 0, 0 |
-| peak drain-source voltage at 2.275 V, worst bench (V) | 5.3 (project row) | 4.35 | 4.05 | 4.65 |
-| peak gate-source voltage at 2.275 V, worst bench (V) | none | 5.56 | 5.26 | 5.86 |
-| peak gate-drain voltage at 2.275 V, worst bench (V) | none | 5.56 | 5.26 | 5.86 |
-| power-up code, ramp from 0 V | 0 | 0 | 0 | 0 |
-| power-up code, after gating off a set state | 0 (project row) | 0 | 0 | 0 |
-| channel 1 set 1.3 V burst, 5 us after clear | 1 | 1 | 1 | 1 |
-| quiescent current with the sequencer, clear and set (uA) | 0.2 at tt, 2 at ff_hot | 0.0148 to 0.0152 | not run | 0.781 to 0.816 |
-| correct reads, read_clear | 4 | 4 | 4 | 4 |
-| correct reads, code_ladder | 20 at tt | 20 | not run | not run |
-| model trip error against the transistors (%) | 10 at tt | 1.76 | not run on this commit | not run on this commit |
-| sequencer bench failures, in 175 checks (Icarus, model) | 0, at least 64 checks | 0 | no corner | no corner |
-| unknown outputs after reset (Icarus) | 0 | 0 | no corner | no corner |
-| setup slack, slow and fast libraries (ns) | 0 or more | 14.47 and 15.35 | | |
-| hold slack, slow and fast libraries (ns) | 0 or more | 0.269 and 0.113 | | |
-| derate read back from the final constraints (%) | 5 or more | 5 | | |
-| routing violations | 0 | 0 | | |
+| Figure | Limit | tt, 3.3 V | ss_cold, 3.0 V | ff_hot, 3.6 V | tt, 1.8 V | ss_cold, 1.65 V | ff_hot, 1.95 V |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| trip point, channel 1 (V) | 0.75 to 1.25 | 1.000 to 1.001 | 1.095 | 0.889 to 0.897 | 0.965 to 0.966 | 1.060 | 0.854 to 0.855 |
+| trip point, channel 2 (V) | 0.90 to 1.50 | 1.199 | 1.302 to 1.312 | 1.065 to 1.075 | 1.147 to 1.148 | 1.260 to 1.261 | 1.004 |
+| trip point, channel 3 (V) | 1.0875 to 1.8125 | 1.458 to 1.459 | 1.582 | 1.297 | 1.384 to 1.385 | 1.533 | 1.198 to 1.199 |
+| trip point, channel 4 (V) | 1.3125 to 2.1875 | 1.757 | 1.907 | 1.562 to 1.577 | 1.639 to 1.641 | 1.819 to 1.820 | 1.416 to 1.430 |
+| trip points under 10 mismatch samples, channels 1 to 4 (V) | as above | 1.000 to 1.009, 1.189 to 1.209, 1.446 to 1.459, 1.742 to 1.757 | not run | not run | 0.956 to 0.975, 1.146 to 1.158, 1.372 to 1.385, 1.639 to 1.653 | not run | not run |
+| set at 0.7 times, four burst benches, every channel | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| set at 1.3 times, four burst benches, every channel | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| peak drain-source voltage at 2.275 V, worst bench (V) | 5.3 (project row) | 4.26 | 4.08 | 4.55 | 3.60 | 3.51 | 3.69 |
+| power-up code, ramp from 0 V | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| power-up code, after gating off a set state | 0 (project row) | 0 | 0 | 0 | 0 | 0 | 0 |
+| code with the bank's supply up before VDDL (project row) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| the same under 10 mismatch samples (project row) | 0 | 0 | not run | not run | 0 | not run | not run |
+| channel 1 set 1.3 V burst, 5 us after clear | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| codes set by TESTN, 200 ns (project row) | 4 | 4 | 4 | 4 | 4 | 4 | 4 |
+| codes set by TESTP, 200 ns (project row) | 4 | 4 | 4 | 4 | 4 | 4 | 4 |
+| codes left after the clear 5 us after each test, and before any test (project rows) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| quiescent current with the sequencer, clear and set (uA) | 0.2 at tt, 2 at ff_hot | 0.0148 to 0.0152 | not run | 0.781 to 0.817 | 0.0148 to 0.0152 | not run | 0.780 to 0.816 |
+| correct reads, read_clear | 4 | 4 | 4 | 4 | | | |
+| correct reads, code_ladder | 20 at tt | 20 | not run | not run | | | |
+| 8-bit reads of both banks through the sequencer (`banks`) | 5 at tt | | | | 5 | not judged | not judged |
+| I/O bank bits set by 2.275 V on VDD alone (`banks`) | 0 | | | | 0 | 0 | 0 |
+| first bank bits set by 2.275 V on VDDIO alone (`banks`) | 0 | | | | 0 | 0 | 0 |
+| model trip error against the transistors (%) | 10 at tt | 1.88 | not run | not run | 1.13 | not run | not run |
+| sequencer bench failures, at BANKS = 1 and 2 (Icarus, model) | 0, at least 64 checks | 0 in 397 | no corner | no corner | | | |
+| unknown outputs after reset, at BANKS = 1 and 2 (Icarus) | 0 | 0 | no corner | no corner | | | |
+| setup slack, slow and fast libraries, BANKS = 2 (ns) | 0 or more | 14.34 and 15.32 | | | | | |
+| hold slack, slow and fast libraries, BANKS = 2 (ns) | 0 or more | 0.267 and 0.112 | | | | | |
+| derate read back from the final constraints (%) | 5 or more | 5 | | | | | |
+| routing violations | 0 | 0 | | | | | |
 
-The flow rows come from the routed sequencer, timed at the kit's slow
-(1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell libraries, so they sit
-in the tt column only as the row's place in the table. The flow now runs on
-the platform's own tracks and layer adjustment, which route clean with the
-slack above. The model bench measured its figures at ss_cold and ff_hot
-(0.84 and 2.18%) with `make transfer` on commit f4bdd2b, before the leaves were
-drawn and recentred, and was not run there again.
+The burst rows give the positive-first burst on VDD; the other three burst
+benches gave the same at every corner of both banks. The drawn leaves' and
+the macro's own configurations (signoff/tdc_chN.toml, tdc_rail, tdc_lshift,
+tdc_obuf, tdc_test and esd_tdc_macro) met every row of the first bank at
+every corner in the same run. The flow rows come from the routed two-bank
+sequencer, timed at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+standard-cell libraries, so they sit in the tt column only as the row's place
+in the table. The model bench judges its agreement at tt; `make transfer` on
+commit e7db25b measured it at ss_cold and ff_hot on the first bank (0.95 and
+3.03%).
 
 ### Trip points, schematic and extraction
+
+This section is the record of the recentring, before the second bank's
+changes to the channels; those changes moved the first bank's extracted trip
+points at tt by less than 0.5% (the table above), and the NMOS shares were
+not recentred again.
 
 Every channel was drawn, extracted and then recentred on its extraction. The
 wiring and the plates on yn add capacitance below the tap, so before
@@ -180,19 +182,23 @@ run on commit 45ad3dd.
 
 | Leaf | Script | Size (um) | Area (um2) | Extracted wiring (fF) | DRC errors | LVS | LU.b, farthest N+ from a tie (um) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tdc_ch1 | layout/tdc_ch.py | 80.41 by 75.85 | 6,099 | 173.9 | 0 | match | 4.4 |
+| tdc_ch1 | layout/tdc_ch.py | 80.41 by 75.85 | 6,099 | 175.9 | 0 | match | 4.4 |
 | tdc_ch2 | layout/tdc_ch.py | 80.06 by 74.63 | 5,975 | 179.6 | 0 | match | 4.4 |
-| tdc_ch3 | layout/tdc_ch.py | 81.52 by 74.63 | 6,084 | 180.2 | 0 | match | 4.4 |
-| tdc_ch4 | layout/tdc_ch.py | 81.95 by 74.63 | 6,116 | 181.4 | 0 | match | 4.4 |
+| tdc_ch3 | layout/tdc_ch.py | 81.52 by 74.63 | 6,084 | 181.0 | 0 | match | 4.4 |
+| tdc_ch4 | layout/tdc_ch.py | 81.95 by 74.63 | 6,116 | 182.1 | 0 | match | 4.4 |
 | tdc_rail | layout/tdc_rail.py | 31.46 by 28.63 | 901 | 10.3 | 0 | match | no N+ |
-| tdc_lshift | layout/tdc_lshift.py | 65.83 by 20.26 | 1,334 | 66.9 | 0 | match | 4.9 |
+| tdc_lshift | layout/tdc_lshift.py | 65.83 by 20.26 | 1,334 | 68.8 | 0 | match | 4.9 |
 | tdc_obuf | layout/tdc_obuf.py | 5.48 by 7.57 | 41 | 2.0 | 0 | match | 1.5 |
-| tdc_test | layout/tdc_test.py | 35.36 by 15.93 | 563 | 38.2 | 0 | match | 4.9 |
+| tdc_test | layout/tdc_test.py | 8.36 by 9.53 | 80 | 5.3 | 0 | match | 2.9 |
 
 The figures come from the configurations signoff/tdc_ch1.toml to
 tdc_test.toml and from `make rules` in the same CI run. With four buffers the
-leaves hold 27,237 um2, against a macro budget of 30,000 um2, almost all of it
-MIM. The five scripts share their drawing helpers (layout/drawing.py:
+leaves hold 26,754 um2, against a macro budget of 30,000 um2, almost all of
+it MIM. For the second bank each channel gained the PMOS pass device in an
+n-well of its own on np, the np bleeder with a substrate tie of its own and
+C_NP, all above the vddf well and 49 to 56 um from the vdd well, and the
+self-test's VDDL switch took an n-well of its own on VDDL; the channels kept
+their size, and the test driver shrank to four inverters on VDDL. The five scripts share their drawing helpers (layout/drawing.py:
 rectangles, labels, PCell placement and via stacks, and layout/rows.py for the
 transistor rows and tracks of the shifter and the test driver) and place every
 device and wire by hand. Each
@@ -208,8 +214,8 @@ commit 5cfe17b, the new nets couple 0.50 fF to yn (0.47 fF of it from tm) and
 0.12 fF to xp (from tp), besides the devices' own junctions.
 The shifter's cross-coupled pair is placed mirrored, except where a and ab
 cross on two Metal3 tracks (extracted, a carries 6.2 fF of wiring and ab
-4.6 fF, mostly a's lead to the glitch filter), and the two pairs of the test
-driver are each drawn in the same way. `make rules`
+4.6 fF, mostly a's lead to the glitch filter, on the layout before its idle
+pull-up was added). `make rules`
 measures LU.b and the wide-metal spacing rules on every leaf, because the
 kit's DRC deck as run here checks neither LU.b nor the wide-metal rules of
 Metal2 to Metal5. No wide-line space is below its rule.
@@ -222,28 +228,29 @@ layout/esd_tdc.py places the eight leaves as cell instances (channels 1 to 4
 in a row, the shifter, the test driver and the rail in a column at the right
 end, the four buffers under their channels) and draws the top-level wiring by
 hand. The figures come from signoff/esd_tdc_macro.toml and `make rules` in the
-CI run on commit 5cfe17b, on the drawn macro.
+CI run on commit 128ca3b, on the drawn macro.
 
 | Figure | Limit or budget | Value |
 | --- | --- | --- |
 | size (um) | none | 411.75 by 93.35 |
 | area (um2) | 30,000 budget | 38,437 |
 | DRC | no violation | no violation |
-| LVS | match | 159 devices and 10 ports match |
-| extracted wiring, whole macro with its leaves (fF) | none | 1,351 (512 of it top-level wiring) |
+| LVS | match | 162 devices and 10 ports match |
+| extracted wiring, whole macro with its leaves (fF) | none | 1,322 |
 | LU.b, farthest N+ or P+ from a tie (um) | 20 | 4.9 |
 | LEF pins, metal under no PIN or OBS, size | 10 pins, 0, as the GDS | 10, 0, 411.75 by 93.35 |
 | committed LEF against a fresh build | equal | equal |
 | power-up code, three corners | 0 | 0 |
 | channel 1 set 5 us after a clear, three corners | 1 | 1 |
 
-The macro is 28% over its 30,000 um2 budget. The eight leaves alone take about
-27,240 um2, almost all of it the MIM plates of the four dividers, which leaves
-under 3,000 um2 for the VDD and VSS straps, the strip of buses and buffers
-under the channels and the column of the shifter, test driver and rail. The
-self-test added 1,419 um2: three entries more a channel widened the channel
-pitch from 82.2 to 86.0 um, and the test driver sits in the empty space above
-the shifter. Meeting the budget needs more compact channels, not a tighter top
+The macro is 28% over its 30,000 um2 budget, and two banks take two macros
+(76,874 um2). The eight leaves alone take about 26,754 um2, almost all of
+it the MIM plates of the four dividers, which leaves about 11,700 um2 for the
+VDD and VSS straps, the strip of buses and buffers under the channels and the
+column of the shifter, test driver and rail. The self-test added 1,419 um2:
+three entries more a channel widened the channel pitch from 82.2 to 86.0 um.
+The second bank's changes kept the outline, and the smaller test driver sits
+in the space above the shifter. Meeting the budget needs more compact channels, not a tighter top
 level (doc/failures.md, section Macro). The rst and por buses run the same
 length from the shifter to every channel (409.5 and 380.0 um, equal within
 0.01 um, as the script computes and checks), and the tn and tp buses run on
@@ -261,15 +268,17 @@ b999afb, channel 1 extracted and the rest schematic). The quiescent deck sets
 abstol to 10 fA, so its figure is resolved rather than bounded by the solver's
 default of 1 pA (doc/corners.md).
 
-The largest drain-source voltage is 4.65 V, across the self-test switch XMTP
-of channel 4 at ff_hot, whose drain xp rises with VDD through C_PT, the
-largest upper plate of the four PMOS dividers (4.19 V across the inverter PMOS
-XMIP of channel 1 before the switches). The gate oxide sees more. The PMOS cascode XMPC has its
-gate on VSS, and when the PMOS path fires, its source and drain follow VDD. A
-2.275 V burst on 3.6 V at ff_hot then puts 5.86 V from its gate to its source
-and to its drain in channel 1. Every burst bench prints these peaks for every
-MOS, with the worst device, and no row judges the gate figures. Every 3.3 V
-gate on the chip sees the same rail peak, which the chip's rail clamp bounds.
+The largest drain-source voltage on the first bank is 4.55 V, across
+the self-test switch XMTP of channel 4, whose drain xp rises with VDD at ff_hot, and on the second bank 3.69 V. The gate oxide sees
+more. The PMOS cascode XMPC has its gate on VSS, and when the PMOS path fires,
+its source and drain follow VDD. A 2.275 V burst on 3.6 V at ff_hot then puts
+5.78 V from its gate to its source in channel 1. Every burst bench prints
+these peaks for every MOS, with the worst device, and no row judges the gate
+figures. Every 3.3 V gate on the chip sees the same rail peak, which the chip's
+rail clamp bounds. On the second bank the burst benches also print the lowest
+VDDIO and the current through the n-well diodes of its VDD pin while it is
+below VSS (-0.86 V and 0.92 mA at ss_cold, displacement current
+included).
 
 The real-number model (rtl/esd_tdc_model.sv, doc/model.md) takes every
 parameter from block runs on the transistors at the corner, in the command
@@ -280,36 +289,35 @@ frequency or decay, while the transistors trip 7.6% lower at 125 MHz and 4.4%
 higher at 500 MHz than at 250 MHz (channel 1, tt, commit b999afb, before
 recentring). The datasheet shows both.
 
-Five planted faults are caught in CI. The gate of XMDN in channel 3 taken from
+Seven planted faults are caught in CI. The gate of XMDN in channel 3 taken from
 nout instead of gdn, typed into the schematic and into the layout script, sets
 channel 3 at 0.7 times its trip point and fails `vdd_pos_clear`. Channel 4's
-C_NB typed with channel 1's value, also in both views, raises its share from
-0.52 to 0.82 in the model bench and fails `trip_ch4`. The sequencer's clear
-taken without the clear_code comparison fails `logic_bench`. The divider tap
-of channel 1 landed on a bottom plate in the layout script fails `lvs`. The
-macro's top-level slip, rst and por swapped at channel 4's entry in
-layout/esd_tdc.py, fails `lvs` of signoff/esd_tdc_macro.toml ("Xch4/XMR is
-sg13_hv_nmos W=1 L=0.45 in the schematic and W=0.5 L=0.45 in the layout").
-Both circuit faults rebuild the layout (`make layout`) and still pass DRC and LVS
-on the rebuilt channel, so the row and not LVS catches them.
+C_NB typed with channel 1's value, also in both views, raises its plate ratio
+from 0.525 to 0.842 and fails `trip_ch4` (1.09 to 1.11 V at tt on a patched
+copy). The sequencer's clear taken without the clear_code comparison, and the
+two-bank clear that compares only bank 0's bits, fail `logic_bench`. The
+divider tap of channel 1 landed on a bottom plate in the layout script fails
+`lvs`. The self-test switch XMTN of channel 1 gated by tp instead of tn, in
+both views, lifts yn whenever tp is low and fails `ch1_vdd_pos_clear` of
+signoff/tdc_ch1.toml. The macro's top-level slip, rst and por swapped at
+channel 4's entry in layout/esd_tdc.py, fails `lvs` of
+signoff/esd_tdc_macro.toml. The circuit faults rebuild the layout
+(`make layout`) and still pass DRC and LVS on the rebuilt channel, so the row
+and not LVS catches them.
 
-`.ci/run` runs the ten configurations side by side, up to four at once. On a
-clean clone of commit cbec6bf the whole run took 104.9 minutes of CPU (103.6
-user, 1.3 system) and 1,331 s of wall time on 8 cores: signoff/esd_tdc.toml
-1,077 s (807 s for its 41 rows on the flat macro, 270 s for its three faults),
-signoff/esd_tdc_macro.toml 122 s and each leaf 31 to 76 s. Its figures equal
-those of the run on commit 5cfe17b, which took 95.5 minutes of CPU and 1,199 s
-before the self-test nodes got their nodesets (doc/failures.md, section
-Self-test). The trip bench takes most of the time: one trip run at tt on the
-flat macro took 104 s of CPU alone before the self-test (commit 49b6431) and
-138 s with it (commit cbec6bf), and 197 to 302 s each in CI, where it shares
-the cores with three other configurations and its own samples. The earlier
-clean-clone runs on commits 0ea4c4a, bb0509e and d587bc8 took 53.0, 61.7 and
-76.1 minutes of CPU with the same IP netlists, a spread not traced to a cause.
-The last clean-clone run, on commit 6122615, which changed only comments and
-documents, took 94.2 minutes of CPU and 1,229 s with the same figures. On a
-2-core machine 104.9 minutes of CPU would need at least 52 minutes of wall
-time, over the 30 minutes that CI aims at; no run on 2 cores was made. Every
+`.ci/run` runs the eleven configurations side by side, up to four at once,
+the two banks' first. On a clean clone of commit 128ca3b the whole
+run took 196.0 minutes of CPU (194.2 user, 1.8 system) and 1,967 s of wall
+time on 8 cores: signoff/esd_tdc.toml 1,650 s (1,367 s for its 43 rows on the
+flat macro, 282 s for its four faults), signoff/esd_tdc_io.toml 1,683 s (its
+35 rows), signoff/esd_tdc_macro.toml 186 s and each leaf 37 to 153 s. The two
+banks' configurations run side by side, and the two-bank bench at ss_cold
+(two flat macros and the sequencer through d_cosim) was the last run of the
+second to finish. That is 33 minutes, over the 30 minutes that CI aims at,
+and on a 2-core machine 196 minutes of CPU would need at least 98 minutes of
+wall time; no run on 2 cores was made. The trip bench is the largest share:
+13 runs a bank, each about 170 s of CPU, and a search whose every run narrows
+all four channels of one copy would need fewer transients. Every
 configuration ends with SIGNOFF PASS, and `signoff/pending` is empty.
 
 ## Use

@@ -51,6 +51,76 @@ PMOS-path bleeders were shortened, the same crossings put 5.60 V across the
 np bleeder at ss, -20 C and 3.6 V (doc/failures.md); the table is the run
 after the fix.
 
+Second bank, on 1.65 to 1.95 V, and a 2.5 V I/O supply (run only):
+
+| Crossing | Trip points, channels 1 to 4 (V) | Lowest VDDIO, negative-first 2.275 V (V) | Peak drain-source (V) | Both banks: reads, isolation | Self-test, supply order | TESTN / TESTP to CODE4 (ns) | Quiescent (uA) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| ss, -20 C, 1.95 V, VDDL 1.32 V, wcs | 1.068 to 1.069, 1.270 to 1.271, 1.545 to 1.546, 1.848 to 1.849 | -0.56 | 3.65 | 5, 0 and 0 | met | 58.6 / 19.0 | 0.0024 |
+| ff, 85 C, 1.65 V, VDDL 1.08 V, bcs | 0.837 to 0.838, 0.974 to 0.984, 1.162 to 1.174, 1.371 to 1.387 | -0.86 | 3.53 | 2, 0 and 0 | met | 47.8 / 19.9 | 0.637 to 0.667 |
+| ff, -20 C, 1.95 V, VDDL 1.32 V, wcs | 0.914 to 0.922, 1.095 to 1.096, 1.321 to 1.322, 1.593 | -0.57 | 3.61 | 4, 0 and 0 | met | 32.1 / 11.8 | 0.037 to 0.038 |
+| ss, 85 C, 1.65 V, VDDL 1.08 V, bcs | 0.991 to 1.001, 1.157 to 1.168, 1.384 to 1.398, 1.639 to 1.657 | -0.86 | 3.56 | 5, 0 and 0 | met | 94.8 / 35.5 | 0.012 |
+| ss, -20 C, 2.25 V, VDDL 1.08 V, wcs | 1.077, 1.280, 1.557, 1.862 | -0.27 | 3.79 | 5, 0 and 0 | met | 136.5 / 33.2 | 0.0009 |
+| ss, -20 C, 2.75 V, VDDL 1.32 V, wcs | 1.086 to 1.095, 1.301 to 1.302, 1.570 to 1.571, 1.892 to 1.893 | 0.24 | 3.98 | 5, 0 and 0 | met | 55.4 / 16.7 | 0.0024 |
+| ff, 85 C, 2.25 V, VDDL 1.08 V, bcs | 0.862, 1.024 to 1.034, 1.224 to 1.235, 1.460 | -0.28 | 3.84 | 2, 0 and 0 | met | 44.5 / 17.4 | 0.637 to 0.667 |
+| ff, 85 C, 2.75 V, VDDL 1.32 V, bcs | 0.871 to 0.880, 1.044 to 1.045, 1.272 to 1.273, 1.518 to 1.519 | 0.23 | 4.08 | 2, 0 and 0 | met | 25.7 / 11.1 | 0.781 to 0.816 |
+
+Every row that applies was met at every crossing. The rows missed are
+`quiescent` at the hot crossings with fast transistors (0.637 to 0.816 uA,
+the sequencer's leakage on VDDL again, under the 2 uA stretch row) and `banks_reads`, the reads through
+the sequencer of a 1.1, 1.6, 1.32 and 2.275 V burst, which are exact only
+between the trip points at tt: at the crossings with fast transistors the
+channels trip 8 to 22% low, so the 1.1 V burst sets two channels of the
+second bank there (code 0011 0000), and at 85 C the 1.6 V and 1.32 V bursts
+set one channel more than at tt. Both rows are specified at tt alone. The isolation rows
+read 0 at every crossing. At ff, 85 C and 1.65 V the trip point of channel 4
+lies 21.7% below nominal, the nearest of any crossing to the 25% limit. The
+slowest self-test is at ss, -20 C and 2.25 V, where VDDL is 1.08 V: 136.5 ns
+from TESTN to CODE4, within the 200 ns pulse.
+
+## Mismatch on the flat macro
+
+`JOBS=2 MISMATCH_SAMPLES=20 make mismatch` ran on commit e7db25b: 20 samples
+on each bank at tt, each bisecting 0.9 to 1.1 times nominal in 8 steps
+(0.08% of nominal), on the flat extraction of the drawn macro. The record
+was cut from the target's 100 samples to 20 to fit the run into the time
+left for this change; the first bank's took 3,322 s of CPU (166 s a sample)
+and 29 minutes on two cores. A sigma from 20 samples is good to about 16%
+of itself.
+
+First bank, 3.3 V:
+
+| Channel | Burst | Mean (V) | Sigma (mV) | Lowest (V) | Highest (V) |
+| --- | --- | --- | --- | --- | --- |
+| 1 | positive-first | 1.0033 | 3.24 | 0.9988 | 1.0091 |
+| 1 | negative-first | 1.0022 | 3.21 | 0.9982 | 1.0076 |
+| 2 | positive-first | 1.2003 | 3.68 | 1.1945 | 1.2061 |
+| 2 | negative-first | 1.1991 | 3.64 | 1.1936 | 1.2047 |
+| 3 | positive-first | 1.4584 | 3.74 | 1.4515 | 1.4652 |
+| 3 | negative-first | 1.4570 | 3.56 | 1.4508 | 1.4632 |
+| 4 | positive-first | 1.7540 | 5.04 | 1.7451 | 1.7611 |
+| 4 | negative-first | 1.7525 | 5.22 | 1.7423 | 1.7586 |
+
+Second bank, 1.8 V (3,374 s of CPU and 38 minutes on two cores, beside
+other runs):
+
+| Channel | Burst | Mean (V) | Sigma (mV) | Lowest (V) | Highest (V) |
+| --- | --- | --- | --- | --- | --- |
+| 1 | positive-first | 0.9654 | 2.99 | 0.9611 | 0.9711 |
+| 1 | negative-first | 0.9644 | 3.26 | 0.9593 | 0.9704 |
+| 2 | positive-first | 1.1519 | 3.27 | 1.1462 | 1.1575 |
+| 2 | negative-first | 1.1505 | 3.40 | 1.1455 | 1.1566 |
+| 3 | positive-first | 1.3851 | 3.42 | 1.3792 | 1.3917 |
+| 3 | negative-first | 1.3799 | 3.40 | 1.3743 | 1.3866 |
+| 4 | positive-first | 1.6444 | 2.72 | 1.6385 | 1.6478 |
+| 4 | negative-first | 1.6379 | 3.25 | 1.6308 | 1.6424 |
+
+The sigma lies between 2.7 and 5.2 mV in every channel of both banks, at most
+0.3% of nominal, so the 0.86% step of the CI's trip bench is up to three
+sigma wide. Every sample of both banks lies within 6.6% of nominal, far inside
+the 25% rows. The second bank trips 3.5 to 6.4% below nominal at tt, and
+the CI's coarser trip bench on commit 128ca3b read every channel of both banks
+at tt within one of its steps of these means.
+
 ## Crossings on the extracted leaves
 
 `make crossings JOBS=2` ran the same four crossings and nine benches as the

@@ -75,14 +75,18 @@ is lost. That window is about 1.35 us long with the default parameters.
 | Timing | Value | Source |
 | --- | --- | --- |
 | CLR high in every bench that clears | 1.28 us (64 cycles) | rows `read_clear` and `arming`, every corner |
-| shortest CLR that raises rst | 144.2 / 144.2 / 153.1 ns | model bench, tt / ss_cold / ff_hot |
-| CLR rise to rst rise | 147.2 / 149.0 / 156.6 ns | model bench, tt / ss_cold / ff_hot |
-| CLR fall to rst fall | 4.3 / 5.8 / 3.7 ns | model bench, tt / ss_cold / ff_hot |
+| shortest CLR that raises rst, 3.3 V bank | 191.4 / 191.4 / 206.7 ns | model bench, tt / ss_cold / ff_hot |
+| CLR rise to rst rise, 3.3 V bank | 197.4 / 199.4 / 211.0 ns | model bench, tt / ss_cold / ff_hot |
+| CLR fall to rst fall, 3.3 V bank | 7.1 / 9.9 / 5.9 ns | model bench, tt / ss_cold / ff_hot |
+| shortest CLR that raises rst, and CLR rise to rst rise, 1.8 V bank | 432.5 and 447.6 ns | model bench, tt |
 | channel 1 sets on a 1.3 V burst after rst falls | 5 us | row `arming`, every corner |
 | channel bit to `code` | 3 rising edges of clk | sequencer |
 
-The model bench figures come from `make transfer` on commit f4bdd2b, on
-transistors with channel 1 extracted. The shifter's figures there are taken
+The model bench figures of the first bank come from `make transfer` on commit
+e7db25b, and those of the second bank from the model bench of the CI run, on
+the flat extraction of the drawn macro. The filter's limited current charges
+its node more slowly on a lower supply, so the second bank needs a longer
+clear, which the sequencer's 1.28 us covers. The shifter's figures there are taken
 from CLR at half VDDL to rst at half vddf. In that bisection every
 shorter CLR pulse left rst low, so a glitch on CLR does not clear the code. Widths between the shortest
 figure and 1.28 us were not run through a whole clear, so drive CLR only from
@@ -124,14 +128,16 @@ at all other times. tdc_seq has no test command in this version.
 | codes set after the clear 5 us after TESTN falls | 0 | 0 | 0 | 0 |
 | codes set 0.5 us after TESTP rises | 4 | 4 | 4 | 4 |
 | codes set after the clear 5 us after TESTP falls | 0 | 0 | 0 | 0 |
-| TESTN rise to CODE4 rise, at half VDDL (ns) | none | 36.0 | 88.6 | 19.5 |
-| TESTP rise to CODE4 rise, at half VDDL (ns) | none | 7.9 | 11.0 | 6.1 |
+| TESTN rise to CODE4 rise, at half VDDL, 3.3 V bank (ns) | none | 49.8 | 134.8 | 24.9 |
+| TESTP rise to CODE4 rise, at half VDDL, 3.3 V bank (ns) | none | 15.9 | 30.9 | 10.4 |
+| TESTN and TESTP rise to CODE4 rise, 1.8 V bank (ns) | none | 54.3 and 19.6 | 142.4 and 37.6 | 28.0 and 12.8 |
 
-These figures come from the bench `selftest` of the CI run on commit
-5cfe17b, on the flat extraction of the drawn macro with the test inputs
-driven through kit buffers on VDDL. The NMOS path is the slower one, because
-its switch lifts each 2 pF tap from VDDL through a PMOS that has only VDDL
-across it. A test draws about 10 pC from VDDL to lift the four taps (four 2 pF
+The codes hold on both banks at their corners. These figures come from the
+bench `selftest` of the CI run on commit 128ca3b, on the flat extraction of
+the drawn macro with the test inputs driven through kit buffers on VDDL. The
+NMOS path is the slower one, because its switch lifts each 2 pF tap from VDDL
+through two PMOS that have only VDDL across them, and the slowest crossing of
+`make crossings` took 136.5 ns (ss, -20 C, 2.25 V, VDDL 1.08 V). A test draws about 10 pC from VDDL to lift the four taps (four 2 pF
 taps to 1.2 V, by calculation, not simulated). While both inputs are low the
 driver draws only leakage, and the quiescent rows of the same run include it.
 
@@ -139,7 +145,7 @@ driver draws only leakage, and the quiescent rows of the same run include it.
 
 The macro needs no reset during the power-up of VDD. The power-on hold `por`
 of the shifter, a VDDL inverter on the filtered rail vddf, holds every latch
-clear until vddf passes about 1 V (0.978 V at tt from the model bench), and
+clear until vddf passes about 1 V (0.962 V at tt from the model bench of `make transfer` on commit e7db25b), and
 CODE1 to CODE4 stay low while VDD is off, because the code buffers run on
 VDDL. A ramp from 0 V to the supply in 10 us, followed by 10 us of 100 mV
 ripple at 100 MHz, leaves code 0000 at every corner (row `powerup_clear`),
@@ -166,40 +172,37 @@ eight leaves and the top-level wiring between them are extracted together.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
-| trip point, channel 1 (V) | 0.75 to 1.25 | 1.000 | 1.095 | 0.889 to 0.898 |
-| trip point, channel 2 (V) | 0.90 to 1.50 | 1.199 | 1.302 | 1.066 to 1.076 |
-| trip point, channel 3 (V) | 1.0875 to 1.8125 | 1.459 | 1.584 | 1.298 |
-| trip point, channel 4 (V) | 1.3125 to 2.1875 | 1.744 to 1.759 | 1.895 to 1.910 | 1.565 |
-| trip points under 10 mismatch samples, channels 1 to 4 (V) | as above | 1.000 to 1.009, 1.189 to 1.210, 1.447 to 1.460, 1.744 to 1.759 | not run | not run |
+| trip point, channel 1 (V) | 0.75 to 1.25 | 1.000 to 1.001 | 1.095 | 0.889 to 0.897 |
+| trip point, channel 2 (V) | 0.90 to 1.50 | 1.199 | 1.302 to 1.312 | 1.065 to 1.075 |
+| trip point, channel 3 (V) | 1.0875 to 1.8125 | 1.458 to 1.459 | 1.582 | 1.297 |
+| trip point, channel 4 (V) | 1.3125 to 2.1875 | 1.757 | 1.907 | 1.562 to 1.577 |
+| trip points under 10 mismatch samples, channels 1 to 4 (V) | as above | 1.000 to 1.009, 1.189 to 1.209, 1.446 to 1.459, 1.742 to 1.757 | not run | not run |
 | channels set by a burst at 0.7 times nominal, four burst cases | none | none | none | none |
 | channels set by a burst at 1.3 times nominal, four burst cases | every one | every one | every one | every one |
 | code after a 10 us ramp of VDD and 10 us of ripple | 0000 | 0000 | 0000 | 0000 |
 | code after a set state is gated off and VDD ramps again | 0000 | 0000 | 0000 | 0000 |
+| code after VDD settles with VDDL at 0 and VDDL ramps | 0000 | 0000 | 0000 | 0000 |
 | channel 1 after a 1.3 V burst 5 us after a clear | set | set | set | set |
 | code after power-up, drawn macro alone (`signoff/esd_tdc_macro.toml`) | 0000 | 0000 | 0000 | 0000 |
 | channel 1 after a 1.3 V burst 5 us after a clear, drawn macro alone (`signoff/esd_tdc_macro.toml`) | set | set | set | set |
 | correct reads through the sequencer, bench `readclear` | 4 | 4 | 4 | 4 |
 | correct reads of the code ladder, bench `ladder` | 20 at tt | 20 | not run | not run |
-| quiescent current, every latch clear or set (uA) | 0.2 at tt, 2 at ff_hot (stretch) | 0.0148 to 0.0152 | not run | 0.781 to 0.816 |
-| peak drain-source voltage, 2.275 V burst (V) | 5.3 | 4.35 | 4.05 | 4.65 |
-| peak gate-source voltage, 2.275 V burst (V) | none | 5.56 | 5.26 | 5.86 |
-| peak gate-drain voltage, 2.275 V burst (V) | none | 5.56 | 5.26 | 5.86 |
-| largest model trip error against the transistors (%) | 10 at tt | 1.76 | 0.84 | 2.18 |
+| quiescent current, every latch clear or set (uA) | 0.2 at tt, 2 at ff_hot (stretch) | 0.0148 to 0.0152 | not run | 0.781 to 0.817 |
+| peak drain-source voltage, 2.275 V burst (V) | 5.3 | 4.26 | 4.08 | 4.55 |
+| largest model trip error against the transistors (%) | 10 at tt | 1.88 | 0.95 | 3.03 |
 
 Every figure in this table comes from the CI run (`.ci/run` on a clean clone
-of commit 5cfe17b, `signoff run signoff/esd_tdc.toml` and, for the two rows
+of commit 128ca3b, `signoff run signoff/esd_tdc.toml` and, for the two rows
 of the macro alone, `signoff/esd_tdc_macro.toml`) on the transistors of the
-flat extraction of the drawn macro, except the model error at
-ss_cold and ff_hot, which comes from the model bench in `make transfer` on
-commit f4bdd2b, before the leaves were drawn and recentred, since CI judges it
-at tt only. The CI run on commit cbec6bf, after the operating-point nodesets of
-the self-test nodes in the trip and burst decks, gave the same figures.
-The ladder runs at tt only, and the quiescent current at tt and ff_hot. The
-10 mismatch samples of each channel spread over 8.9, 20.6, 13.0 and 15.6 mV
-(channels 1 to 4), one to two bisection steps. signoff's table labels these
-rows "met on the schematic", and its notes name the standard cells as
-simulated from their SPICE netlists with no layout; the cell file of each
-deck holds the Magic extraction of the drawn macro for the analog part.
+flat extraction of the drawn macro, except the model error at ss_cold and
+ff_hot, which comes from the model bench in `make transfer` on commit
+e7db25b, since CI judges it at tt only. The ladder runs at tt only, and the
+quiescent current at tt and ff_hot. signoff's table labels these rows "met on
+the schematic", and its notes name the standard cells as simulated from their
+SPICE netlists with no layout; the cell file of each deck holds the Magic
+extraction of the drawn macro for the analog part. The 20-sample mismatch
+record of `make mismatch`, bisected to 0.08% of nominal, gives a sigma of 3.2
+to 5.2 mV (doc/corners.md).
 
 The model error is the largest of |model/transistor - 1| over the eight trip
 points of the model bench, which runs rtl/esd_tdc_model.sv with the
@@ -212,7 +215,9 @@ The curves of this section and the next two were run before channels 2 to 4
 were drawn and every channel recentred on its extraction (commits b999afb and
 f4bdd2b, channel 1 extracted and the rest schematic), when the trip points at
 tt sat up to 4.4% above those of the table above. Their shapes hold, and their levels
-are those of that commit.
+are those of that commit. `make plots` was not run again after the second
+bank's changes to the channels, and no such curves exist yet for the second
+bank.
 
 ![Trip point against temperature and supply at tt](trip_temperature_supply.png)
 
@@ -257,15 +262,18 @@ at the 250 MHz burst, and the transistor rows for other burst shapes.
 
 | Model code steps (V at the pins) | 0001 | 0011 | 0111 | 1111 |
 | --- | --- | --- | --- | --- |
-| tt, 3.3 V | 1.05 | 1.22 | 1.47 | 1.78 |
-| ss_cold, 3.0 V | 1.15 | 1.34 | 1.62 | 1.95 |
-| ff_hot, 3.6 V | 0.95 | 1.09 | 1.31 | 1.58 |
+| tt, 3.3 V | 1.02 | 1.21 to 1.22 | 1.46 | 1.75 |
+| ss_cold, 3.0 V | 1.11 | 1.31 | 1.58 | 1.89 |
+| ff_hot, 3.6 V | 0.92 | 1.09 | 1.31 to 1.32 | 1.57 to 1.58 |
 
-The curves are the model's, in 10 mV steps from 0.5 to 2.5 V of each polarity
-(`make transfer`, commit f4bdd2b), with the parameters that the model bench
-measured at each corner. Both polarities step at the same amplitudes, so the
+The table gives the model's steps in 10 mV steps from 0.5 to 2.5 V of each
+polarity (`make transfer`, commit e7db25b), with the parameters that the model
+bench measured at each corner on the flat macro; where the polarities differ,
+the cell gives both. The curves were drawn from the run on commit f4bdd2b,
+before the channels were drawn and recentred, and `make plots` was not run
+again, so they lie up to 4% above the table. Both polarities step at the same amplitudes, so the
 dashed lines lie under the solid ones. The same run checked the model against
-the transistors at tt at 0.9, 1.1, 1.6 and 2.27 V of each polarity, and every
+the transistors at tt at 0.9, 1.1, 1.6 and 2.26 V of each polarity, and every
 code agreed (doc/model.md).
 
 ### Quiescent current
@@ -294,25 +302,23 @@ sequencer's leakage.
 - The thresholds are not trimmed. Over the three corners they stay within 25%
   of nominal, and the 10 mismatch samples of CI at tt lie within two bisection
   steps of each other.
-- In the 2.275 V burst on 3.6 V, no device sees more than 4.65 V from drain to
-  source (the self-test switch XMTP of channel 4 at ff_hot, whose drain xp
-  rises with VDD). The gate oxide sees more. The PMOS cascode of channel 1
-  (XMPC, gate on VSS) reaches 5.86 V from gate to source and to drain at
-  ff_hot, and the sensing NMOS of channel 1 (XMNS) reaches 5.67 V from gate to
-  drain. The PMOS cascodes of channels 2 and 3 reach 5.82 and 5.52 V from gate
-  to source. These figures come from the burst benches of the CI run on
-  commit 5cfe17b, on the extracted macro.
+- In the 2.275 V burst on 3.6 V, no device sees more than 4.55 V from drain
+  to source (the self-test switch XMTP of channel 4, whose drain xp rises with VDD at ff_hot). The gate oxide sees more: the PMOS
+  cascode of channel 1 (XMPC, gate on VSS) reaches 5.78 V from gate to
+  source at ff_hot. These figures come from the burst benches of the CI run
+  on commit 128ca3b, on the extracted macro.
   Every 3.3 V gate on the chip sees the same rail peak, which the rail clamp
   bounds.
 - Route CODE1 to CODE4 into the sequencer's synchronising flip-flops only,
   because they change at any time during a burst.
 - The sequencer closes timing in the kit's stock OpenROAD flow at 50 MHz with
   a 5% derate, on the slow (1.08 V, 125 C) and the fast (1.32 V, -40 C)
-  libraries. The CI run on commit 5cfe17b gave a setup slack of 14.47 ns
-  (slow) and 15.35 ns (fast), a hold slack of 0.269 ns (slow) and 0.113 ns
-  (fast), and no routing violation. Its bench `logic` runs it around the model
-  in Icarus with 0 failures in 175 checks, and its reset test leaves no unknown
-  output.
+  libraries, built at BANKS = 2. The CI run on commit 128ca3b gave a setup
+  slack of 14.34 ns (slow) and 15.32 ns (fast), a hold slack of
+  0.267 ns (slow) and 0.112 ns (fast), and no routing violation. Its bench
+  `logic` runs it around the model in Icarus at BANKS = 1 and 2 with
+  0 failures in 397 checks, and its reset test leaves no unknown output
+  at either width.
 
 ## Second bank
 
@@ -348,6 +354,35 @@ VDDL 1.08 V, -20 C, wcs passives) and ff_hot (1.95 V, VDDL 1.32 V, 85 C, bcs
 passives), with the first bank's supply at 3.3, 3.0 and 3.6 V in the bench
 that runs both banks.
 
+| Figure, second bank | Limit | tt, 1.8 V | ss_cold, 1.65 V | ff_hot, 1.95 V |
+| --- | --- | --- | --- | --- |
+| trip point, channel 1 (V) | 0.75 to 1.25 | 0.965 to 0.966 | 1.060 | 0.854 to 0.855 |
+| trip point, channel 2 (V) | 0.90 to 1.50 | 1.147 to 1.148 | 1.260 to 1.261 | 1.004 |
+| trip point, channel 3 (V) | 1.0875 to 1.8125 | 1.384 to 1.385 | 1.533 | 1.198 to 1.199 |
+| trip point, channel 4 (V) | 1.3125 to 2.1875 | 1.639 to 1.641 | 1.819 to 1.820 | 1.416 to 1.430 |
+| trip points under 10 mismatch samples, channels 1 to 4 (V) | as above | 0.956 to 0.975, 1.146 to 1.158, 1.372 to 1.385, 1.639 to 1.653 | not run | not run |
+| channels set by a burst at 0.7 times nominal, four burst cases | none | none | none | none |
+| channels set by a burst at 1.3 times nominal, four burst cases | every one | every one | every one | every one |
+| code after a 10 us ramp and 10 us of ripple, fresh and regated | 0000 | 0000 | 0000 | 0000 |
+| code after VDDIO settles with VDDL at 0 and VDDL ramps | 0000 | 0000 | 0000 | 0000 |
+| channel 1 after a 1.3 V burst 5 us after a clear | set | set | set | set |
+| codes set by TESTN and by TESTP, and left after each clear | 4, 4, 0, 0 | 4, 4, 0, 0 | 4, 4, 0, 0 | 4, 4, 0, 0 |
+| quiescent current, every latch clear or set (uA) | 0.2 at tt, 2 at ff_hot (stretch) | 0.0148 to 0.0152 | not run | 0.780 to 0.816 |
+| peak drain-source voltage, 2.275 V burst (V) | 5.3 | 3.60 | 3.51 | 3.69 |
+| lowest VDDIO in a negative-first 2.275 V burst (V) | above -0.7 by the chip's clamp | -0.72 | -0.86 | -0.57 |
+| 8-bit reads of both banks through the sequencer | 5 at tt | 5 | not judged | not judged |
+| I/O bank bits set by 2.275 V on VDD alone | 0 | 0 | 0 | 0 |
+| first bank bits set by 2.275 V on VDDIO alone | 0 | 0 | 0 | 0 |
+| largest model trip error against the transistors (%) | 10 at tt | 1.13 | not run | not run |
+
+These figures come from `signoff run signoff/esd_tdc_io.toml` in the same CI
+run on the flat extraction of the drawn macro. The reads through the
+sequencer (bench `banks`) follow a read after power-up, a 1.1 V burst on
+VDDIO alone, a 1.6 V burst on VDD alone, a 1.32 V burst on VSS and a 2.275 V
+burst on VDDIO, each read as 8 bits and cleared, with both macros on their
+own supplies through 5 Ohm and the common VSS return through 5 Ohm. They are
+exact only at tt, where every trip point lies between the bursts' amplitudes.
+
 The supplies may come up in either order. With the bank's supply settled and
 VDDL still at 0, neither test bus can turn on and the clear shifter rests
 idle, so the code reads 0000 once VDDL has ramped (rows `supply_order` and
@@ -382,38 +417,36 @@ buffers on Metal4, and a ptap1 row along the bottom edge. `make layout` writes b
 | Figure | Value | Source |
 | --- | --- | --- |
 | size (um) | 411.75 by 93.35 | LEF, `make layout` |
-| area (um2) | 38,437 | signoff/esd_tdc_macro.toml, CI run on commit 5cfe17b |
-| extracted wiring, whole macro with its leaves (fF) | 1,351 | pex of the same run |
-| extracted wiring of the top level, the whole less the leaves' own (fF) | 512 | pex of the same run and of the leaves' configurations |
+| area (um2) | 38,437 | signoff/esd_tdc_macro.toml, CI run on commit 128ca3b |
+| extracted wiring, whole macro with its leaves (fF) | 1,322 | pex of the same run |
 | DRC markers | 0 | drc of the same run |
 | LU.b, largest distance from N+ or P+ to a tie (um) | 4.9 | `make rules` in the same run |
-| LVS | 159 devices and 10 ports match | lvs of the same run |
+| LVS | 162 devices and 10 ports match | lvs of the same run |
 
 Top-level wire loads by net, from `make wire-loads` on the layout of commit
-5cfe17b (the
-flat extraction of the macro less each leaf's own extraction of the pins on
-that net, capacitance only; wire resistance is not extracted). The benches
-that run one drawn leaf with the rest of the IP from its schematic put these
-loads on the schematic top (benches/top_wires.inc), and each channel's board a
-quarter of each bus (benches/ch_burst.inc).
+1a8e6e9 (the flat extraction of the macro less each leaf's own extraction of
+the pins on that net, capacitance only; wire resistance is not extracted).
+The channels changed only inside their outline after that commit. The
+benches that run one drawn leaf with the rest of the IP from its schematic
+put these loads on the schematic top (benches/top_wires.inc), and each
+channel's board a quarter of each bus (benches/ch_burst.inc).
 
 | Net | Extracted macro (fF) | Leaves' own (fF) | Top-level wiring (fF) |
 | --- | --- | --- | --- |
-| vddf | 219.7 | 138.8 | 80.9 |
-| rst | 152.1 | 18.3 | 133.8 |
-| por | 165.9 | 23.2 | 142.7 |
-| tn | 117.4 | 26.2 | 91.2 |
-| tp | 117.8 | 42.0 | 75.8 |
-| CLR | 11.4 | 8.0 | 3.4 |
-| TESTN, TESTP | 9.2, 11.2 | 4.9, 6.9 | 4.3, 4.3 |
-| q1 to q4 | 15.4 to 15.5 | 12.3 | 3.1 to 3.2 |
+| vddf | 216.9 | 136.9 | 80.0 |
+| rst | 152.4 | 18.1 | 134.3 |
+| por | 164.4 | 21.7 | 142.7 |
+| tn | 112.2 | 20.4 | 91.9 |
+| tp | 124.4 | 49.0 | 75.5 |
+| CLR | 10.7 | 8.0 | 2.8 |
+| TESTN, TESTP | 5.6, 5.7 | 1.2, 1.2 | 4.5, 4.5 |
+| q1 to q4 | 13.7 to 13.8 | 10.6 | 3.1 to 3.2 |
 | CODE1 to CODE4 | 0.9 | 0.4 | 0.5 |
 
-The area is 28% over the 30,000 um2 budget. The eight leaves alone take about
-27,240 um2, which leaves under 3,000 um2 for the straps, the bottom strip and
-the column of the shifter, test driver and rail. The self-test added
-1,419 um2, mostly the wider channel pitch that its three entries a channel
-need. A smaller macro needs more compact channels.
+The area is 28% over the 30,000 um2 budget, and two banks take twice it. The
+eight leaves alone take about 26,754 um2, almost all of it MIM. The
+self-test added 1,419 um2, mostly the wider channel pitch that its three
+entries a channel need. A smaller macro needs more compact channels.
 
 Pins, in the LEF's coordinates with the origin at the lower-left corner:
 
@@ -473,21 +506,21 @@ Every analog leaf is drawn from the kit's PCells by a short script
 (layout/tdc_ch.py for the four channels, layout/tdc_rail.py, tdc_lshift.py,
 tdc_obuf.py and tdc_test.py), passes the kit's DRC and LVS in its own
 configuration, and is simulated from its extraction in every bench. The
-figures come from the CI run on commit 5cfe17b, each leaf's own
+figures come from the CI run on commit 128ca3b, each leaf's own
 configuration.
 
 | Leaf | Size (um) | Area (um2) | Extracted wiring (fF) |
 | --- | --- | --- | --- |
-| tdc_ch1 | 80.41 by 75.85 | 6,099 | 173.9 |
+| tdc_ch1 | 80.41 by 75.85 | 6,099 | 175.9 |
 | tdc_ch2 | 80.06 by 74.63 | 5,975 | 179.6 |
-| tdc_ch3 | 81.52 by 74.63 | 6,084 | 180.2 |
-| tdc_ch4 | 81.95 by 74.63 | 6,116 | 181.4 |
+| tdc_ch3 | 81.52 by 74.63 | 6,084 | 181.0 |
+| tdc_ch4 | 81.95 by 74.63 | 6,116 | 182.1 |
 | tdc_rail | 31.46 by 28.63 | 901 | 10.3 |
-| tdc_lshift | 65.83 by 20.26 | 1,334 | 66.9 |
+| tdc_lshift | 65.83 by 20.26 | 1,334 | 68.8 |
 | tdc_obuf | 5.48 by 7.57 | 41 | 2.0 |
-| tdc_test | 35.36 by 15.93 | 563 | 38.2 |
+| tdc_test | 8.36 by 9.53 | 80 | 5.3 |
 
-Each channel is recentred on its extraction, so its trip point at tt lies
-within 1% of nominal, and its schematic alone trips 2.5 to 3.6% low.
+Each channel is recentred on its extraction, so its trip point at tt on the
+first bank lies within 1% of nominal.
 
 ![Layout of channel 1](tdc_ch1_layout.png)

@@ -22,29 +22,37 @@ The bench then bisects the trip points of the transistors in its own deck (four 
 
 ## Results
 
-These figures come from `make transfer` on commit f4bdd2b, which runs the model bench at each corner on the transistors (channel 1 extracted, the rest schematic).
+The first bank's figures come from `make transfer` on commit e7db25b, which
+runs the model bench at each corner on the flat extraction of the drawn
+macro. The second bank's come from the model bench of signoff/esd_tdc_io.toml
+in the CI run on commit 128ca3b, at its tt (1.8 V) alone.
 
-| Parameter | tt | ss_cold | ff_hot |
-| --- | --- | --- | --- |
-| s_n1, s_n2, s_n3, s_n4 | 0.853, 0.713, 0.592, 0.491 | 0.854, 0.714, 0.593, 0.491 | 0.851, 0.712, 0.592, 0.490 |
-| s_p1, s_p2, s_p3, s_p4 | 0.873, 0.723, 0.590, 0.478 | 0.873, 0.724, 0.590, 0.478 | 0.872, 0.722, 0.589, 0.478 |
-| von_n1, von_n2 to von_n4 (V) | 0.889, 0.870 | 0.975, 0.955 | 0.803, 0.772 |
-| von_p1, von_p2 to von_p4 (V) | 0.995, 0.936 | 1.092, 1.041 | 0.873, 0.818 |
-| tau_n (ns) | 1020 to 1025 | 1560 to 1565 | 602 to 606 |
-| tau_p (ns) | 1004 to 1011 | 1534 to 1542 | 594 to 598 |
-| tau_rail (ns) | 180 | 264 | 115 |
-| v_por (V) | 0.978 | 0.957 | 1.000 |
-| clear_delay, clear_min, release_delay (ns) | 147.2, 144.2, 4.3 | 149.0, 144.2, 5.8 | 156.6, 153.1, 3.7 |
-| trip_error_pct | 1.11 | 0.84 | 2.18 |
-
-The locked row judges tt only. Channel 1 has a higher V_on than the other channels, which share one sensing design. It is the extracted channel, and the cause of the 2% was not traced further.
-
-| Trip point at tt (V) | Channel 1 | Channel 2 | Channel 3 | Channel 4 |
+| Parameter | tt, 3.3 V | ss_cold, 3.0 V | ff_hot, 3.6 V | tt, 1.8 V |
 | --- | --- | --- | --- | --- |
-| model, first peak up | 1.043 | 1.220 | 1.469 | 1.773 |
-| transistors, first peak up | 1.036 | 1.222 | 1.474 | 1.793 |
-| model, first peak down | 1.042 | 1.218 | 1.467 | 1.770 |
-| transistors, first peak down | 1.037 | 1.223 | 1.476 | 1.780 |
+| s_n1, s_n2, s_n3, s_n4 | 0.884, 0.744, 0.618, 0.515 | 0.885, 0.746, 0.619, 0.516 | 0.882, 0.743, 0.616, 0.514 | 0.884, 0.744, 0.617, 0.515 |
+| s_p1, s_p2, s_p3, s_p4 | 0.983, 0.845, 0.701, 0.585 | 0.984, 0.846, 0.702, 0.585 | 0.982, 0.844, 0.701, 0.585 | 0.983, 0.845, 0.701, 0.585 |
+| von_n, every channel (V) | 0.901 | 0.975 | 0.807 | 0.854 |
+| von_p, every channel (V) | 1.076 | 1.182 | 0.948 | 0.991 |
+| tau_n (ns) | 1027 to 1029 | 1568 to 1573 | 607 to 609 | 1028 to 1030 |
+| tau_p (ns) | 980 to 1012 | 1496 to 1544 | 580 to 599 | 980 to 1012 |
+| tau_rail (ns) | 209 | 303 | 133 | 208 |
+| v_por (V) | 0.962 | 0.937 | 0.990 | 0.954 |
+| clear_delay, clear_min, release_delay (ns) | 197.4, 191.4, 7.1 | 199.4, 191.4, 9.9 | 211.0, 206.7, 5.9 | 447.6, 432.5, 18.3 |
+| trip_error_pct | 1.88 | 0.95 | 3.03 | 1.13 |
+
+The locked rows judge tt only, on each bank. V_on is now one figure for every
+channel, since the bench bisects it on the isolated sensing path with the
+channels' shared devices. The PMOS path's V_on lies 19% above the NMOS path's
+on 3.3 V and 16% on 1.8 V, and its shares are set so that it trips a few
+percent above the NMOS path on both banks (doc/failures.md, section Second
+bank).
+
+| Trip point at tt, 3.3 V (V) | Channel 1 | Channel 2 | Channel 3 | Channel 4 |
+| --- | --- | --- | --- | --- |
+| model, first peak up | 1.020 | 1.211 | 1.460 | 1.750 |
+| transistors, first peak up | 1.001 | 1.200 | 1.459 | 1.758 |
+| model, first peak down | 1.018 | 1.209 | 1.458 | 1.747 |
+| transistors, first peak down | 1.002 | 1.201 | 1.449 | 1.746 |
 
 The transistor bisection resolves 0.86% of nominal, so about half of each difference is its own step.
 
