@@ -55,7 +55,10 @@ end
 * Record the test bus and the reset while VDDL was at 0
 let tp_peak = vecmax(v(xdut.tp) * before)
 let rst_peak = vecmax(v(xdut.rst) * before)
-echo "code = $&code"
+* Print the code only from a transient that reached its end, so a stopped run gives no figure
+if reached ge 24.4u
+  echo "code = $&code"
+end
 echo "tp_before_vddl_v = $&tp_peak"
 echo "rst_before_vddl_v = $&rst_peak"
 echo "vddl_end_v = $&vddl_end"

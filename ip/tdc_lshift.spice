@@ -14,7 +14,7 @@ XMP_A a ab vddf vddf sg13_hv_pmos w=0.3u l=4u           ; long load, loses to XM
 XMP_AB ab a vddf vddf sg13_hv_pmos w=0.3u l=4u          ; long load, loses to XMN_AB
 * With VDDL still at 0 neither pull-down is on, so a weak pull-up holds a high, and rst low,
 * until VDDL rises.
-XMP_AW a vss vddf vddf sg13_hv_pmos w=0.3u l=40u        ; idle pull-up, about 1 uA, far weaker than XMN_A
+XMP_AW a vss vddf vddf sg13_hv_pmos w=0.3u l=40u        ; idle pull-up, about 1 uA at 3.6 V by hand calculation, far weaker than XMN_A
 
 * glitch filter
 * The always-on long PMOS limits the current into node d to about 1 uA, so d takes over 100 ns at every

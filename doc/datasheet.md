@@ -388,8 +388,8 @@ VDDL still at 0, neither test bus can turn on and the clear shifter rests
 idle, so the code reads 0000 once VDDL has ramped (rows `supply_order` and
 `supply_order_mismatch`, both banks).
 
-A negative-first burst of 2.275 V takes VDDIO below VSS by up to 0.87 V at
-ss_cold on 1.65 V, which forward biases every n-well on VDDIO into the
+A negative-first burst of 2.275 V takes VDDIO below VSS by up to 0.86 V at
+ss_cold on 1.65 V (burst_vdd_neg of the CI run on commit 128ca3b, extracted), which forward biases every n-well on VDDIO into the
 substrate. The chip's reverse clamp on VDDIO must hold it above VSS minus
 0.7 V. The burst benches add the n-well to substrate diodes of the macro's
 VDD pin and print the lowest pin voltage and the current through them while
