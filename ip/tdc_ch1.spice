@@ -14,9 +14,10 @@ XMPC np vss pm vdd sg13_hv_pmos w=16u l=0.5u   ; cascode, keeps XMPS under 5.3 V
 * off early in a ramp with VDDL down. bm then follows np to the burst's peak, so the
 * bleeder is split in two to keep each half under 5.3 V.
 XMBC bm vss np np sg13_hv_pmos w=1u l=1u         ; pass device in its own well on np, long for little leakage early in a ramp, 1 um wide so bm keeps up with np at the sensing drive
-XMPB bm vddf bmh vss sg13_hv_nmos w=0.3u l=2u    ; weak bleeder, upper half, short so bmh follows bm's jump in a burst
-XMPB2 bmh vddf vss vss sg13_hv_nmos w=0.3u l=10u  ; weak bleeder, lower half, sets the bleeders' current, bmh at most a threshold below vddf
-XMPN np vddf bmh vss sg13_hv_nmos w=0.3u l=2u    ; weak bleeder of np into the middle node, so np rests at VSS and the operating point converges
+XMPB bm vddf bmh vss sg13_hv_nmos w=0.3u l=0.45u  ; bleeder, upper half, short so it passes XMPB3's current at 1 V of vddf and bmh follows bm's jump in a burst
+XMPB2 bmh vddf vss vss sg13_hv_nmos w=0.3u l=10u  ; weak bleeder, lower half on vddf, holds np and bm at rest while VDDL is down
+XMPB3 bmh vddl vss vss sg13_hv_nmos w=0.3u l=4u   ; lower half on VDDL, 0.9 to 2.2 uA over the corners whatever vddf, so the lag of xp in a 10 us ramp cannot fire the path while VDDL is up, and little load in a burst
+XMPN np vddf bmh vss sg13_hv_nmos w=0.3u l=0.45u  ; bleeder of np into the middle node, short like XMPB, so np rests at VSS and the operating point converges
 XCNP np vss cap_cmim w=2.5u l=2.5u            ; 10 fF, divides the ramp that XMPC's drain junction couples into np, so the pass device stays off while vddf is too low for the bleeders
 XMDP qa bm vss vss sg13_hv_nmos w=2u l=0.45u     ; pull-down onto qa, outruns XMAP within one half-cycle
 
@@ -25,7 +26,8 @@ XRN yn vss vss rhigh w=0.5u l=16.51u b=8      ; 500 kOhm lag to VSS, l and b of 
 XCNT yn vdd cap_cmim w=34.68u l=34.68u         ; 1.81 pF, s_n = 0.901 from the plate ratio, sets the trip point, raised 3.9% over the first cut because the wiring of the drawn channel lowers the share (trip bench on the extraction, tt)
 XCNB yn vss cap_cmim w=11.43u l=11.43u         ; 198 fF
 XMNS nout yn vss vss sg13_hv_nmos w=16u l=0.6u   ; sensing device, 9.6 um2 for matching
-XMNB nout vss vddf vddf sg13_hv_pmos w=0.3u l=20u  ; weak bleeder
+XMNB nout vss vddf vddf sg13_hv_pmos w=0.3u l=2u  ; bleeder, 0.5 uA at 1 V of vddf (ff_hot), so from 1.1 V of vddf up the lift of yn in a 10 us ramp cannot hold nout low
+XMNH vddf por nout vss sg13_hv_nmos w=0.3u l=1u  ; helper while por is high, holds nout up with vddf early in a ramp, where XMNB is still weak, and is off once por falls, so a self-test's long hold of nout low draws nothing through it
 XCNU nout vddf cap_cmim w=3.65u l=3.65u        ; 20 fF, about twice nout to VSS, so nout follows vddf up
 XMIP gdn nout vddf vddf sg13_hv_pmos w=1u l=0.4u    ; fast rise of the XMDN gate
 XMIN gdn nout vss vss sg13_hv_nmos w=0.3u l=4u    ; weak, limits the crowbar from vddf while nout recovers

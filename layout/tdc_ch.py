@@ -159,7 +159,7 @@ SPINE_X = {"vss": 2.4, "vddf": 3.0, "nout": 3.75, "gdn": 4.35, "qa": 4.95,
 CHANNELS = {
     "n1": {"nout": 7.2, "gdn": 7.8, "qa": 8.4, "bm": 9.0},
     "n2": {"q": 14.0, "qa": 14.6, "rst": 15.2, "por": 15.8, "tn": 18.2, "vddl": 18.8, "tp": 19.4},
-    "n3": {"bm": 21.9, "vddf": 22.5},
+    "n3": {"bmh": 21.3, "bm": 21.9, "vddf": 22.5},
     "p1": {"nout": 29.7, "vss": 30.3},
     "p2": {"gdn": 35.2, "nout": 35.8, "q": 36.4, "qa": 37.0},
     "b1": {"np": 42.6, "bm": 43.2, "vss": 43.8},
@@ -196,12 +196,12 @@ tap_bar("ntap1", 23.2, TM_TIE, 24.8)
 rect("NWell", mtc.activ.left - 0.62, mtc.activ.bottom - 0.62,
      mtc.activ.right + 0.62, TM_TIE + 1.24)
 
-# NMOS row 2: XMQN XMAN XMR XMPO
+# NMOS row 2: XMQN XMAN XMR XMPO, then XMNH
 # The row starts at 4.53 um so that the q track runs past x = 12, where the macro drops q
 # to its buffer.
-mqn, man, mr, mpo = chain([(1, 0.45, 1), (0.5, 0.45, 1), (1, 0.45, 1), (0.5, 0.45, 1)],
-                          "nmosHV", 4.53, 11.8)
-row_oxide([mqn, man, mr, mpo], 0.27)
+mqn, man, mr, mpo, mnh = chain([(1, 0.45, 1), (0.5, 0.45, 1), (1, 0.45, 1), (0.5, 0.45, 1),
+                                (0.3, 1, 1)], "nmosHV", 4.53, 11.8)
+row_oxide([mqn, man, mr, mpo, mnh], 0.27)
 
 # XMTN above XMTC, its drain strip in line with XMTC's source
 mtn = Mos("pmosHV", 4, 0.4, 1, 23.5, 11.8)
@@ -219,9 +219,11 @@ rect("NWell", VDDL_TIE - 0.24, mtn.activ.bottom - 0.62, mtn.activ.right + 0.62, 
 source = mtn.strips[0]
 rect("Metal1", VDDL_TIE + 0.5, mtn.activ.bottom + 1.8, source.right, mtn.activ.bottom + 2.2)
 
-# NMOS row 3: XMPB XMPB2, the bleeder in two halves
-mpb, mpb2 = chain([(0.3, 2, 1), (0.3, 10, 1)], "nmosHV", 2.0, 20.4)
-row_oxide([mpb, mpb2], 0.27)
+# NMOS row 3: bleeder XMPB above bmh, XMPB2 and XMPB3 below it
+# XMPB starts at 3 um, under XMPN, so that XMPN's source drop lands on XMPB's bmh strip and
+# keeps clear of XMPB's gate via.
+mpb, mpb2, mpb3 = chain([(0.3, 0.45, 1), (0.3, 10, 1), (0.3, 4, 1)], "nmosHV", 3.0, 20.4)
+row_oxide([mpb, mpb2, mpb3], 0.27)
 
 # Sources to the substrate ties
 for device in [mdp, mdn, mnin]:
@@ -231,6 +233,7 @@ for index in [0, 2, 4]:
 for device in [mqn, man, mr, mpo]:
     device.to_rail(0, vss_n2)
 mpb2.to_rail(1, vss_n3)
+mpb3.to_rail(0, vss_n3)
 
 # Row 1 wiring
 up("qa", "n1", *mdp.pin(1))
@@ -256,14 +259,23 @@ up("q", "n2", *mr.pin(1))
 up("rst", "n2", *mr.gate())
 up("q", "n2", *mpo.pin(1))
 up("por", "n2", *mpo.gate())
+up("nout", "n1", *mnh.pin(0))
+up("por", "n2", *mnh.gate())
+
+# Take XMNH's drain up to vddf
+# It rises through row 3 in the gap between XMPB2 and XMPB3.
+up("vddf", "n3", *mnh.pin(1))
 
 # Row 3 wiring
 up("bm", "n3", *mpb.pin(0))
 up("vddf", "n3", *mpb.gate())
 up("vddf", "n3", *mpb2.gate())
+up("vddl", "n2", *mpb3.gate())
 
-# Join the halves on bmh
+# Join XMPB and XMPB2 on bmh, XMPB3 on a track
 rect("Metal1", mpb.strips[1].left, mpb.activ.bottom + 0.05, mpb2.strips[0].right, mpb.top - 0.05)
+up("bmh", "n3", *mpb2.pin(0))
+up("bmh", "n3", *mpb3.pin(1))
 
 # Join XMTC's drain to the yn stack on Metal1, under the gate bars
 # XMTC takes its drain on strip 0, the side nearest the tap node.
@@ -291,7 +303,7 @@ vddf_p1 = tap_bar("ntap1", 0.6, 26.2, 23.0)
 vddf_p2 = tap_bar("ntap1", 0.6, 31.0, 23.0)
 rect("NWell", 0.0, 25.7, 23.6, 34.8)
 rect("Metal1", 0.7, 26.5, 1.3, 31.7)
-(mnb,) = chain([(0.3, 20, 1)], "pmosHV", 2.0, 28.2)
+(mnb,) = chain([(0.3, 2, 1)], "pmosHV", 2.0, 28.2)
 row_oxide([mnb], 0.62)
 mip, mqp, mapp = chain([(1, 0.4, 1), (0.4, 1, 1), (0.5, 0.6, 1)], "pmosHV", 2.0, 33.0)
 row_oxide([mip, mqp, mapp], 0.62)
@@ -326,8 +338,8 @@ up("vss", "b1", *mbc.gate())
 # XMPN below XMBC, with a substrate tie of its own
 # Its drain is on np, which can fall below VSS, so like XMBC's well it stays out of the VSS
 # ring, away from the NMOS drains. Its drain strip lies under XMBC's source and its source
-# strip above the join of the bleeder halves on bmh.
-mpn = Mos("nmosHV", 0.3, 2, 1, 3.0, 37.0)
+# strip above XMPB's strip on bmh.
+mpn = Mos("nmosHV", 0.3, 0.45, 1, 3.0, 37.0)
 row_oxide([mpn], 0.27)
 tap_column("ptap1", SPINE_X["vss"] - 1.0, 36.4, 37.9)
 
