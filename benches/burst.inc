@@ -3,6 +3,10 @@
 .include benches/board.inc
 .include build/benches/vds_save.inc
 
+* Loosen vntol to 10 uV, as in the power-up benches. At the default 1 uV the largest burst's
+* first cycle stopped on 'timestep too small' at two crossings on 1.65 V.
+.options vntol=1e-5
+
 .control
 compose trip values 1.0 1.2 1.45 1.75
 compose amplitude values 0 0 0 0

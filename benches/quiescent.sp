@@ -42,6 +42,11 @@ Xseq_set clock reset_n code_set4 code_set3 code_set2 code_set1 idle idle idle id
 * to 1 fA, and at 0.1 fA the operating point failed.
 .option abstol=1e-14
 
+* Tighten chgtol to 1 fC, as in the arming benches, so the step shortens through the sequencer's
+* reset edge. Without it the run stopped there on 'timestep too small' at ss_cold, 3.6 V and
+* VDDL 1.32 V (make crossings).
+.option chgtol=1e-15
+
 .save v(vddl_clear) v(clr_clear) v(clr_set)
 .save v(code_clear1) v(code_clear2) v(code_clear3) v(code_clear4)
 .save v(code_set1) v(code_set2) v(code_set3) v(code_set4)
