@@ -42,11 +42,6 @@ Xseq_set clock reset_n code_set4 code_set3 code_set2 code_set1 idle idle idle id
 * to 1 fA, and at 0.1 fA the operating point failed.
 .option abstol=1e-14
 
-* Tighten chgtol to 1 fC, as in the arming benches, so the step shortens through the sequencer's
-* reset edge. Without it the run stopped there on 'timestep too small' at ss_cold, 3.6 V and
-* VDDL 1.32 V (make crossings).
-.option chgtol=1e-15
-
 .save v(vddl_clear) v(clr_clear) v(clr_set)
 .save v(code_clear1) v(code_clear2) v(code_clear3) v(code_clear4)
 .save v(code_set1) v(code_set2) v(code_set3) v(code_set4)
@@ -54,7 +49,10 @@ Xseq_set clock reset_n code_set4 code_set3 code_set2 code_set1 idle idle idle id
 
 .control
 * settle for 2 us, then average over 1 us
-tran 1n 3u 0 20n
+* Hold steps to 5 ns, so the step shortens through the sequencer's reset edge at 100 ns. At
+* 20 ns the run stopped there on 'timestep too small' at two crossings, and 1 fC of chgtol
+* mended only one of them.
+tran 1n 3u 0 5n
 echo quiescent: transient done
 let half_logic = v(vddl_clear)[0] / 2
 let last = length(time) - 1
