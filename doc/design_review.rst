@@ -90,10 +90,13 @@ First review
    * - R9
      - The power-up lag budget used too small a tau.
      - low
-     - The budget uses tau = 1.6 us and each corner's own ramp rate.
-     - ``powerup`` bench at the crossing of fast transistors, wcs passives,
-       3.6 V and -20 C, run once outside CI on a copy of the deck with that
-       corner's models: code 0 for the fresh and the gated copy.
+     - The budget takes each corner's own tau, up to 1.6 us, and ramp rate,
+       and sets the lag against each sensing path's threshold with its
+       bleeder at the low vddf of the ramp, which is lowest with hot, fast
+       transistors (P1).
+     - ``make crossings``: ``powerup`` and ``supply_order`` at tt, ss and ff
+       with wcs passives, at -20 and 85 C and both ends of each bank's supply
+       (doc/corners.md).
 
 Second review
 -------------
@@ -459,11 +462,10 @@ on the changed design.
        With the pass device bm may reach the burst's peak, so the bleeder is
        split into two halves in series, and a third weak bleeder holds np at
        VSS at rest, without which the operating point of every mismatch
-       sample needed four times the CPU time. The PMOS shares were recentred so the
-       PMOS path trips 5.2 to 7.4% above the NMOS path on 3.3 V and 2.1 to 4.2%
-       on 1.8 V (model bench on the flat macro, tt), the most for channel 1,
-       whose share is already near 1,
-       one set of plates for both banks.
+       sample needed four times the CPU time. With one set of plates for both
+       banks, the PMOS path trips 3.4 to 5.6% above the NMOS path on each bank
+       (model bench of the CI run on commit 26ac622, tt), the most for channel
+       1, whose share is already near 1.
      - ``selftest_pmos_paths`` and ``model_agreement`` of both
        configurations, whose model bench bisects V_on of the PMOS path, and
        the ``vds_peak_*`` rows of signoff/esd_tdc.toml.
@@ -527,3 +529,25 @@ on the changed design.
        each bank.
      - doc/corners.md's mismatch record on commit e7db25b: 20 samples a
        bank, not the target's 100, with sigma 2.7 to 5.2 mV.
+
+Power-up crossings
+------------------
+
+This case was found by runs of the power-up benches at crossings with wcs
+passives, not by a review, and the changed channels were run again there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 32 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - With wcs passives at 85 C a 10 us ramp set channels 1 and 2, as the
+       bleeders were weak at low vddf.
+     - high
+     - Helper on nout while por is high, bleeder on bmh from VDDL.
+     - ``make crossings``.

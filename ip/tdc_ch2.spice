@@ -4,7 +4,7 @@
 
 * PMOS sensing path on VDD
 XRP xp vdd vss rhigh w=0.5u l=16.51u b=8      ; 500 kOhm lag, tau near 1 us with the 2 pF divider, l and b of the bent PCell as drawn
-XCPT xp vdd cap_cmim w=13.97u l=13.97u          ; 295 fF, s_p = 0.852 from the plate ratio, set so the PMOS path trips 5.2% above the NMOS path on 3.3 V and 2.1% on 1.8 V (model bench on the flat macro, tt)
+XCPT xp vdd cap_cmim w=13.97u l=13.97u          ; 295 fF, s_p = 0.852 from the plate ratio, the PMOS path trips 3.5% above the NMOS path on both banks (model bench of the CI run on commit 26ac622, tt)
 XCPB xp vss cap_cmim w=33.55u l=33.55u         ; 1.69 pF
 XMPS pm xp vdd vdd sg13_hv_pmos w=16u l=0.5u   ; sensing device, 8 um2 for matching
 XMPC np vss pm vdd sg13_hv_pmos w=16u l=0.5u   ; cascode, keeps XMPS under 5.3 V in a 2.275 V burst

@@ -18,9 +18,12 @@ of a latch on vddf, a rail filtered from VDD so that the latch rides through the
 troughs of the burst. The PMOS path is cascoded, hands its output to the
 pull-down through a PMOS pass device so that it works on 1.8 V too, and the NMOS
 path runs on vddf, so no device sees more than about 5 V from drain to source
-in the largest burst. The self-test switches and buses run on VDDL, so they
-work on either supply and do nothing while VDDL is down. Every analog leaf is drawn from the kit's PCells by a short script of
-its own, layout/esd_tdc.py places the leaves into the macro esd_tdc and draws
+in the largest burst. While por holds the latches in a ramp of VDD, a helper
+holds the NMOS path's output up with vddf, and the PMOS path's bleeder has a
+second lower half driven from VDDL, so the lags of a 10 us ramp fire neither
+path, also with wcs passives at 85 C. The self-test switches and buses run on
+VDDL, so they work on either supply and do nothing while VDDL is down. Every
+analog leaf is drawn from the kit's PCells by a short script of its own, layout/esd_tdc.py places the leaves into the macro esd_tdc and draws
 its top-level wiring by hand, and every bench of the IP runs on the flat
 extraction of that drawn macro.
 
@@ -44,7 +47,7 @@ extraction of that drawn macro.
 | esd_tdc | ip/esd_tdc.spice | VDD VSS VDDL CLR CODE1 CODE2 CODE3 CODE4 TESTN TESTP | top level, the instances of the leaves |
 | esd_tdc, drawn | layout/esd_tdc.py, lef/esd_tdc.lef (generated) | the same, pins on the edges | the leaves as cell instances, straps and buses drawn by the script, 411.75 by 93.35 um |
 | tdc_rail | ip/tdc_rail.spice | vdd vss vddf | 120 kOhm rhigh and 1 pF cmim, the filtered rail |
-| tdc_ch1 to tdc_ch4 | ip/tdc_chN.spice | vdd vddf vss rst por q vddl tn tp | dividers and lags, two sensing paths, latch, reset, power-on clear, self-test switches on both taps |
+| tdc_ch1 to tdc_ch4 | ip/tdc_chN.spice | vdd vddf vss rst por q vddl tn tp | dividers and lags, two sensing paths with their bleeders and power-up helpers, latch, reset, power-on clear, self-test switches on both taps |
 | tdc_ch1 to tdc_ch4, drawn | layout/tdc_ch.py | the same, labelled on metal | channel N from a table of its divider plates, about 78 by 75 um |
 | tdc_lshift | ip/tdc_lshift.spice | vddf vddl vss clr rst por | clear shifter with a glitch filter and an idle pull-up, power-on hold |
 | tdc_obuf | ip/tdc_obuf.spice | vddl vss a y | two inverters on VDDL |
@@ -57,7 +60,7 @@ extraction of that drawn macro.
 | VDD | supply | first bank 3.0 to 3.6 V, power-gated; second bank on the I/O supply, 1.65 to 1.95 V | monitored supply |
 | VSS | ground | 0 V | monitored ground, shared with the 1.2 V logic |
 | VDDL | supply | 1.08 to 1.32 V, always on | clear input, code outputs and power-on hold |
-| CLR | input | VDDL | high for 1.28 us (the sequencer's clear) clears every channel, and a pulse under 144 ns (tt) left rst low in the model bench |
+| CLR | input | VDDL | high for 1.28 us (the sequencer's clear) clears every channel, and a pulse under 191.4 ns (tt) left rst low in the model bench |
 | CODE1 to CODE4 | output | VDDL | latch states, CODE1 is the 1.0 V channel; low while VDD is off |
 | TESTN | input | VDDL | high for 200 ns sets every channel through its NMOS path (self-test) |
 | TESTP | input | VDDL | high for 200 ns sets every channel through its PMOS path (self-test) |
@@ -72,7 +75,7 @@ clear therefore leaves `event_flag` high for another read. The flag is named
 The datasheet (doc/datasheet.md) is the user guide, with the read-and-clear
 sequence, the electrical tables and the curves. Every figure below comes from
 the `signoff run` of each configuration that `.ci/run` made on a clean clone of
-commit 128ca3b, unless the row names another run. Every bench of both banks
+commit 26ac622, unless the row names another run. Every bench of both banks
 runs on the flat extraction of the drawn macro esd_tdc (Magic, capacitance
 only): the four channels, the rail, the shifter, the self-test driver, the four
 code buffers and the top-level wiring between them, extracted together.
@@ -89,14 +92,14 @@ higher of the two.
 
 | Figure | Limit | tt, 3.3 V | ss_cold, 3.0 V | ff_hot, 3.6 V | tt, 1.8 V | ss_cold, 1.65 V | ff_hot, 1.95 V |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| trip point, channel 1 (V) | 0.75 to 1.25 | 1.000 to 1.001 | 1.095 | 0.889 to 0.897 | 0.965 to 0.966 | 1.060 | 0.854 to 0.855 |
-| trip point, channel 2 (V) | 0.90 to 1.50 | 1.199 | 1.302 to 1.312 | 1.065 to 1.075 | 1.147 to 1.148 | 1.260 to 1.261 | 1.004 |
-| trip point, channel 3 (V) | 1.0875 to 1.8125 | 1.458 to 1.459 | 1.582 | 1.297 | 1.384 to 1.385 | 1.533 | 1.198 to 1.199 |
-| trip point, channel 4 (V) | 1.3125 to 2.1875 | 1.757 | 1.907 | 1.562 to 1.577 | 1.639 to 1.641 | 1.819 to 1.820 | 1.416 to 1.430 |
-| trip points under 10 mismatch samples, channels 1 to 4 (V) | as above | 1.000 to 1.009, 1.189 to 1.209, 1.446 to 1.459, 1.742 to 1.757 | not run | not run | 0.956 to 0.975, 1.146 to 1.158, 1.372 to 1.385, 1.639 to 1.653 | not run | not run |
+| trip point, channel 1 (V) | 0.75 to 1.25 | 1.035 | 1.120 | 0.931 | 0.991 to 0.992 | 1.077 | 0.879 to 0.880 |
+| trip point, channel 2 (V) | 0.90 to 1.50 | 1.230 to 1.240 | 1.332 | 1.106 to 1.116 | 1.178 to 1.179 | 1.281 | 1.043 to 1.044 |
+| trip point, channel 3 (V) | 1.0875 to 1.8125 | 1.495 | 1.606 to 1.619 | 1.346 | 1.410 to 1.422 | 1.545 to 1.546 | 1.259 to 1.260 |
+| trip point, channel 4 (V) | 1.3125 to 2.1875 | 1.787 | 1.936 | 1.607 to 1.622 | 1.700 | 1.849 to 1.850 | 1.504 |
+| trip points under 10 mismatch samples, channels 1 to 4 (V) | as above | 1.034 to 1.043, 1.229 to 1.240, 1.483 to 1.495, 1.786 to 1.801 | not run | not run | 0.991 to 0.992, 1.168 to 1.179, 1.409 to 1.422, 1.684 to 1.700 | not run | not run |
 | set at 0.7 times, four burst benches, every channel | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | set at 1.3 times, four burst benches, every channel | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| peak drain-source voltage at 2.275 V, worst bench (V) | 5.3 (project row) | 4.26 | 4.08 | 4.55 | 3.60 | 3.51 | 3.69 |
+| peak drain-source voltage at 2.275 V, worst bench (V) | 5.3 (project row) | 4.24 | 3.95 | 4.55 | 3.20 | 3.20 | 3.21 |
 | power-up code, ramp from 0 V | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | power-up code, after gating off a set state | 0 (project row) | 0 | 0 | 0 | 0 | 0 | 0 |
 | code with the bank's supply up before VDDL (project row) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
@@ -111,7 +114,7 @@ higher of the two.
 | 8-bit reads of both banks through the sequencer (`banks`) | 5 at tt | | | | 5 | not judged | not judged |
 | I/O bank bits set by 2.275 V on VDD alone (`banks`) | 0 | | | | 0 | 0 | 0 |
 | first bank bits set by 2.275 V on VDDIO alone (`banks`) | 0 | | | | 0 | 0 | 0 |
-| model trip error against the transistors (%) | 10 at tt | 1.88 | not run | not run | 1.13 | not run | not run |
+| model trip error against the transistors (%) | 10 at tt | 0.80 | not run | not run | 1.02 | not run | not run |
 | sequencer bench failures, at BANKS = 1 and 2 (Icarus, model) | 0, at least 64 checks | 0 in 397 | no corner | no corner | | | |
 | unknown outputs after reset, at BANKS = 1 and 2 (Icarus) | 0 | 0 | no corner | no corner | | | |
 | setup slack, slow and fast libraries, BANKS = 2 (ns) | 0 or more | 14.34 and 15.32 | | | | | |
@@ -127,15 +130,18 @@ every corner in the same run. The flow rows come from the routed two-bank
 sequencer, timed at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
 standard-cell libraries, so they sit in the tt column only as the row's place
 in the table. The model bench judges its agreement at tt; `make transfer` on
-commit e7db25b measured it at ss_cold and ff_hot on the first bank (0.95 and
-3.03%).
+commit 26ac622 measured it at ss_cold and ff_hot on the first bank (1.10 and
+0.91%).
 
 ### Trip points, schematic and extraction
 
 This section is the record of the recentring, before the second bank's
-changes to the channels; those changes moved the first bank's extracted trip
-points at tt by less than 0.5% (the table above), and the NMOS shares were
-not recentred again.
+changes to the channels. Those changes moved the first bank's extracted trip
+points at tt by less than 0.5% (CI run on commit 128ca3b), and the power-up
+helpers and bleeders that followed raised them by 1.7 to 3.5% of nominal (the
+table above). The NMOS shares were not recentred again. The model bench of the
+CI run on commit 26ac622 puts the PMOS path 3.4 to 5.6% above the NMOS path on
+both banks at tt.
 
 Every channel was drawn, extracted and then recentred on its extraction. The
 wiring and the plates on yn add capacitance below the tap, so before
@@ -160,10 +166,12 @@ bisection step (channel 3, 1.447 to 1.459 V).
 | channel 3 | 1.0875 to 1.8125 | 1.399 | 1.459 | 1.536 | 1.584 | 1.225 to 1.237 | 1.298 |
 | channel 4 | 1.3125 to 2.1875 | 1.686 to 1.687 | 1.744 to 1.759 | 1.851 to 1.852 | 1.895 to 1.910 | 1.477 to 1.492 | 1.565 |
 
-At tt each extracted trip point lies within 1% of nominal for both
-polarities. At the extremes the extracted corners lie at -11.2% (channel 2,
-ff_hot) and +9.5% (channel 1, ss_cold) of nominal, so the worst margin to the
-25% rows is 13.8% of nominal.
+In the CI run on commit 26ac622 the first bank's extracted trip points at tt
+lie 2.1 to 3.5% above nominal and the second bank's 0.8 to 2.9% below it, for
+both polarities. At the extremes the first bank lies at -8.2% (channel 4,
+ff_hot) and +12.0% (channel 1, ss_cold) of nominal, and the second bank at
+-14.1% (channel 4, ff_hot), so the worst margin to the 25% rows is 10.9% of
+nominal.
 
 The 100-sample run of `make mismatch` and the crossings of `make crossings`
 were run again on the extracted leaves (doc/corners.md, commit 371e6b1). The
@@ -182,23 +190,26 @@ run on commit 45ad3dd.
 
 | Leaf | Script | Size (um) | Area (um2) | Extracted wiring (fF) | DRC errors | LVS | LU.b, farthest N+ from a tie (um) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tdc_ch1 | layout/tdc_ch.py | 80.41 by 75.85 | 6,099 | 175.9 | 0 | match | 4.4 |
-| tdc_ch2 | layout/tdc_ch.py | 80.06 by 74.63 | 5,975 | 179.6 | 0 | match | 4.4 |
-| tdc_ch3 | layout/tdc_ch.py | 81.52 by 74.63 | 6,084 | 181.0 | 0 | match | 4.4 |
-| tdc_ch4 | layout/tdc_ch.py | 81.95 by 74.63 | 6,116 | 182.1 | 0 | match | 4.4 |
+| tdc_ch1 | layout/tdc_ch.py | 80.41 by 75.85 | 6,099 | 174.0 | 0 | match | 4.4 |
+| tdc_ch2 | layout/tdc_ch.py | 80.06 by 74.63 | 5,975 | 177.7 | 0 | match | 4.4 |
+| tdc_ch3 | layout/tdc_ch.py | 81.52 by 74.63 | 6,084 | 179.1 | 0 | match | 4.4 |
+| tdc_ch4 | layout/tdc_ch.py | 81.95 by 74.63 | 6,116 | 180.1 | 0 | match | 4.4 |
 | tdc_rail | layout/tdc_rail.py | 31.46 by 28.63 | 901 | 10.3 | 0 | match | no N+ |
 | tdc_lshift | layout/tdc_lshift.py | 65.83 by 20.26 | 1,334 | 68.8 | 0 | match | 4.9 |
 | tdc_obuf | layout/tdc_obuf.py | 5.48 by 7.57 | 41 | 2.0 | 0 | match | 1.5 |
 | tdc_test | layout/tdc_test.py | 8.36 by 9.53 | 80 | 5.3 | 0 | match | 2.9 |
 
 The figures come from the configurations signoff/tdc_ch1.toml to
-tdc_test.toml and from `make rules` in the same CI run. With four buffers the
-leaves hold 26,754 um2, against a macro budget of 30,000 um2, almost all of
+tdc_test.toml and from `make rules` in the CI run on commit 26ac622. With
+four buffers the leaves hold 26,754 um2, against a macro budget of 30,000 um2, almost all of
 it MIM. For the second bank each channel gained the PMOS pass device in an
 n-well of its own on np, the np bleeder with a substrate tie of its own and
 C_NP, all above the vddf well and 49 to 56 um from the vdd well, and the
 self-test's VDDL switch took an n-well of its own on VDDL; the channels kept
-their size, and the test driver shrank to four inverters on VDDL. The five scripts share their drawing helpers (layout/drawing.py:
+their size, and the test driver shrank to four inverters on VDDL. For the
+power-up, each channel gained the helper XMNH at the end of NMOS row 2, with
+its gate on the por track, and the VDDL bleeder half XMPB3 in the bleeder row,
+again in the same outline. The five scripts share their drawing helpers (layout/drawing.py:
 rectangles, labels, PCell placement and via stacks, and layout/rows.py for the
 transistor rows and tracks of the shifter and the test driver) and place every
 device and wire by hand. Each
@@ -228,15 +239,15 @@ layout/esd_tdc.py places the eight leaves as cell instances (channels 1 to 4
 in a row, the shifter, the test driver and the rail in a column at the right
 end, the four buffers under their channels) and draws the top-level wiring by
 hand. The figures come from signoff/esd_tdc_macro.toml and `make rules` in the
-CI run on commit 128ca3b, on the drawn macro.
+CI run on commit 26ac622, on the drawn macro.
 
 | Figure | Limit or budget | Value |
 | --- | --- | --- |
 | size (um) | none | 411.75 by 93.35 |
 | area (um2) | 30,000 budget | 38,437 |
 | DRC | no violation | no violation |
-| LVS | match | 162 devices and 10 ports match |
-| extracted wiring, whole macro with its leaves (fF) | none | 1,322 |
+| LVS | match | 170 devices and 10 ports match |
+| extracted wiring, whole macro with its leaves (fF) | none | 1,315 |
 | LU.b, farthest N+ or P+ from a tie (um) | 20 | 4.9 |
 | LEF pins, metal under no PIN or OBS, size | 10 pins, 0, as the GDS | 10, 0, 411.75 by 93.35 |
 | committed LEF against a fresh build | equal | equal |
@@ -268,16 +279,18 @@ b999afb, channel 1 extracted and the rest schematic). The quiescent deck sets
 abstol to 10 fA, so its figure is resolved rather than bounded by the solver's
 default of 1 pA (doc/corners.md).
 
-The largest drain-source voltage on the first bank is 4.55 V, across
-the self-test switch XMTP of channel 4, whose drain xp rises with VDD at ff_hot, and on the second bank 3.69 V. The gate oxide sees
+The largest drain-source voltage on the first bank is 4.55 V, across the
+self-test switch XMTP of channel 4, whose drain xp rises with VDD at ff_hot,
+and on the second bank 3.21 V, across the bleeder half XMPN of channel 1
+(burst benches of the CI run on commit 26ac622). The gate oxide sees
 more. The PMOS cascode XMPC has its gate on VSS, and when the PMOS path fires,
 its source and drain follow VDD. A 2.275 V burst on 3.6 V at ff_hot then puts
-5.78 V from its gate to its source in channel 1. Every burst bench prints
+5.79 V from its gate to its source in channel 1. Every burst bench prints
 these peaks for every MOS, with the worst device, and no row judges the gate
 figures. Every 3.3 V gate on the chip sees the same rail peak, which the chip's
 rail clamp bounds. On the second bank the burst benches also print the lowest
 VDDIO and the current through the n-well diodes of its VDD pin while it is
-below VSS (-0.86 V and 0.92 mA at ss_cold, displacement current
+below VSS (-0.88 V and 0.90 mA at ss_cold, displacement current
 included).
 
 The real-number model (rtl/esd_tdc_model.sv, doc/model.md) takes every
@@ -293,8 +306,8 @@ Seven planted faults are caught in CI. The gate of XMDN in channel 3 taken from
 nout instead of gdn, typed into the schematic and into the layout script, sets
 channel 3 at 0.7 times its trip point and fails `vdd_pos_clear`. Channel 4's
 C_NB typed with channel 1's value, also in both views, raises its plate ratio
-from 0.525 to 0.842 and fails `trip_ch4` (1.09 to 1.11 V at tt on a patched
-copy). The sequencer's clear taken without the clear_code comparison, and the
+from 0.525 to 0.842 and fails `trip_ch4` (1.13 V at tt and 1.03 V at ff_hot
+in the fault's run of CI). The sequencer's clear taken without the clear_code comparison, and the
 two-bank clear that compares only bank 0's bits, fail `logic_bench`. The
 divider tap of channel 1 landed on a bottom plate in the layout script fails
 `lvs`. The self-test switch XMTN of channel 1 gated by tp instead of tn, in
@@ -306,19 +319,22 @@ signoff/esd_tdc_macro.toml. The circuit faults rebuild the layout
 and not LVS catches them.
 
 `.ci/run` runs the eleven configurations side by side, up to four at once,
-the two banks' first. On a clean clone of commit 128ca3b the whole
-run took 196.0 minutes of CPU (194.2 user, 1.8 system) and 1,967 s of wall
-time on 8 cores: signoff/esd_tdc.toml 1,650 s (1,367 s for its 43 rows on the
-flat macro, 282 s for its four faults), signoff/esd_tdc_io.toml 1,683 s (its
-35 rows), signoff/esd_tdc_macro.toml 186 s and each leaf 37 to 153 s. The two
-banks' configurations run side by side, and the two-bank bench at ss_cold
-(two flat macros and the sequencer through d_cosim) was the last run of the
-second to finish. That is 33 minutes, over the 30 minutes that CI aims at,
-and on a 2-core machine 196 minutes of CPU would need at least 98 minutes of
-wall time; no run on 2 cores was made. The trip bench is the largest share:
-13 runs a bank, each about 170 s of CPU, and a search whose every run narrows
-all four channels of one copy would need fewer transients. Every
-configuration ends with SIGNOFF PASS, and `signoff/pending` is empty.
+the two banks' first. On a clean clone of commit 26ac622 the whole run took
+175.4 minutes of CPU (173.6 user, 1.8 system) and 2,429 s of wall time on
+8 cores. Of that wall time, signoff/esd_tdc.toml took 2,133 s (1,856 s for its
+43 rows on the flat macro and 276 s for its four faults),
+signoff/esd_tdc_io.toml 2,172 s (its 35 rows), signoff/esd_tdc_macro.toml
+282 s and each leaf 53 to 215 s. The two banks' configurations run side by
+side, and the two-bank bench at ss_cold (two flat macros and the sequencer
+through d_cosim) was the last run of the second to finish. `make crossings`
+and `make transfer` ran beside CI on the same 8 cores, so the 40 minutes of
+wall time are longer than CI alone would take, and CI alone was not timed
+against the 30 minutes that it aims at. On a 2-core machine 175 minutes of CPU
+would need at least 88 minutes of wall time. No run on 2 cores was made. The
+trip bench is the largest share, with 13 runs a bank, each about 170 s of
+CPU, and a search whose every run narrows all four channels of one copy would
+need fewer transients. The 362 tests pass, every configuration ends with
+SIGNOFF PASS, and `signoff/pending` is empty.
 
 ## Use
 

@@ -9,28 +9,30 @@ while the drive follows process, temperature and supply. The sign-off
 configuration judges the converter at three corners, which pair slow
 transistors with cold, low supply and wcs passives (ss_cold) and fast
 transistors with hot, high supply and bcs passives (ff_hot). The specification's
-ranges also allow the four crossings below, which CI does not run.
+ranges also allow the crossings below, which CI does not run.
 
 The second bank, the same macro on a 1.65 to 1.95 V I/O supply, has corners of
-its own (tt 1.8 V, ss_cold 1.65 V and ff_hot 1.95 V) and the same four
+its own (tt 1.8 V, ss_cold 1.65 V and ff_hot 1.95 V) and the same
 crossings, and a 2.5 V I/O supply is run at its crossings without being signed
 off.
 
-The first two sections below are the record of the present design, on the
-flat extraction of the drawn macro of commit e7db25b (Magic, capacitance
-only), for both banks. The later sections keep the earlier records: on the
-extracted leaves with estimated wires between them (commit 371e6b1), and on
-the schematic netlists before any leaf was drawn (commit 4fd42c4). Since those
-records the channels gained the self-test switches and the changes for the
-second bank (doc/failures.md, section Second bank).
+The first three sections below are the record of the present design, on the
+flat extraction of the drawn macro (Magic, capacitance only), for both banks:
+the crossings on commit 26ac622, the power-up sweeps on commit 9b742a9, and the
+mismatch record of commit e7db25b, which was made before the channels gained
+their power-up helpers and was not run again. The later sections keep the
+earlier records: on the extracted leaves with estimated wires between them
+(commit 371e6b1), and on the schematic netlists before any leaf was drawn
+(commit 4fd42c4). Since those records the channels gained the self-test
+switches, the changes for the second bank and the power-up helpers
+(doc/failures.md).
 
 ## Crossings on the flat macro
 
-`make crossings` ran on commit e7db25b, in three calls of scripts/crossings.sh
-side by side (ONLY names the crossings of each call, JOBS=2 to 4). Each
-crossing runs every bench of its bank at the corner and supply given, with
-no mismatch samples. `signoff sim` judges every row at a crossing whatever
-the row's corners, so the rows specified at tt alone (`quiescent` and
+`make crossings` ran on commit 26ac622, in calls of scripts/crossings.sh side
+by side (ONLY names the crossings of each call, JOBS=2), beside the CI run. Each crossing runs every bench of its bank at the corner and supply
+given, with no mismatch samples. `signoff sim` judges every row at a crossing
+whatever the row's corners, so the rows specified at tt alone (`quiescent` and
 `banks_reads`) show as missed where they do not apply; they are listed below
 and the design is unchanged for them.
 
@@ -38,44 +40,96 @@ First bank:
 
 | Crossing | Trip points, channels 1 to 4 (V) | Burst rows | Peak drain-source (V) | Power-up, regated, arming | Self-test, supply order | TESTN / TESTP to CODE4 (ns) | Quiescent (uA) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss, -20 C, 3.6 V, VDDL 1.32 V, wcs | 1.103, 1.322, 1.595, 1.921 | met | 4.55 | met | met | 54.4 / 15.6 | 0.0024 |
-| ff, 85 C, 3.0 V, VDDL 1.08 V, bcs | 0.880, 1.055, 1.273 to 1.285, 1.534 to 1.549 | met | 4.20 | met | met | 43.3 / 16.1 | 0.637 to 0.667 |
-| ff, -20 C, 3.6 V, VDDL 1.32 V, wcs | 0.949, 1.137, 1.371 to 1.383, 1.651 to 1.665 | met | 4.55 | met | met | 29.6 / 9.8 | 0.037 to 0.038 |
-| ss, 85 C, 3.0 V, VDDL 1.08 V, bcs | 1.042 to 1.043, 1.241 to 1.249, 1.507 to 1.509, 1.804 to 1.817 | met | 4.23 | met | met | 87.1 / 28.7 | 0.012 |
+| ss, -20 C, 3.6 V, VDDL 1.32 V, wcs | 1.129 to 1.137, 1.352, 1.631, 1.965 | met | 4.55 | met | met | 56.1 / 15.5 | 0.0023 to 0.0024 |
+| ff, 85 C, 3.0 V, VDDL 1.08 V, bcs | 0.923, 1.086 to 1.096, 1.297 to 1.309, 1.548 to 1.563 | met | 3.95 | met | met | 44.8 / 15.9 | 0.637 to 0.667 |
+| ff, -20 C, 3.6 V, VDDL 1.32 V, wcs | 0.974 to 0.983, 1.167, 1.407, 1.695 | met | 4.54 | met | met | 30.4 / 9.6 | 0.037 to 0.038 |
+| ss, 85 C, 3.0 V, VDDL 1.08 V, bcs | 1.077, 1.270 to 1.281, 1.519 to 1.533, 1.816 to 1.833 | met | 3.95 | met | met | 91.2 / 28.4 | 0.012 |
+| ff, 85 C, 3.6 V, VDDL 1.32 V, wcs | 0.939, 1.116, 1.345 to 1.358, 1.621 | met | 4.55 | met | self-test met, supply order 3 | 29.4 / 11.1 | 0.781 to 0.817 |
 
-The one row missed is `quiescent` at ff, 85 C and 3.0 V (0.637 to 0.667 uA,
-almost all of it the leakage of the synthesised sequencer on VDDL), which is
-specified at tt alone and meets the 2 uA stretch row there. The read benches
-gave 4 correct reads at every crossing. Before the upper halves of the
-PMOS-path bleeders were shortened, the same crossings put 5.60 V across the
-np bleeder at ss, -20 C and 3.6 V (doc/failures.md); the table is the run
-after the fix.
+The rows missed are `quiescent` at the two hot crossings with fast
+transistors (0.637 to 0.817 uA, almost all of it the leakage of the
+synthesised sequencer on VDDL), which is specified at tt alone and meets the
+2 uA stretch row there, and `supply_order` at ff, 85 C, 3.6 V with wcs
+passives, where channels 1 and 2 set with VDDL held at 0 (see Power-up with
+wcs passives). The read benches gave 4 correct reads at every crossing. The
+highest trip point is channel 4 at 1.965 V (12.3% above nominal) at ss,
+-20 C, 3.6 V and the lowest channel 1 at 0.923 V (7.7% below) at ff, 85 C,
+3.0 V.
 
 Second bank, on 1.65 to 1.95 V, and a 2.5 V I/O supply (run only):
 
 | Crossing | Trip points, channels 1 to 4 (V) | Lowest VDDIO, negative-first 2.275 V (V) | Peak drain-source (V) | Both banks: reads, isolation | Self-test, supply order | TESTN / TESTP to CODE4 (ns) | Quiescent (uA) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss, -20 C, 1.95 V, VDDL 1.32 V, wcs | 1.068 to 1.069, 1.270 to 1.271, 1.545 to 1.546, 1.848 to 1.849 | -0.56 | 3.65 | 5, 0 and 0 | met | 58.6 / 19.0 | 0.0024 |
-| ff, 85 C, 1.65 V, VDDL 1.08 V, bcs | 0.837 to 0.838, 0.974 to 0.984, 1.162 to 1.174, 1.371 to 1.387 | -0.86 | 3.53 | 2, 0 and 0 | met | 47.8 / 19.9 | 0.637 to 0.667 |
-| ff, -20 C, 1.95 V, VDDL 1.32 V, wcs | 0.914 to 0.922, 1.095 to 1.096, 1.321 to 1.322, 1.593 | -0.57 | 3.61 | 4, 0 and 0 | met | 32.1 / 11.8 | 0.037 to 0.038 |
-| ss, 85 C, 1.65 V, VDDL 1.08 V, bcs | 0.991 to 1.001, 1.157 to 1.168, 1.384 to 1.398, 1.639 to 1.657 | -0.86 | 3.56 | 5, 0 and 0 | met | 94.8 / 35.5 | 0.012 |
-| ss, -20 C, 2.25 V, VDDL 1.08 V, wcs | 1.077, 1.280, 1.557, 1.862 | -0.27 | 3.79 | 5, 0 and 0 | met | 136.5 / 33.2 | 0.0009 |
-| ss, -20 C, 2.75 V, VDDL 1.32 V, wcs | 1.086 to 1.095, 1.301 to 1.302, 1.570 to 1.571, 1.892 to 1.893 | 0.24 | 3.98 | 5, 0 and 0 | met | 55.4 / 16.7 | 0.0024 |
-| ff, 85 C, 2.25 V, VDDL 1.08 V, bcs | 0.862, 1.024 to 1.034, 1.224 to 1.235, 1.460 | -0.28 | 3.84 | 2, 0 and 0 | met | 44.5 / 17.4 | 0.637 to 0.667 |
-| ff, 85 C, 2.75 V, VDDL 1.32 V, bcs | 0.871 to 0.880, 1.044 to 1.045, 1.272 to 1.273, 1.518 to 1.519 | 0.23 | 4.08 | 2, 0 and 0 | met | 25.7 / 11.1 | 0.781 to 0.816 |
+| ss, -20 C, 1.95 V, VDDL 1.32 V, wcs | 1.094, 1.300 to 1.302, 1.569 to 1.571, 1.877 to 1.880 | -0.57 | 3.31 | 3, 0 and 0 | met | 59.6 / 18.9 | 0.0023 to 0.0024 |
+| ff, 85 C, 1.65 V, VDDL 1.08 V, bcs | 0.862 to 0.863, 1.013 to 1.014, 1.211 to 1.222, 1.431 to 1.444 | -0.87 | 3.10 | 3, 0 and 0 | met | 48.6 / 19.7 | 0.636 to 0.667 |
+| ff, -20 C, 1.95 V, VDDL 1.32 V, wcs | 0.940, 1.116, 1.346, 1.623 to 1.624 | -0.57 | 3.27 | 5, 0 and 0 | met | 32.5 / 11.7 | 0.037 to 0.038 |
+| ss, 85 C, 1.65 V, VDDL 1.08 V, bcs | 1.016, 1.188 to 1.197, 1.423 to 1.432, 1.686 to 1.699 | -0.87 | 3.21 | 5, 0 and 0 | met | 97.3 / 35.4 | 0.012 |
+| ff, 85 C, 1.95 V, VDDL 1.32 V, wcs | 0.880, 1.044 to 1.045, 1.260 to 1.261, 1.504 to 1.519 | -0.57 | 3.20 | 3, 0 and 0 | met | 32.0 / 13.6 | 0.780 to 0.816 |
+| ss, -20 C, 2.25 V, VDDL 1.08 V, wcs | 1.103, 1.312, 1.582, 1.893 | -0.27 | 3.37 | 3, 0 and 0 | met | 141.3 / 33.0 | 0.00087 to 0.00090 |
+| ss, -20 C, 2.75 V, VDDL 1.32 V, wcs | 1.120, 1.332, 1.607, 1.922 | 0.23 | 3.70 | 2, 0 and 0 | met | 56.7 / 16.5 | 0.0023 to 0.0024 |
+| ff, 85 C, 2.25 V, VDDL 1.08 V, bcs | 0.888 to 0.897, 1.044 to 1.055, 1.247 to 1.261, 1.489 to 1.504 | -0.28 | 3.28 | 3, 0 and 0 | met | 45.6 / 17.1 | 0.637 to 0.667 |
+| ff, 85 C, 2.75 V, VDDL 1.32 V, bcs | 0.914, 1.085, 1.309, 1.549 to 1.564 | 0.23 | 3.70 | 3, 0 and 0 | met | 26.1 / 10.9 | 0.781 to 0.816 |
 
 Every row that applies was met at every crossing. The rows missed are
-`quiescent` at the hot crossings with fast transistors (0.637 to 0.816 uA,
-the sequencer's leakage on VDDL again, under the 2 uA stretch row) and `banks_reads`, the reads through
-the sequencer of a 1.1, 1.6, 1.32 and 2.275 V burst, which are exact only
-between the trip points at tt: at the crossings with fast transistors the
-channels trip 8 to 22% low, so the 1.1 V burst sets two channels of the
-second bank there (code 0011 0000), and at 85 C the 1.6 V and 1.32 V bursts
-set one channel more than at tt. Both rows are specified at tt alone. The isolation rows
-read 0 at every crossing. At ff, 85 C and 1.65 V the trip point of channel 4
-lies 21.7% below nominal, the nearest of any crossing to the 25% limit. The
-slowest self-test is at ss, -20 C and 2.25 V, where VDDL is 1.08 V: 136.5 ns
-from TESTN to CODE4, within the 200 ns pulse.
+`quiescent` at the hot crossings with fast transistors (0.636 to 0.816 uA,
+the sequencer's leakage on VDDL again, under the 2 uA stretch row) and
+`banks_reads`, the reads through the sequencer of a 1.1, 1.6, 1.32 and
+2.275 V burst, which are exact only between the trip points at tt. At the
+crossings the trip points move past the bursts' amplitudes, so a burst sets a
+channel more or less than at tt: at ss, -20 C, 1.95 V, for example, the 1.6 V
+burst on VDD stops short of channel 3 of the first bank (1.631 V there), and
+the 1.32 V burst on VSS sets one channel of the first bank instead of two.
+Both rows are specified at tt alone. The isolation rows read 0 at every
+crossing. At ff, 85 C and 1.65 V the trip point of channel 4 lies 18.2% below
+nominal, the nearest of any crossing to the 25% limit. The slowest self-test
+is at ss, -20 C and 2.25 V, where VDDL is 1.08 V: 141.3 ns from TESTN to
+CODE4, within the 200 ns pulse.
+
+The quiescent bench stopped on 'timestep too small' at the sequencer's reset
+edge at ss, -20 C and 2.25 V. Its figure above comes from the same crossing run
+again with the bench's steps held to 5 ns on commit cac42fc (`signoff sim
+signoff/esd_tdc_io.toml quiescent --corner ss_cold --at vdd=2.25`), a change
+that left the figures at the CI corners unchanged.
+
+## Power-up with wcs passives
+
+The longest lags come with wcs passives, and the sensing paths' threshold
+against their bleeders is lowest with hot, fast transistors, so `make
+crossings` ramps each bank at tt, ss and ff with wcs passives at -20 and 85 C
+and at both ends of its supply (`powerup_wcs_*` and `io_powerup_wcs_*`, the
+powerup and supply_order benches through `signoff sim --at temp=-20,85 --at
+vdd=...`, VDDL at the process corner's 1.2, 1.08 or 1.32 V). The sweeps ran
+on commit 9b742a9, on the flat extraction of the drawn macro; the two
+benches are the same on commit 26ac622. Each cell gives the code of the fresh
+copy, of the gated copy and of supply_order.
+
+| Transistors | -20 C, low supply | -20 C, high supply | 85 C, low supply | 85 C, high supply |
+| --- | --- | --- | --- | --- |
+| tt, 3.0 and 3.6 V | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 1 |
+| ss, 3.0 and 3.6 V | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| ff, 3.0 and 3.6 V | 0, 0, 0 | 0, 0, 0 | 0, 0, 3 | 0, 0, 3 |
+| tt, 1.65 and 1.95 V | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| ss, 1.65 and 1.95 V | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| ff, 1.65 and 1.95 V | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+
+A straight ramp leaves code 0000 everywhere, fresh and after gating off a set
+state. The misses are supply_order on the first bank at 85 C: with VDDL held
+at 0 until VDD has settled, channel 1 sets at tt on 3.6 V and channels 1 and 2
+at ff on 3.0 and 3.6 V. Neither por nor the power-up helpers work without
+VDDL, and the PMOS path fires through its pass device at 0.5 to 0.9 V of VDD,
+before the bleeders on vddf conduct (doc/failures.md). On the macro of commit
+64b345e, before the channels gained those helpers, the crossings ff_wcs_hot
+and tt_wcs_hot (85 C, 3.6 V) gave codes 1, 1 and 3 and 1, 0 and 1.
+
+The lag budget behind these runs, for channel 1 in a 10 us ramp to 3.6 V at
+ff, 85 C with wcs passives (exploratory deck of the whole schematic with the
+measured top-level wire loads): the lag lifts yn by up to 0.39 V and drops xp
+up to 0.42 V below VDD. A DC sweep of channel 1 with its taps forced put the
+NMOS path's threshold at 0.40 to 0.45 V of gate drive at 1 V of vddf, above
+0.45 V from 1.1 V, and the PMOS path's at 0.45 to 0.50 V from 0.8 V of vddf
+up, with XMNH holding nout while por is high below that. The same decks left
+every latch clear on 8 us ramps too, except at ff, -20 C, 3.6 V, where the
+1.6 us lag lifts yn by 0.62 V.
 
 ## Mismatch on the flat macro
 
@@ -85,7 +139,9 @@ on each bank at tt, each bisecting 0.9 to 1.1 times nominal in 8 steps
 was cut from the target's 100 samples to 20 to fit the run into the time
 left for this change; the first bank's took 3,322 s of CPU (166 s a sample)
 and 29 minutes on two cores. A sigma from 20 samples is good to about 16%
-of itself.
+of itself. The record predates the power-up helpers, which moved the first
+bank's trip points at tt up by 1.7 to 3.5% (doc/failures.md), and was not run
+again, so its means are those of commit e7db25b.
 
 First bank, 3.3 V:
 

@@ -76,21 +76,21 @@ is lost. That window is about 1.35 us long with the default parameters.
 | --- | --- | --- |
 | CLR high in every bench that clears | 1.28 us (64 cycles) | rows `read_clear` and `arming`, every corner |
 | shortest CLR that raises rst, 3.3 V bank | 191.4 / 191.4 / 206.7 ns | model bench, tt / ss_cold / ff_hot |
-| CLR rise to rst rise, 3.3 V bank | 197.4 / 199.4 / 211.0 ns | model bench, tt / ss_cold / ff_hot |
+| CLR rise to rst rise, 3.3 V bank | 196.9 / 199.1 / 210.4 ns | model bench, tt / ss_cold / ff_hot |
 | CLR fall to rst fall, 3.3 V bank | 7.1 / 9.9 / 5.9 ns | model bench, tt / ss_cold / ff_hot |
-| shortest CLR that raises rst, and CLR rise to rst rise, 1.8 V bank | 432.5 and 447.6 ns | model bench, tt |
+| shortest CLR that raises rst, and CLR rise to rst rise, 1.8 V bank | 432.5 and 448.0 ns | model bench, tt |
 | channel 1 sets on a 1.3 V burst after rst falls | 5 us | row `arming`, every corner |
 | channel bit to `code` | 3 rising edges of clk | sequencer |
 
 The model bench figures of the first bank come from `make transfer` on commit
-e7db25b, and those of the second bank from the model bench of the CI run, on
-the flat extraction of the drawn macro. The filter's limited current charges
-its node more slowly on a lower supply, so the second bank needs a longer
-clear, which the sequencer's 1.28 us covers. The shifter's figures there are taken
-from CLR at half VDDL to rst at half vddf. In that bisection every
-shorter CLR pulse left rst low, so a glitch on CLR does not clear the code. Widths between the shortest
-figure and 1.28 us were not run through a whole clear, so drive CLR only from
-the sequencer.
+26ac622, and those of the second bank from the model bench of the CI run on
+the same commit, on the flat extraction of the drawn macro. The filter's
+limited current charges its node more slowly on a lower supply, so the second
+bank needs a longer clear, which the sequencer's 1.28 us covers. The shifter's
+figures there are taken from CLR at half VDDL to rst at half vddf. In that
+bisection every shorter CLR pulse left rst low, so a glitch on CLR does not
+clear the code. Widths between the shortest figure and 1.28 us were not run
+through a whole clear, so drive CLR only from the sequencer.
 
 ## Self-test
 
@@ -128,16 +128,17 @@ at all other times. tdc_seq has no test command in this version.
 | codes set after the clear 5 us after TESTN falls | 0 | 0 | 0 | 0 |
 | codes set 0.5 us after TESTP rises | 4 | 4 | 4 | 4 |
 | codes set after the clear 5 us after TESTP falls | 0 | 0 | 0 | 0 |
-| TESTN rise to CODE4 rise, at half VDDL, 3.3 V bank (ns) | none | 49.8 | 134.8 | 24.9 |
-| TESTP rise to CODE4 rise, at half VDDL, 3.3 V bank (ns) | none | 15.9 | 30.9 | 10.4 |
-| TESTN and TESTP rise to CODE4 rise, 1.8 V bank (ns) | none | 54.3 and 19.6 | 142.4 and 37.6 | 28.0 and 12.8 |
+| TESTN rise to CODE4 rise, at half VDDL, 3.3 V bank (ns) | none | 51.5 | 141.2 | 25.5 |
+| TESTP rise to CODE4 rise, at half VDDL, 3.3 V bank (ns) | none | 15.7 | 30.7 | 10.2 |
+| TESTN and TESTP rise to CODE4 rise, 1.8 V bank (ns) | none | 55.3 and 19.5 | 146.4 and 37.5 | 28.3 and 12.7 |
 
 The codes hold on both banks at their corners. These figures come from the
-bench `selftest` of the CI run on commit 128ca3b, on the flat extraction of
+bench `selftest` of the CI run on commit 26ac622, on the flat extraction of
 the drawn macro with the test inputs driven through kit buffers on VDDL. The
 NMOS path is the slower one, because its switch lifts each 2 pF tap from VDDL
-through two PMOS that have only VDDL across them, and the slowest crossing of
-`make crossings` took 136.5 ns (ss, -20 C, 2.25 V, VDDL 1.08 V). A test draws about 10 pC from VDDL to lift the four taps (four 2 pF
+through two PMOS that have only VDDL across them. The slowest is ss_cold on
+1.65 V (146.4 ns), and the slowest crossing of `make crossings` took 141.3 ns
+(ss, -20 C, 2.25 V, VDDL 1.08 V). A test draws about 10 pC from VDDL to lift the four taps (four 2 pF
 taps to 1.2 V, by calculation, not simulated). While both inputs are low the
 driver draws only leakage, and the quiescent rows of the same run include it.
 
@@ -145,12 +146,24 @@ driver draws only leakage, and the quiescent rows of the same run include it.
 
 The macro needs no reset during the power-up of VDD. The power-on hold `por`
 of the shifter, a VDDL inverter on the filtered rail vddf, holds every latch
-clear until vddf passes about 1 V (0.962 V at tt from the model bench of `make transfer` on commit e7db25b), and
+clear until vddf passes about 1 V (0.962 V at tt from the model bench of `make transfer` on commit 26ac622), and
 CODE1 to CODE4 stay low while VDD is off, because the code buffers run on
 VDDL. A ramp from 0 V to the supply in 10 us, followed by 10 us of 100 mV
 ripple at 100 MHz, leaves code 0000 at every corner (row `powerup_clear`),
 also after a set state is gated off and powered again (row
-`powerup_regated`).
+`powerup_regated`). While por holds, a helper in each channel keeps the NMOS
+path's output at vddf, and the PMOS path's bleeder sinks 0.9 to 2.2 uA through
+a half driven from VDDL, so the lag of the ramp on a tap, up to about 0.4 V in
+10 us, fires neither path. `make crossings` ramps each bank with wcs passives
+at tt, ss and ff, at -20 and 85 C and at both ends of its supply, and every
+ramp leaves 0000 (doc/corners.md).
+
+Bring VDDL up before the 3.3 V bank's VDD, or read and clear once after VDDL
+has risen. With VDDL held at 0 while VDD ramps in 10 us at 85 C with wcs
+passives, neither por nor the helpers act, and channel 1 (tt, 3.6 V) or
+channels 1 and 2 (ff, 3.0 and 3.6 V) power up set (supply_order in `make
+crossings`). At the three corners of CI and at every other crossing the code
+reads 0000 in that order too.
 
 ![Power-up at tt](powerup.png)
 
@@ -172,11 +185,11 @@ eight leaves and the top-level wiring between them are extracted together.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
-| trip point, channel 1 (V) | 0.75 to 1.25 | 1.000 to 1.001 | 1.095 | 0.889 to 0.897 |
-| trip point, channel 2 (V) | 0.90 to 1.50 | 1.199 | 1.302 to 1.312 | 1.065 to 1.075 |
-| trip point, channel 3 (V) | 1.0875 to 1.8125 | 1.458 to 1.459 | 1.582 | 1.297 |
-| trip point, channel 4 (V) | 1.3125 to 2.1875 | 1.757 | 1.907 | 1.562 to 1.577 |
-| trip points under 10 mismatch samples, channels 1 to 4 (V) | as above | 1.000 to 1.009, 1.189 to 1.209, 1.446 to 1.459, 1.742 to 1.757 | not run | not run |
+| trip point, channel 1 (V) | 0.75 to 1.25 | 1.035 | 1.120 | 0.931 |
+| trip point, channel 2 (V) | 0.90 to 1.50 | 1.230 to 1.240 | 1.332 | 1.106 to 1.116 |
+| trip point, channel 3 (V) | 1.0875 to 1.8125 | 1.495 | 1.606 to 1.619 | 1.346 |
+| trip point, channel 4 (V) | 1.3125 to 2.1875 | 1.787 | 1.936 | 1.607 to 1.622 |
+| trip points under 10 mismatch samples, channels 1 to 4 (V) | as above | 1.034 to 1.043, 1.229 to 1.240, 1.483 to 1.495, 1.786 to 1.801 | not run | not run |
 | channels set by a burst at 0.7 times nominal, four burst cases | none | none | none | none |
 | channels set by a burst at 1.3 times nominal, four burst cases | every one | every one | every one | every one |
 | code after a 10 us ramp of VDD and 10 us of ripple | 0000 | 0000 | 0000 | 0000 |
@@ -188,21 +201,22 @@ eight leaves and the top-level wiring between them are extracted together.
 | correct reads through the sequencer, bench `readclear` | 4 | 4 | 4 | 4 |
 | correct reads of the code ladder, bench `ladder` | 20 at tt | 20 | not run | not run |
 | quiescent current, every latch clear or set (uA) | 0.2 at tt, 2 at ff_hot (stretch) | 0.0148 to 0.0152 | not run | 0.781 to 0.817 |
-| peak drain-source voltage, 2.275 V burst (V) | 5.3 | 4.26 | 4.08 | 4.55 |
-| largest model trip error against the transistors (%) | 10 at tt | 1.88 | 0.95 | 3.03 |
+| peak drain-source voltage, 2.275 V burst (V) | 5.3 | 4.24 | 3.95 | 4.55 |
+| largest model trip error against the transistors (%) | 10 at tt | 0.80 | 1.10 | 0.91 |
 
 Every figure in this table comes from the CI run (`.ci/run` on a clean clone
-of commit 128ca3b, `signoff run signoff/esd_tdc.toml` and, for the two rows
+of commit 26ac622, `signoff run signoff/esd_tdc.toml` and, for the two rows
 of the macro alone, `signoff/esd_tdc_macro.toml`) on the transistors of the
 flat extraction of the drawn macro, except the model error at ss_cold and
-ff_hot, which comes from the model bench in `make transfer` on commit
-e7db25b, since CI judges it at tt only. The ladder runs at tt only, and the
+ff_hot, which comes from the model bench in `make transfer` on the same
+commit, since CI judges it at tt only. The ladder runs at tt only, and the
 quiescent current at tt and ff_hot. signoff's table labels these rows "met on
 the schematic", and its notes name the standard cells as simulated from their
 SPICE netlists with no layout; the cell file of each deck holds the Magic
 extraction of the drawn macro for the analog part. The 20-sample mismatch
-record of `make mismatch`, bisected to 0.08% of nominal, gives a sigma of 3.2
-to 5.2 mV (doc/corners.md).
+record of `make mismatch` on commit e7db25b, bisected to 0.08% of nominal,
+gives a sigma of 3.2 to 5.2 mV (doc/corners.md). It was made before the
+power-up helpers were added and was not run again.
 
 The model error is the largest of |model/transistor - 1| over the eight trip
 points of the model bench, which runs rtl/esd_tdc_model.sv with the
@@ -214,8 +228,8 @@ trip points in the same run (doc/model.md).
 The curves of this section and the next two were run before channels 2 to 4
 were drawn and every channel recentred on its extraction (commits b999afb and
 f4bdd2b, channel 1 extracted and the rest schematic), when the trip points at
-tt sat up to 4.4% above those of the table above. Their shapes hold, and their levels
-are those of that commit. `make plots` was not run again after the second
+tt differed from those of the table above by up to 1.5%. Their shapes hold,
+and their levels are those of that commit. `make plots` was not run again after the second
 bank's changes to the channels, and no such curves exist yet for the second
 bank.
 
@@ -262,17 +276,18 @@ at the 250 MHz burst, and the transistor rows for other burst shapes.
 
 | Model code steps (V at the pins) | 0001 | 0011 | 0111 | 1111 |
 | --- | --- | --- | --- | --- |
-| tt, 3.3 V | 1.02 | 1.21 to 1.22 | 1.46 | 1.75 |
-| ss_cold, 3.0 V | 1.11 | 1.31 | 1.58 | 1.89 |
-| ff_hot, 3.6 V | 0.92 | 1.09 | 1.31 to 1.32 | 1.57 to 1.58 |
+| tt, 3.3 V | 1.04 | 1.23 to 1.24 | 1.49 | 1.78 |
+| ss_cold, 3.0 V | 1.12 | 1.33 | 1.60 to 1.61 | 1.92 |
+| ff_hot, 3.6 V | 0.94 | 1.12 | 1.34 to 1.35 | 1.61 |
 
 The table gives the model's steps in 10 mV steps from 0.5 to 2.5 V of each
-polarity (`make transfer`, commit e7db25b), with the parameters that the model
+polarity (`make transfer`, commit 26ac622), with the parameters that the model
 bench measured at each corner on the flat macro; where the polarities differ,
 the cell gives both. The curves were drawn from the run on commit f4bdd2b,
 before the channels were drawn and recentred, and `make plots` was not run
-again, so they lie up to 4% above the table. Both polarities step at the same amplitudes, so the
-dashed lines lie under the solid ones. The same run checked the model against
+again, so their levels are those of that commit and not the table's. Both
+polarities step at the same amplitudes, so the dashed lines lie under the
+solid ones. The same run checked the model against
 the transistors at tt at 0.9, 1.1, 1.6 and 2.26 V of each polarity, and every
 code agreed (doc/model.md).
 
@@ -304,16 +319,16 @@ sequencer's leakage.
   steps of each other.
 - In the 2.275 V burst on 3.6 V, no device sees more than 4.55 V from drain
   to source (the self-test switch XMTP of channel 4, whose drain xp rises with VDD at ff_hot). The gate oxide sees more: the PMOS
-  cascode of channel 1 (XMPC, gate on VSS) reaches 5.78 V from gate to
+  cascode of channel 1 (XMPC, gate on VSS) reaches 5.79 V from gate to
   source at ff_hot. These figures come from the burst benches of the CI run
-  on commit 128ca3b, on the extracted macro.
+  on commit 26ac622, on the extracted macro.
   Every 3.3 V gate on the chip sees the same rail peak, which the rail clamp
   bounds.
 - Route CODE1 to CODE4 into the sequencer's synchronising flip-flops only,
   because they change at any time during a burst.
 - The sequencer closes timing in the kit's stock OpenROAD flow at 50 MHz with
   a 5% derate, on the slow (1.08 V, 125 C) and the fast (1.32 V, -40 C)
-  libraries, built at BANKS = 2. The CI run on commit 128ca3b gave a setup
+  libraries, built at BANKS = 2. The CI run on commit 26ac622 gave a setup
   slack of 14.34 ns (slow) and 15.32 ns (fast), a hold slack of
   0.267 ns (slow) and 0.112 ns (fast), and no routing violation. Its bench
   `logic` runs it around the model in Icarus at BANKS = 1 and 2 with
@@ -356,11 +371,11 @@ that runs both banks.
 
 | Figure, second bank | Limit | tt, 1.8 V | ss_cold, 1.65 V | ff_hot, 1.95 V |
 | --- | --- | --- | --- | --- |
-| trip point, channel 1 (V) | 0.75 to 1.25 | 0.965 to 0.966 | 1.060 | 0.854 to 0.855 |
-| trip point, channel 2 (V) | 0.90 to 1.50 | 1.147 to 1.148 | 1.260 to 1.261 | 1.004 |
-| trip point, channel 3 (V) | 1.0875 to 1.8125 | 1.384 to 1.385 | 1.533 | 1.198 to 1.199 |
-| trip point, channel 4 (V) | 1.3125 to 2.1875 | 1.639 to 1.641 | 1.819 to 1.820 | 1.416 to 1.430 |
-| trip points under 10 mismatch samples, channels 1 to 4 (V) | as above | 0.956 to 0.975, 1.146 to 1.158, 1.372 to 1.385, 1.639 to 1.653 | not run | not run |
+| trip point, channel 1 (V) | 0.75 to 1.25 | 0.991 to 0.992 | 1.077 | 0.879 to 0.880 |
+| trip point, channel 2 (V) | 0.90 to 1.50 | 1.178 to 1.179 | 1.281 | 1.043 to 1.044 |
+| trip point, channel 3 (V) | 1.0875 to 1.8125 | 1.410 to 1.422 | 1.545 to 1.546 | 1.259 to 1.260 |
+| trip point, channel 4 (V) | 1.3125 to 2.1875 | 1.700 | 1.849 to 1.850 | 1.504 |
+| trip points under 10 mismatch samples, channels 1 to 4 (V) | as above | 0.991 to 0.992, 1.168 to 1.179, 1.409 to 1.422, 1.684 to 1.700 | not run | not run |
 | channels set by a burst at 0.7 times nominal, four burst cases | none | none | none | none |
 | channels set by a burst at 1.3 times nominal, four burst cases | every one | every one | every one | every one |
 | code after a 10 us ramp and 10 us of ripple, fresh and regated | 0000 | 0000 | 0000 | 0000 |
@@ -368,28 +383,29 @@ that runs both banks.
 | channel 1 after a 1.3 V burst 5 us after a clear | set | set | set | set |
 | codes set by TESTN and by TESTP, and left after each clear | 4, 4, 0, 0 | 4, 4, 0, 0 | 4, 4, 0, 0 | 4, 4, 0, 0 |
 | quiescent current, every latch clear or set (uA) | 0.2 at tt, 2 at ff_hot (stretch) | 0.0148 to 0.0152 | not run | 0.780 to 0.816 |
-| peak drain-source voltage, 2.275 V burst (V) | 5.3 | 3.60 | 3.51 | 3.69 |
-| lowest VDDIO in a negative-first 2.275 V burst (V) | above -0.7 by the chip's clamp | -0.72 | -0.86 | -0.57 |
+| peak drain-source voltage, 2.275 V burst (V) | 5.3 | 3.20 | 3.20 | 3.21 |
+| lowest VDDIO in a negative-first 2.275 V burst (V) | above -0.7 by the chip's clamp | -0.72 | -0.88 | -0.57 |
 | 8-bit reads of both banks through the sequencer | 5 at tt | 5 | not judged | not judged |
 | I/O bank bits set by 2.275 V on VDD alone | 0 | 0 | 0 | 0 |
 | first bank bits set by 2.275 V on VDDIO alone | 0 | 0 | 0 | 0 |
-| largest model trip error against the transistors (%) | 10 at tt | 1.13 | not run | not run |
+| largest model trip error against the transistors (%) | 10 at tt | 1.02 | not run | not run |
 
-These figures come from `signoff run signoff/esd_tdc_io.toml` in the same CI
-run on the flat extraction of the drawn macro. The reads through the
-sequencer (bench `banks`) follow a read after power-up, a 1.1 V burst on
+These figures come from `signoff run signoff/esd_tdc_io.toml` in the CI run on
+commit 26ac622, on the flat extraction of the drawn macro. The reads through
+the sequencer (bench `banks`) follow a read after power-up, a 1.1 V burst on
 VDDIO alone, a 1.6 V burst on VDD alone, a 1.32 V burst on VSS and a 2.275 V
-burst on VDDIO, each read as 8 bits and cleared, with both macros on their
-own supplies through 5 Ohm and the common VSS return through 5 Ohm. They are
-exact only at tt, where every trip point lies between the bursts' amplitudes.
+burst on VDDIO, each read as 8 bits and cleared, with both macros on their own
+supplies through 5 Ohm and the common VSS return through 5 Ohm. They are exact
+only at tt, where every trip point lies between the bursts' amplitudes.
 
-The supplies may come up in either order. With the bank's supply settled and
-VDDL still at 0, neither test bus can turn on and the clear shifter rests
-idle, so the code reads 0000 once VDDL has ramped (rows `supply_order` and
-`supply_order_mismatch`, both banks).
+The I/O bank's supply and VDDL may come up in either order, also with wcs
+passives at 85 C (`make crossings`). With the bank's supply settled and VDDL
+still at 0, neither test bus can turn on and the clear shifter rests idle, so
+the code reads 0000 once VDDL has ramped (rows `supply_order` and
+`supply_order_mismatch`, both banks). For the 3.3 V bank see Power-up.
 
-A negative-first burst of 2.275 V takes VDDIO below VSS by up to 0.86 V at
-ss_cold on 1.65 V (burst_vdd_neg of the CI run on commit 128ca3b, extracted), which forward biases every n-well on VDDIO into the
+A negative-first burst of 2.275 V takes VDDIO below VSS by up to 0.88 V at
+ss_cold on 1.65 V (burst_vdd_neg of the CI run on commit 26ac622, extracted), which forward biases every n-well on VDDIO into the
 substrate. The chip's reverse clamp on VDDIO must hold it above VSS minus
 0.7 V. The burst benches add the n-well to substrate diodes of the macro's
 VDD pin and print the lowest pin voltage and the current through them while
@@ -417,11 +433,11 @@ buffers on Metal4, and a ptap1 row along the bottom edge. `make layout` writes b
 | Figure | Value | Source |
 | --- | --- | --- |
 | size (um) | 411.75 by 93.35 | LEF, `make layout` |
-| area (um2) | 38,437 | signoff/esd_tdc_macro.toml, CI run on commit 128ca3b |
-| extracted wiring, whole macro with its leaves (fF) | 1,322 | pex of the same run |
+| area (um2) | 38,437 | signoff/esd_tdc_macro.toml, CI run on commit 26ac622 |
+| extracted wiring, whole macro with its leaves (fF) | 1,315 | pex of the same run |
 | DRC markers | 0 | drc of the same run |
 | LU.b, largest distance from N+ or P+ to a tie (um) | 4.9 | `make rules` in the same run |
-| LVS | 162 devices and 10 ports match | lvs of the same run |
+| LVS | 170 devices and 10 ports match | lvs of the same run |
 
 Top-level wire loads by net, from `make wire-loads` on the layout of commit
 1a8e6e9 (the flat extraction of the macro less each leaf's own extraction of
@@ -506,21 +522,22 @@ Every analog leaf is drawn from the kit's PCells by a short script
 (layout/tdc_ch.py for the four channels, layout/tdc_rail.py, tdc_lshift.py,
 tdc_obuf.py and tdc_test.py), passes the kit's DRC and LVS in its own
 configuration, and is simulated from its extraction in every bench. The
-figures come from the CI run on commit 128ca3b, each leaf's own
+figures come from the CI run on commit 26ac622, each leaf's own
 configuration.
 
 | Leaf | Size (um) | Area (um2) | Extracted wiring (fF) |
 | --- | --- | --- | --- |
-| tdc_ch1 | 80.41 by 75.85 | 6,099 | 175.9 |
-| tdc_ch2 | 80.06 by 74.63 | 5,975 | 179.6 |
-| tdc_ch3 | 81.52 by 74.63 | 6,084 | 181.0 |
-| tdc_ch4 | 81.95 by 74.63 | 6,116 | 182.1 |
+| tdc_ch1 | 80.41 by 75.85 | 6,099 | 174.0 |
+| tdc_ch2 | 80.06 by 74.63 | 5,975 | 177.7 |
+| tdc_ch3 | 81.52 by 74.63 | 6,084 | 179.1 |
+| tdc_ch4 | 81.95 by 74.63 | 6,116 | 180.1 |
 | tdc_rail | 31.46 by 28.63 | 901 | 10.3 |
 | tdc_lshift | 65.83 by 20.26 | 1,334 | 68.8 |
 | tdc_obuf | 5.48 by 7.57 | 41 | 2.0 |
 | tdc_test | 8.36 by 9.53 | 80 | 5.3 |
 
-Each channel is recentred on its extraction, so its trip point at tt on the
-first bank lies within 1% of nominal.
+Each channel was recentred on its extraction before the power-up helpers
+were added. With them, the first bank's trip points at tt lie 2.1 to 3.5%
+above nominal in the CI run on commit 26ac622.
 
 ![Layout of channel 1](tdc_ch1_layout.png)

@@ -111,6 +111,18 @@ converge on the shifter's start state with four copies of the IP. Fix:
 `.nodeset` of rst, por and vddf in the board include, which cut it to 40
 iterations.
 
+**Timestep too small in the burst and quiescent decks at crossings.** After
+the channels gained the power-up helpers, `make crossings` stopped the largest
+burst's first cycle on 'timestep too small' at two crossings on 1.65 V (ff,
+85 C, VDDL 1.08 V, and ss, 85 C, bcs), and the quiescent deck at the
+sequencer's reset edge at ss, -20 C, 3.6 V, VDDL 1.32 V. On copies of the four
+failing burst decks, chgtol of 1 fC, a 100 ps largest step, rshunt of 1 TOhm
+and reltol of 1e-4 each mended some and broke another case or a CI corner.
+Fix: vntol of 10 uV in the burst decks, which ran all four and every CI corner.
+chgtol of 1 fC ran the quiescent deck at that crossing but stopped it at ss,
+-20 C, 2.25 V, so the quiescent deck holds its steps to 5 ns instead, which
+ran both and left its figures at tt and ff_hot unchanged.
+
 **Measure output read as figures.** Lines printed by `meas` have the form
 name = value, so a bench printed stray figures. Fix: the power-up, arming and
 quiescent decks compute their figures with vector expressions.
@@ -247,10 +259,13 @@ arming deck in place of `rshunt=1e12 vntol=1e-5`. The step then falls to about
 0.1 ns through the snap, all 60 points of the sweep set channel 1, and at tt
 the clear moved by 0.2 ns (doc/corners.md).
 
-`make crossings` runs every block's shortest bench and the trip bench at four
+`make crossings` runs every block's shortest bench and the trip bench at five
 crossings (ss with wcs passives at -20 C and 3.6 V, ff with bcs passives at
-85 C and 3.0 V, ff with wcs passives at -20 C and 3.6 V, ss with bcs passives
-at 85 C and 3.0 V). Every row was met there (doc/corners.md).
+85 C and 3.0 V, ff with wcs passives at -20 C and at 85 C on 3.6 V, ss with bcs
+passives at 85 C and 3.0 V), and the power-up benches with wcs passives at
+both ends of temperature and supply for each process. Every row that applies
+was met there but supply_order with wcs passives at 85 C (doc/corners.md and
+the section Power-up with slow passives and hot transistors below).
 
 ## Model
 
@@ -477,6 +492,86 @@ whole jump stood across them. Fix: the two upper halves (XMPB and XMPN) are
 current. `signoff sim signoff/esd_tdc.toml burst_vdd_pos --corner ss_cold --at
 vdd=3.6 --at vddl=1.32 --schematic` then gave at most 4.55 V (XMTP of channel
 4), and 4.70 V with 4 um upper halves.
+
+## Power-up with slow passives and hot transistors
+
+**A 10 us ramp set channels 1 and 2 with wcs passives at 85 C.** On the flat
+macro of commit 64b345e, `signoff sim corners/crossings.toml powerup
+supply_order --corner ff_wcs_hot` (ff, 85 C, 3.6 V, VDDL 1.32 V, wcs rhigh and
+MIM) gave code 1 for the fresh and for the gated copy of the powerup bench and
+code 3 in supply_order, and at tt_wcs_hot (tt, 85 C, 3.6 V) the fresh copy and
+supply_order gave 1. No earlier run had put long lags beside hot or fast
+transistors: the corners pair wcs passives with slow transistors at -20 C, and
+the lag budget took the longest lag as the worst case. Cause: in a 10 us ramp
+to 3.6 V the lags leave yn of channel 1 0.39 V up and xp 0.42 V below VDD
+(exploratory deck of the whole schematic with the measured top-level wire
+loads, 5 Ohm rails and an ideal VDDL, at ff_wcs_hot). Against their bleeders,
+whose drive comes from vddf, the sensing paths of channel 1 fire at 0.30 to
+0.35 V (NMOS) and 0.35 to 0.40 V (PMOS) of gate drive at 1 V of vddf, and at
+about 0.45 V at 3.6 V (DC sweep of channel 1 with its taps forced, ff, 85 C,
+schematic). Early in the ramp both paths pulled qa low while por held q low,
+and the two latch PMOS fought them with 2.6 and 1.2 uA in each of channels 1
+and 2 (series meters in a scratch copy of the exploratory deck), drawn from
+vddf through the rail's 120 kOhm. vddf stayed under 1 V while VDD rose to 2 V,
+so the bleeders stayed weak and por held until 7 us, and q rose when por let
+go.
+
+Fix, in four recorded attempts, each judged by exploratory decks (the one
+above, or the flat extraction with the netlist edited to match) on 10 us ramps
+at tt, ss and ff with wcs passives at -20 and 85 C and on 3.0 and 3.6 V, and
+on 8 us ramps at seven of those crossings for margin:
+
+1. Bleeders ten times stronger (XMNB 0.3/2 um, the lower half XMPB2
+   0.3/1 um) cleared every 10 us ramp, but an 8 us ramp still set channel 1 at
+   ff, 85 C, 3.6 V through the same sag of vddf, and the strong lower half held
+   bmh down, so XMPN saw 5.12 V in the 2.275 V burst at ff_hot (burst benches,
+   schematic).
+2. A PMOS header on the latch pull-ups, off while por is high, took the fight
+   away, with the bleeder halves rebalanced. A lower half on vddf of 0.3/1.5 um
+   raised V_on of the PMOS path from 1.017 to 1.104 V on 3.3 V and from 0.948
+   to 1.072 V on 1.8 V (model bench, tt, schematic with the wire loads in the
+   top cell), because its current grows with vddf; a lower half on VDDL moved
+   V_on by -1.9 and +2.4% only. The header was drawn, and `make crossings` then
+   found the gated copy of the powerup bench set again at ss, -20 C, 3.6 V, and
+   the exploratory deck on the extraction at ss_cold on 3.0 V too. Switching a
+   set latch off kicked qa 0.25 V below VSS through the gates on q as XMPO
+   pulled q down, and with the header off nothing lifted qa before por let go,
+   so q won. A weak direct pull-up of qa (0.3/10 um, gate on q) added enough
+   gate capacitance from q to the vddf well that the latch powered up set with
+   VDDL down at tt, and 0.3/3 um did the same at ss_cold. A header on the q
+   side alone kept only 9 us of ramp margin.
+3. No header, and bleeders that draw their drive from VDDL where vddf is still
+   low. XMPB3 (0.3/4 um, gate on VDDL, 0.9 to 2.2 uA at any vddf) is a second
+   lower half of the PMOS path's bleeder, and the upper halves XMPB and XMPN
+   are 0.3/0.45 um, so they pass it at 1 V of vddf while bmh still follows a
+   burst. XMNB is 0.3/2 um for vddf above about 1.1 V. For nout a helper
+   NMOS from vddf with its gate on VDDL held nout up to VDDL less a threshold,
+   and every ramp of the sweep stayed clear, but `make crossings` then found
+   no channel set by TESTN at ss, -20 C, 3.6 V: while the test holds yn up for
+   microseconds, each helper fed the sensing device from vddf, and vddf fell
+   from 3.6 to 0.2 V and raised por. Fed from VDDL instead (diode-connected),
+   the helper passed the self-test, but with VDD switched off it drew current
+   from VDDL through nout and XMNB into vddf, which stood at 0.08 to 0.13 V in
+   the gated copy of the powerup bench against 0.005 to 0.02 V before.
+4. This change: the helper XMNH takes its drain from vddf and its gate from
+   por, so it holds nout up with vddf only while por is high, and XMNB takes
+   over when por falls. The latch is unchanged. Channel 1's NMOS path then
+   needs 0.40 to 0.45 V of gate drive at 1 V of vddf and more than 0.45 V from
+   1.1 V up, and its PMOS path 0.45 to 0.50 V from 0.8 V of vddf up (DC sweep
+   as above with XMPB3 and XMNB). On the extraction edited to match, every
+   10 us ramp stayed clear, every 8 us ramp but the one at ff, -20 C, 3.6 V,
+   where the 1.6 us lag lifts yn by 0.62 V, and the gated copy stayed clear at
+   six corners. XMNB moved the first bank's trip points at tt up by 1.7 to
+   3.5% (trip bench on the extraction).
+
+**Supply order with wcs passives at 85 C is not mended.** With VDDL held at 0
+until VDD has settled, supply_order still gives code 3 at ff, 85 C, wcs on 3.0
+and 3.6 V, as before the change. With VDDL down neither por, XMNH nor XMPB3
+acts, and the PMOS path fires through the pass device at 0.5 to 0.9 V of VDD,
+before any bleeder driven from vddf conducts. A pass device of 1/4 um cleared
+every crossing in the exploratory deck but left the PMOS path unset on 1.8 V
+within the model bench's bracket, and XMPB2 at 0.3/4 um cleared tt but not ff.
+The case is listed as a miss in doc/corners.md.
 
 ## Planted faults
 

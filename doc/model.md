@@ -22,62 +22,62 @@ The bench then bisects the trip points of the transistors in its own deck (four 
 
 ## Results
 
-The first bank's figures come from `make transfer` on commit e7db25b, which
+The first bank's figures come from `make transfer` on commit 26ac622, which
 runs the model bench at each corner on the flat extraction of the drawn
 macro. The second bank's come from the model bench of signoff/esd_tdc_io.toml
-in the CI run on commit 128ca3b, at its tt (1.8 V) alone.
+in the CI run on the same commit, at its tt (1.8 V) alone.
 
 | Parameter | tt, 3.3 V | ss_cold, 3.0 V | ff_hot, 3.6 V | tt, 1.8 V |
 | --- | --- | --- | --- | --- |
-| s_n1, s_n2, s_n3, s_n4 | 0.884, 0.744, 0.618, 0.515 | 0.885, 0.746, 0.619, 0.516 | 0.882, 0.743, 0.616, 0.514 | 0.884, 0.744, 0.617, 0.515 |
+| s_n1, s_n2, s_n3, s_n4 | 0.884, 0.744, 0.618, 0.515 | 0.885, 0.746, 0.619, 0.516 | 0.882, 0.743, 0.616, 0.514 | 0.884, 0.744, 0.618, 0.515 |
 | s_p1, s_p2, s_p3, s_p4 | 0.983, 0.845, 0.701, 0.585 | 0.984, 0.846, 0.702, 0.585 | 0.982, 0.844, 0.701, 0.585 | 0.983, 0.845, 0.701, 0.585 |
-| von_n, every channel (V) | 0.901 | 0.975 | 0.807 | 0.854 |
-| von_p, every channel (V) | 1.076 | 1.182 | 0.948 | 0.991 |
-| tau_n (ns) | 1027 to 1029 | 1568 to 1573 | 607 to 609 | 1028 to 1030 |
+| von_n, every channel (V) | 0.916 | 0.990 | 0.826 | 0.870 |
+| von_p, every channel (V) | 1.076 | 1.174 | 0.967 | 1.022 |
+| tau_n (ns) | 1027 to 1029 | 1568 to 1572 | 607 to 608 | 1027 to 1030 |
 | tau_p (ns) | 980 to 1012 | 1496 to 1544 | 580 to 599 | 980 to 1012 |
-| tau_rail (ns) | 209 | 303 | 133 | 208 |
+| tau_rail (ns) | 191 | 281 | 121 | 192 |
 | v_por (V) | 0.962 | 0.937 | 0.990 | 0.954 |
-| clear_delay, clear_min, release_delay (ns) | 197.4, 191.4, 7.1 | 199.4, 191.4, 9.9 | 211.0, 206.7, 5.9 | 447.6, 432.5, 18.3 |
-| trip_error_pct | 1.88 | 0.95 | 3.03 | 1.13 |
+| clear_delay, clear_min, release_delay (ns) | 196.9, 191.4, 7.1 | 199.1, 191.4, 9.9 | 210.4, 206.7, 5.9 | 448.0, 432.5, 18.3 |
+| trip_error_pct | 0.80 | 1.10 | 0.91 | 1.02 |
 
 The locked rows judge tt only, on each bank. V_on is now one figure for every
 channel, since the bench bisects it on the isolated sensing path with the
-channels' shared devices. The PMOS path's V_on lies 19% above the NMOS path's
-on 3.3 V and 16% on 1.8 V, and its shares are set so that it trips a few
-percent above the NMOS path on both banks (doc/failures.md, section Second
-bank).
+channels' shared devices. The PMOS path's V_on lies 17.5% above the NMOS
+path's on both banks, and with its shares it trips 3.4 to 5.6% above the NMOS
+path (doc/failures.md, sections Second bank and Power-up with slow passives
+and hot transistors).
 
 | Trip point at tt, 3.3 V (V) | Channel 1 | Channel 2 | Channel 3 | Channel 4 |
 | --- | --- | --- | --- | --- |
-| model, first peak up | 1.020 | 1.211 | 1.460 | 1.750 |
-| transistors, first peak up | 1.001 | 1.200 | 1.459 | 1.758 |
-| model, first peak down | 1.018 | 1.209 | 1.458 | 1.747 |
-| transistors, first peak down | 1.002 | 1.201 | 1.449 | 1.746 |
+| model, first peak up | 1.037 | 1.232 | 1.484 | 1.779 |
+| transistors, first peak up | 1.035 | 1.230 | 1.496 | 1.788 |
+| model, first peak down | 1.036 | 1.230 | 1.482 | 1.777 |
+| transistors, first peak down | 1.037 | 1.232 | 1.486 | 1.790 |
 
 The transistor bisection resolves 0.86% of nominal, so about half of each difference is its own step.
 
 ## Transfer curve
 
-`make transfer` runs the model bench at tt, ss_cold and ff_hot, then the model alone (scripts/model_transfer.sv, on the model copies and burst of benches/model_trip.sv) from 0.5 to 2.5 V in 10 mV steps of each polarity, and writes build/transfer/transfer_CORNER.csv. The code steps up at these amplitudes, the same for both polarities:
+`make transfer` runs the model bench at tt, ss_cold and ff_hot, then the model alone (scripts/model_transfer.sv, on the model copies and burst of benches/model_trip.sv) from 0.5 to 2.5 V in 10 mV steps of each polarity, and writes build/transfer/transfer_CORNER.csv. The code steps up at these amplitudes (commit 26ac622), where a cell gives two, for the first peak up and down:
 
 | Corner | 0001 | 0011 | 0111 | 1111 |
 | --- | --- | --- | --- | --- |
-| tt | 1.05 V | 1.22 V | 1.47 V | 1.78 V |
-| ss_cold | 1.15 V | 1.34 V | 1.62 V | 1.95 V |
-| ff_hot | 0.95 V | 1.09 V | 1.31 V | 1.58 V |
+| tt | 1.04 V | 1.24 and 1.23 V | 1.49 V | 1.78 V |
+| ss_cold | 1.12 V | 1.33 V | 1.61 and 1.60 V | 1.92 V |
+| ff_hot | 0.94 V | 1.12 V | 1.35 and 1.34 V | 1.61 V |
 
 It then runs benches/transfer_check.sp at tt (corners/transfer.toml) at 0.9, 1.1, 1.6 and 2.275 V of each polarity, runs the model at the amplitudes that reached the pins, and fails if a bit differs more than 10% away from that channel's transistor trip point. Every code agreed:
 
 | Burst | Amplitude (V) | Transistors | Model |
 | --- | --- | --- | --- |
 | first peak up | 0.899 | 0000 | 0000 |
-| first peak up | 1.099 | 0001 | 0001 |
-| first peak up | 1.594 | 0111 | 0111 |
-| first peak up | 2.266 | 1111 | 1111 |
+| first peak up | 1.097 | 0001 | 0001 |
+| first peak up | 1.590 | 0111 | 0111 |
+| first peak up | 2.259 | 1111 | 1111 |
 | first peak down | 0.900 | 0000 | 0000 |
-| first peak down | 1.100 | 0001 | 0001 |
-| first peak down | 1.596 | 0111 | 0111 |
-| first peak down | 2.269 | 1111 | 1111 |
+| first peak down | 1.099 | 0001 | 0001 |
+| first peak down | 1.592 | 0111 | 0111 |
+| first peak down | 2.262 | 1111 | 1111 |
 
 ## Self-test
 
