@@ -328,9 +328,14 @@ signoff/esd_tdc_io.toml 2,172 s (its 35 rows), signoff/esd_tdc_macro.toml
 side, and the two-bank bench at ss_cold (two flat macros and the sequencer
 through d_cosim) was the last run of the second to finish. `make crossings`
 and `make transfer` ran beside CI on the same 8 cores, so the 40 minutes of
-wall time are longer than CI alone would take, and CI alone was not timed
-against the 30 minutes that it aims at. On a 2-core machine 175 minutes of CPU
-would need at least 88 minutes of wall time. No run on 2 cores was made. The
+wall time are longer than CI alone would take. A second clean-clone run, on
+commit dd4ca88 (only documents and comments changed, and the quiescent bench's
+step), ran alone on the 8 cores: every configuration again ended with SIGNOFF
+PASS, in 2,186 s of wall time (signoff/esd_tdc.toml 1,864 s,
+signoff/esd_tdc_io.toml 1,880 s) and 217.7 minutes of CPU (215.6 user, 2.1
+system), so CI stays above the 30 minutes that it aims at. On a 2-core machine
+175 to 218 minutes of CPU would need at least 88 to 109 minutes of wall time.
+No run on 2 cores was made. The
 trip bench is the largest share, with 13 runs a bank, each about 170 s of
 CPU, and a search whose every run narrows all four channels of one copy would
 need fewer transients. The 362 tests pass, every configuration ends with
