@@ -5,7 +5,7 @@
 * PMOS sensing path on VDD
 XRP xp vdd vss rhigh w=0.5u l=16.51u b=8      ; 500 kOhm lag, tau near 1 us with the 2 pF divider, l and b of the bent PCell
 XCPT xp vdd cap_cmim w=3.00u l=3.00u          ; 14 fF, s_p = 0.993 from the plate ratio, the PMOS path trips 5.6% above the NMOS path on both banks (model bench of the CI run on commit 26ac622, tt)
-XCPB xp vss cap_cmim w=35.65u l=35.65u         ; 1.91 pF
+XCPB xp vss cap_cmim w=36.10u l=35.205u       ; 1.91 pF, the area of a 35.65 um square drawn 0.45 um wider than tall to keep M5.f to XCNT
 XMPS pm xp vdd vdd sg13_hv_pmos w=16u l=0.5u   ; sensing device, 8 um2 for matching
 XMPC np vss pm vdd sg13_hv_pmos w=16u l=0.5u   ; cascode, keeps XMPS under 5.3 V in a 2.275 V burst
 * The pass device hands np to the pull-down gate bm at its full level, so XMDP turns on

@@ -212,12 +212,79 @@ def check_latchup(layout, cell):
 
 
 # Wide-metal spacing
+#
+# The kit's deck measures these rules as the separation between the metal and its own wide
+# part. Each edge of the wide part lies on an edge of the metal, and the separation check
+# counts such a coincident edge as a shield, so two wide lines facing each other are never
+# measured. Here every pair of facing metal edges closer than the limit comes from the space
+# check of the metal alone, where only metal shields, and a pair counts when the part of one
+# of its edges that runs along a wide line projects onto the other edge over more than the
+# parallel-run limit.
+
+def along_lines(edges):
+    """Index edges by the line they lie on: Manhattan ones by axis and offset, others in a list."""
+    lines, slanted = {}, []
+    for edge in edges.each():
+        if edge.p1.y == edge.p2.y:
+            lines.setdefault(("h", edge.p1.y), []).append(sorted((edge.p1.x, edge.p2.x)))
+        elif edge.p1.x == edge.p2.x:
+            lines.setdefault(("v", edge.p1.x), []).append(sorted((edge.p1.y, edge.p2.y)))
+        else:
+            slanted.append(edge)
+    return lines, slanted
+
+
+def shared_parts(edge, index):
+    """Parts of edge that lie on an indexed edge, as (x1, y1, x2, y2) in database units."""
+    lines, slanted = index
+    parts = []
+    if edge.p1.y == edge.p2.y:
+        low, high = sorted((edge.p1.x, edge.p2.x))
+        for start, end in lines.get(("h", edge.p1.y), []):
+            if min(high, end) > max(low, start):
+                parts.append((max(low, start), edge.p1.y, min(high, end), edge.p1.y))
+    elif edge.p1.x == edge.p2.x:
+        low, high = sorted((edge.p1.y, edge.p2.y))
+        for start, end in lines.get(("v", edge.p1.x), []):
+            if min(high, end) > max(low, start):
+                parts.append((edge.p1.x, max(low, start), edge.p1.x, min(high, end)))
+    else:
+        for other in slanted:
+            if edge.side_of(other.p1) == 0 and edge.side_of(other.p2) == 0:
+                parts.extend((part.p1.x, part.p1.y, part.p2.x, part.p2.y)
+                             for part in (db.Edges([edge]) & db.Edges([other])).each())
+    return parts
+
+
+def projection(segment, target):
+    """Length of the projection of one segment onto another, both as (x1, y1, x2, y2)."""
+    x1, y1, x2, y2 = target
+    length = numpy.hypot(x2 - x1, y2 - y1)
+    if length == 0:
+        return 0.0
+    ux, uy = (x2 - x1) / length, (y2 - y1) / length
+    ends = [(px - x1) * ux + (py - y1) * uy for px, py in (segment[:2], segment[2:])]
+    return max(0.0, min(max(ends), length) - max(min(ends), 0.0))
+
+
+def coordinates(edge):
+    return (edge.p1.x, edge.p1.y, edge.p2.x, edge.p2.y)
+
+
+def beside_wide_line(pair, index, run):
+    """Whether a wide line's part of one edge and the other edge run parallel over more than run."""
+    for near, far in ((pair.first, pair.second), (pair.second, pair.first)):
+        for part in shared_parts(near, index):
+            if max(projection(part, coordinates(far)), projection(coordinates(far), part)) > run:
+                return True
+    return False
+
 
 def check_spacing(layout, cell, rule):
     name, layer_name, layer, width, run, space = rule
     dbu = layout.dbu
     prefix = key(name)
-    metal = region(layout, cell, layer)
+    metal = region(layout, cell, layer).merged()
     source = metal - region(layout, cell, IND) if name.startswith("TM2") else metal
 
     # Keep only parts wider than the limit, as the kit's deck does
@@ -228,15 +295,17 @@ def check_spacing(layout, cell, rule):
         show(f"{prefix}_violations", 0)
         show(f"{prefix}_smallest_space_um", f"none (no {layer_name} line wider than {width} um)")
         return True
+    index = along_lines(wide.edges())
+    limit = round(run / dbu)
 
     # Search twice the limit to report the nearest neighbour
     def pairs(distance):
-        return metal.separation_check(
-            wide, round(distance / dbu), False, db.Region.Euclidian, None,
-            round(run / dbu) + 1, None)
+        found = metal.space_check(
+            round(distance / dbu), False, db.Region.Euclidian, None, limit + 1, None)
+        return [pair for pair in found.each() if beside_wide_line(pair, index, limit)]
 
-    violations = list(pairs(space).each())
-    nearby = [pair.distance() for pair in pairs(2 * space).each()]
+    violations = pairs(space)
+    nearby = [pair.distance() for pair in pairs(2 * space)]
     show(f"{prefix}_violations", len(violations))
     if nearby:
         show(f"{prefix}_smallest_space_um", um(min(nearby), dbu))

@@ -9,14 +9,16 @@ import pya
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from drawing import Drawing, snap  # noqa: E402
 
-# Divider plates of each channel: square MIM sides, then where sizes force a change
-# (cap_x: left edge of the divider area, cnt_x and cpt_x: left edges of XCNT and XCPT
+# Divider plates of each channel: square MIM sides or (w, l), then where sizes force a
+# change (cap_x: left edge of the divider area, cnt_x and cpt_x: left edges of XCNT and XCPT
 # from cap_x, top: top edge of the xp row). Channel 1 keeps its lag resistors between its
-# unequal plates. The nearly equal plates of channels 2 to 4 fill the divider area, so their
-# resistors sit beside the transistors.
+# unequal plates. Its XCPB is 0.45 um wider than tall, for the area of a 35.65 um square, so
+# that its Metal5 plate stands 0.715 um above XCNT's, over M5.f's 0.6 um beside a line wider
+# than 10 um, and XCPT stands 0.84 um right of it. The nearly equal plates of channels 2 to 4
+# fill the divider area, so their resistors sit beside the transistors.
 DIVIDERS = {
-    1: {"XCNT": 34.68, "XCNB": 11.43, "XCPT": 3.00, "XCPB": 35.65,
-        "cap_x": 28.5, "cnt_x": 16.6, "cpt_x": 38.44, "top": 72.4, "lags": "divider"},
+    1: {"XCNT": 34.68, "XCNB": 11.43, "XCPT": 3.00, "XCPB": (36.1, 35.205),
+        "cap_x": 28.5, "cnt_x": 16.6, "cpt_x": 38.74, "top": 72.4, "lags": "divider"},
     2: {"XCNT": 31.84, "XCNB": 17.89, "XCPT": 13.97, "XCPB": 33.55,
         "cap_x": 27.1, "cnt_x": 20.49, "cpt_x": 36.15, "top": 71.18, "lags": "beside"},
     3: {"XCNT": 28.98, "XCNB": 22.21, "XCPT": 19.72, "XCPB": 30.52,
@@ -395,17 +397,23 @@ stack(CAP_X - 0.75, 65.5, "Metal1", "Metal5")
 TOP = divider["top"]
 
 
+def sides(name):
+    """Width and length of a divider MIM, from a square side or a (w, l) pair."""
+    size = divider[name]
+    return size if isinstance(size, tuple) else (size, size)
+
+
 def plate(name, x, y):
     """Place a divider MIM at x, y from the divider area; return its box there."""
-    size = divider[name]
-    place("cmim", {"w": "%gu" % size, "l": "%gu" % size}, CAP_X + x, y)
-    return pya.DBox(x, y, x + size, y + size)
+    width, length = sides(name)
+    place("cmim", {"w": "%gu" % width, "l": "%gu" % length}, CAP_X + x, y)
+    return pya.DBox(x, y, x + width, y + length)
 
 
 cnb = plate("XCNB", 0.6, 0.6)                                          # XCNB yn vss
 cnt = plate("XCNT", divider["cnt_x"], 0.6)                              # XCNT yn vdd
-cpb = plate("XCPB", 0.6, TOP - divider["XCPB"])                         # XCPB xp vss
-xcpt_y = cpb.bottom if divider["lags"] == "divider" else TOP - divider["XCPT"]
+cpb = plate("XCPB", 0.6, TOP - sides("XCPB")[1])                       # XCPB xp vss
+xcpt_y = cpb.bottom if divider["lags"] == "divider" else TOP - sides("XCPT")[1]
 cpt = plate("XCPT", divider["cpt_x"], xcpt_y)                           # XCPT xp vdd
 rect("TopMetal1", CAP_X + cnb.right - 0.87, 5.0, CAP_X + cnt.left + 1.2, 8.0)
 # Join the xp plates 3 um tall, lower on a plate too small for the usual height

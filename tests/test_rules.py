@@ -23,6 +23,7 @@ NWELL = (31, 0)
 IND = (27, 0)
 METAL1 = (8, 0)
 METAL3 = (30, 0)
+METAL5 = (67, 0)
 TOPMETAL2 = (134, 0)
 
 
@@ -229,6 +230,53 @@ def test_metal1_very_wide_space(check, space, run, exit_code):
         assert number(figures["m1_f_smallest_space_um"]) == pytest.approx(space, abs=0.0005)
     else:
         assert figures["m1_f_smallest_space_um"] == "none within 1.200 um"
+
+
+@pytest.mark.parametrize("space, exit_code", [(0.27, 1), (0.65, 0)])
+@pytest.mark.parametrize("lower_first", [False, True])
+def test_metal5_two_wide_plates(check, space, exit_code, lower_first):
+    # Two plates wider than 10 um, facing each other over a 20 um run: the separation
+    # of the metal from its own wide part sees neither, as each plate's edge shields it
+    plates = [(METAL5, (0, 0, 30, 20)), (METAL5, (5, 20 + space, 40, 40))]
+    boxes = plates if lower_first else plates[::-1]
+    output, figures = check(f"m5_f_plates_{space}_{lower_first}", boxes, exit_code)
+    assert figures["m5_f_wide_lines"] == "2"
+    assert figures["m5_f_violations"] == str(exit_code)
+    assert number(figures["m5_f_smallest_space_um"]) == pytest.approx(space, abs=0.0005)
+    if exit_code:
+        assert output.count("M5.f violated") == 1
+        assert f"space {space:.3f} um < 0.6 um" in output
+        assert f"at (17.500, {20 + space / 2:.3f})" in output
+
+
+@pytest.mark.parametrize("space, exit_code", [(0.21, 1), (0.25, 0)])
+def test_metal1_two_wide_lines(check, space, exit_code):
+    boxes = [(METAL1, (0, 0, 0.4, 2)), (METAL1, (0.4 + space, 0, 0.8 + space, 2))]
+    _, figures = check(f"m1_e_two_wide_{space}", boxes, exit_code)
+    assert figures["m1_e_wide_lines"] == "2"
+    assert figures["m1_e_violations"] == str(exit_code)
+    assert number(figures["m1_e_smallest_space_um"]) == pytest.approx(space, abs=0.0005)
+
+
+@pytest.mark.parametrize("notch, exit_code", [(0.4, 1), (0.7, 0)])
+def test_metal5_notch_between_wide_arms(check, notch, exit_code):
+    # One polygon: two 12 um arms joined at the bottom, the notch between them 15 um deep
+    boxes = [(METAL5, (0, 0, 24 + notch, 5)), (METAL5, (0, 5, 12, 20)),
+             (METAL5, (12 + notch, 5, 24 + notch, 20))]
+    _, figures = check(f"m5_f_notch_{notch}", boxes, exit_code)
+    assert figures["m5_f_violations"] == str(exit_code)
+
+
+@pytest.mark.parametrize("start, exit_code", [(14, 0), (0, 1)])
+def test_metal5_run_counts_only_along_the_wide_part(check, start, exit_code):
+    # A 12 um plate with a 0.5 um tail along its top edge out to 30 um, and a line 0.4 um
+    # above that edge: only the run beside the plate itself counts towards M5.f
+    boxes = [(METAL5, (0, 0, 12, 12)), (METAL5, (12, 11.5, 30, 12)),
+             (METAL5, (start, 12.4, 30, 12.9))]
+    _, figures = check(f"m5_f_tail_{start}", boxes, exit_code)
+    assert figures["m5_f_wide_lines"] == "1"
+    assert figures["m5_f_violations"] == str(exit_code)
+    assert figures["m5_e_violations"] == "0"
 
 
 @pytest.mark.parametrize("width, space, exit_code", [
