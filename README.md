@@ -229,7 +229,17 @@ cross on two Metal3 tracks (extracted, a carries 6.2 fF of wiring and ab
 pull-up was added). `make rules`
 measures LU.b and the wide-metal spacing rules on every leaf, because the
 kit's DRC deck as run here checks neither LU.b nor the wide-metal rules of
-Metal2 to Metal5. No wide-line space is below its rule.
+Metal2 to Metal5. It takes each spacing rule's pairs from the space check of
+the metal alone and counts a pair where the part of one edge that runs along a
+wide line faces the other edge over more than the rule's parallel run, so two
+wide lines facing each other are measured; the form of the kit's deck, the
+separation of the metal from its own wide part, does not report them
+(tests/test_rules.py draws both cases). No wide-line space is below its rule.
+The closest Metal5 space beside a line wider than 10 um (M5.f, 0.6 um) is
+0.715 um in channel 1, between the plates of XCPB and XCNT, for which XCPB is
+drawn 36.10 by 35.205 um, the area of a 35.65 um square; 0.800 um in channels 2
+to 4; and 0.620 um in the macro, under its top Metal5 strip at (390.3, 89.0)
+(`make rules` on the layout of commit f44b74d).
 
 ### Drawn macro
 
