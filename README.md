@@ -227,14 +227,15 @@ The shifter's cross-coupled pair is placed mirrored, except where a and ab
 cross on two Metal3 tracks (extracted, a carries 6.2 fF of wiring and ab
 4.6 fF, mostly a's lead to the glitch filter, on the layout before its idle
 pull-up was added). `make rules`
-measures LU.b and the wide-metal spacing rules on every leaf, because the
-kit's DRC deck as run here checks neither LU.b nor the wide-metal rules of
-Metal2 to Metal5. It takes each spacing rule's pairs from the space check of
-the metal alone and counts a pair where the part of one edge that runs along a
-wide line faces the other edge over more than the rule's parallel run, so two
-wide lines facing each other are measured; the form of the kit's deck, the
-separation of the metal from its own wide part, does not report them
-(tests/test_rules.py draws both cases). No wide-line space is below its rule.
+measures LU.b and the wide-metal spacing rules on every leaf and on the
+macro. The kit's DRC deck, which the drc check of signoff runs, holds these
+rules too, but writes each wide-metal rule as the separation of the metal from
+its own wide part, in which each wide line's edge shields it, so two wide
+lines facing each other go unreported. `make rules` takes each
+spacing rule's pairs from the space check of the metal alone and counts a pair
+where the part of one edge that runs along a wide line faces the other edge
+over more than the rule's parallel run (tests/test_rules.py draws both
+cases). No wide-line space is below its rule.
 The closest Metal5 space beside a line wider than 10 um (M5.f, 0.6 um) is
 0.715 um in channel 1, between the plates of XCPB and XCNT, for which XCPB is
 drawn 36.10 by 35.205 um, the area of a 35.65 um square; 0.800 um in channels 2

@@ -156,12 +156,12 @@ between the two rhigh bodies broke Sal.b (0.42 um). Fix: 0.46 um.
 
 **Divider plates 0.27 um apart on Metal5.** The Metal5 plates of XCPB (vss)
 and XCNT (vdd), both wider than 10 um, faced each other over a 20.85 um run
-0.27 um apart, under M5.f's 0.6 um, in channel 1 and so in the macro. Neither
-the kit's DRC deck as run here nor `make rules` reported it: both measured the
-space as the separation of the metal from its own wide part, in which each
-wide line's edge shields it from the other wide line. Fix: `make rules` takes
-its pairs from the space check of the metal alone and keeps those that run
-beside a wide line's part, and XCPB is drawn 36.10 by 35.205 um, the area of
+0.27 um apart, under M5.f's 0.6 um, in channel 1 and so in the macro. The
+kit's DRC deck, in the drc check of signoff, and `make rules` both measured
+M5.f as the separation of the metal from its own wide part, in which each wide
+line's edge shields it from the other wide line, so both passed. Fix: `make
+rules` takes its pairs from the space check of the metal alone and keeps those
+that run beside a wide line's part, and XCPB is drawn 36.10 by 35.205 um, the area of
 its 35.65 um square, so the gap is 0.715 um, with XCPT 0.3 um further right.
 
 ## Layout of channels 2 to 4 and recentring
