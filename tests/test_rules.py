@@ -176,11 +176,13 @@ def test_latchup_on_kit_pcells(pytestconfig, tmp_path, opening, worst, exit_code
 
 # Wide-metal spacing
 
-@pytest.mark.parametrize("space, exit_code", [(0.23, 0), (0.21, 1)])
-def test_metal1_wide_space(check, space, exit_code):
-    boxes = [(METAL1, (0, 0, 0.4, 2)), (METAL1, (0.4 + space, 0, 0.6 + space, 2))]
-    output, figures = check(f"m1_e_{space}", boxes, exit_code)
-    assert figures["m1_e_wide_lines"] == "1"
+# The second line is narrow, or wide like the first, so that the two face each other
+@pytest.mark.parametrize("second, space, exit_code", [
+    (0.2, 0.23, 0), (0.2, 0.21, 1), (0.4, 0.25, 0), (0.4, 0.21, 1)])
+def test_metal1_wide_space(check, second, space, exit_code):
+    boxes = [(METAL1, (0, 0, 0.4, 2)), (METAL1, (0.4 + space, 0, 0.4 + second + space, 2))]
+    output, figures = check(f"m1_e_{second}_{space}", boxes, exit_code)
+    assert figures["m1_e_wide_lines"] == ("2" if second > 0.39 else "1")
     assert figures["m1_e_violations"] == str(exit_code)
     assert number(figures["m1_e_smallest_space_um"]) == pytest.approx(space, abs=0.0005)
     if exit_code:
@@ -247,15 +249,6 @@ def test_metal5_two_wide_plates(check, space, exit_code, lower_first):
         assert output.count("M5.f violated") == 1
         assert f"space {space:.3f} um < 0.6 um" in output
         assert f"at (17.500, {20 + space / 2:.3f})" in output
-
-
-@pytest.mark.parametrize("space, exit_code", [(0.21, 1), (0.25, 0)])
-def test_metal1_two_wide_lines(check, space, exit_code):
-    boxes = [(METAL1, (0, 0, 0.4, 2)), (METAL1, (0.4 + space, 0, 0.8 + space, 2))]
-    _, figures = check(f"m1_e_two_wide_{space}", boxes, exit_code)
-    assert figures["m1_e_wide_lines"] == "2"
-    assert figures["m1_e_violations"] == str(exit_code)
-    assert number(figures["m1_e_smallest_space_um"]) == pytest.approx(space, abs=0.0005)
 
 
 @pytest.mark.parametrize("notch, exit_code", [(0.4, 1), (0.7, 0)])
