@@ -190,7 +190,7 @@ run on commit 45ad3dd.
 
 | Leaf | Script | Size (um) | Area (um2) | Extracted wiring (fF) | DRC errors | LVS | LU.b, farthest N+ from a tie (um) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tdc_ch1 | layout/tdc_ch.py | 80.41 by 75.85 | 6,099 | 174.0 | 0 | match | 4.4 |
+| tdc_ch1 | layout/tdc_ch.py | 80.41 by 75.85 | 6,099 | 171.8 | 0 | match | 4.4 |
 | tdc_ch2 | layout/tdc_ch.py | 80.06 by 74.63 | 5,975 | 177.7 | 0 | match | 4.4 |
 | tdc_ch3 | layout/tdc_ch.py | 81.52 by 74.63 | 6,084 | 179.1 | 0 | match | 4.4 |
 | tdc_ch4 | layout/tdc_ch.py | 81.95 by 74.63 | 6,116 | 180.1 | 0 | match | 4.4 |
@@ -200,7 +200,7 @@ run on commit 45ad3dd.
 | tdc_test | layout/tdc_test.py | 8.36 by 9.53 | 80 | 5.3 | 0 | match | 2.9 |
 
 The figures come from the configurations signoff/tdc_ch1.toml to
-tdc_test.toml and from `make rules` in the CI run on commit 26ac622. With
+tdc_test.toml and from `make rules` in the CI run on commit 2d1d0fb. With
 four buffers the leaves hold 26,754 um2, against a macro budget of 30,000 um2, almost all of
 it MIM. For the second bank each channel gained the PMOS pass device in an
 n-well of its own on np, the np bleeder with a substrate tie of its own and
@@ -250,7 +250,7 @@ layout/esd_tdc.py places the eight leaves as cell instances (channels 1 to 4
 in a row, the shifter, the test driver and the rail in a column at the right
 end, the four buffers under their channels) and draws the top-level wiring by
 hand. The figures come from signoff/esd_tdc_macro.toml and `make rules` in the
-CI run on commit 26ac622, on the drawn macro.
+CI run on commit 2d1d0fb, on the drawn macro.
 
 | Figure | Limit or budget | Value |
 | --- | --- | --- |
@@ -258,7 +258,7 @@ CI run on commit 26ac622, on the drawn macro.
 | area (um2) | 30,000 budget | 38,437 |
 | DRC | no violation | no violation |
 | LVS | match | 170 devices and 10 ports match |
-| extracted wiring, whole macro with its leaves (fF) | none | 1,315 |
+| extracted wiring, whole macro with its leaves (fF) | none | 1,312 |
 | LU.b, farthest N+ or P+ from a tie (um) | 20 | 4.9 |
 | LEF pins, metal under no PIN or OBS, size | 10 pins, 0, as the GDS | 10, 0, 411.75 by 93.35 |
 | committed LEF against a fresh build | equal | equal |
@@ -344,13 +344,18 @@ commit dd4ca88 (only documents and comments changed, and the quiescent bench's
 step), ran alone on the 8 cores: every configuration again ended with SIGNOFF
 PASS, in 2,186 s of wall time (signoff/esd_tdc.toml 1,864 s,
 signoff/esd_tdc_io.toml 1,880 s) and 217.7 minutes of CPU (215.6 user, 2.1
-system), so CI stays above the 30 minutes that it aims at. On a 2-core machine
+system). A third, on commit 2d1d0fb (channel 1's XCPB drawn 36.10 by 35.205 um
+and `make rules` measuring wide lines that face each other), also ran alone:
+every configuration ended with SIGNOFF PASS, in 2,234 s of wall time
+(signoff/esd_tdc.toml 1,853 s, signoff/esd_tdc_io.toml 1,898 s) and 216.5
+minutes of CPU (214.3 user, 2.2 system), so CI stays above the 30 minutes that
+it aims at. On a 2-core machine
 175 to 218 minutes of CPU would need at least 88 to 109 minutes of wall time.
 No run on 2 cores was made. The
 trip bench is the largest share, with 13 runs a bank, each about 170 s of
 CPU, and a search whose every run narrows all four channels of one copy would
-need fewer transients. The 362 tests pass, every configuration ends with
-SIGNOFF PASS, and `signoff/pending` is empty.
+need fewer transients. In the run on commit 2d1d0fb the 372 tests pass, every
+configuration ends with SIGNOFF PASS, and `signoff/pending` is empty.
 
 ## Use
 

@@ -433,8 +433,8 @@ buffers on Metal4, and a ptap1 row along the bottom edge. `make layout` writes b
 | Figure | Value | Source |
 | --- | --- | --- |
 | size (um) | 411.75 by 93.35 | LEF, `make layout` |
-| area (um2) | 38,437 | signoff/esd_tdc_macro.toml, CI run on commit 26ac622 |
-| extracted wiring, whole macro with its leaves (fF) | 1,315 | pex of the same run |
+| area (um2) | 38,437 | signoff/esd_tdc_macro.toml, CI run on commit 2d1d0fb |
+| extracted wiring, whole macro with its leaves (fF) | 1,312 | pex of the same run |
 | DRC markers | 0 | drc of the same run |
 | LU.b, largest distance from N+ or P+ to a tie (um) | 4.9 | `make rules` in the same run |
 | LVS | 170 devices and 10 ports match | lvs of the same run |
@@ -522,12 +522,12 @@ Every analog leaf is drawn from the kit's PCells by a short script
 (layout/tdc_ch.py for the four channels, layout/tdc_rail.py, tdc_lshift.py,
 tdc_obuf.py and tdc_test.py), passes the kit's DRC and LVS in its own
 configuration, and is simulated from its extraction in every bench. The
-figures come from the CI run on commit 26ac622, each leaf's own
+figures come from the CI run on commit 2d1d0fb, each leaf's own
 configuration.
 
 | Leaf | Size (um) | Area (um2) | Extracted wiring (fF) |
 | --- | --- | --- | --- |
-| tdc_ch1 | 80.41 by 75.85 | 6,099 | 174.0 |
+| tdc_ch1 | 80.41 by 75.85 | 6,099 | 171.8 |
 | tdc_ch2 | 80.06 by 74.63 | 5,975 | 177.7 |
 | tdc_ch3 | 81.52 by 74.63 | 6,084 | 179.1 |
 | tdc_ch4 | 81.95 by 74.63 | 6,116 | 180.1 |
