@@ -215,8 +215,8 @@ def check_latchup(layout, cell):
 #
 # The kit's deck measures these rules as the separation between the metal and its own wide
 # part. Each edge of the wide part lies on an edge of the metal, and the separation check
-# counts such a coincident edge as a shield, so two wide lines facing each other are never
-# measured. Here every pair of facing metal edges closer than the limit comes from the space
+# counts such a coincident edge as a shield, so two wide lines facing each other are not
+# reported. Here every pair of facing metal edges closer than the limit comes from the space
 # check of the metal alone, where only metal shields, and a pair counts when the part of one
 # of its edges that runs along a wide line projects onto the other edge over more than the
 # parallel-run limit.

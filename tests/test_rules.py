@@ -251,6 +251,26 @@ def test_metal5_two_wide_plates(check, space, exit_code, lower_first):
         assert f"at (17.500, {20 + space / 2:.3f})" in output
 
 
+@pytest.mark.parametrize("shift, space, exit_code", [(0.4, 0.283, 1), (1.0, 0.707, 0)])
+def test_metal5_two_slanted_plates(pytestconfig, tmp_path, shift, space, exit_code):
+    # Two parallelograms about 14 um wide, facing each other along 45-degree edges about
+    # 28 um long; the space across them is the shift along x over the square root of 2
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("top")
+    for left in (0.0, 20.0 + shift):
+        corners = [(left, 0), (left + 20, 0), (left + 40, 20), (left + 20, 20)]
+        top.shapes(layout.layer(*METAL5)).insert(db.DPolygon([db.DPoint(*c) for c in corners]))
+    path = tmp_path / f"m5_f_slanted_{shift}.gds"
+    layout.write(str(path))
+    result, figures = run(path)
+    report(pytestconfig, f"  m5_f_slanted_{shift}: exit {result.returncode}")
+    assert result.returncode == exit_code, result.stdout + result.stderr
+    assert figures["m5_f_wide_lines"] == "2"
+    assert figures["m5_f_violations"] == str(exit_code)
+    assert number(figures["m5_f_smallest_space_um"]) == pytest.approx(space, abs=0.0015)
+
+
 @pytest.mark.parametrize("notch, exit_code", [(0.4, 1), (0.7, 0)])
 def test_metal5_notch_between_wide_arms(check, notch, exit_code):
     # One polygon: two 12 um arms joined at the bottom, the notch between them 15 um deep

@@ -162,7 +162,8 @@ M5.f as the separation of the metal from its own wide part, in which each wide
 line's edge shields it from the other wide line, so both passed. Fix: `make
 rules` takes its pairs from the space check of the metal alone and keeps those
 that run beside a wide line's part, and XCPB is drawn 36.10 by 35.205 um, the area of
-its 35.65 um square, so the gap is 0.715 um, with XCPT 0.3 um further right.
+its 35.65 um square, so the gap is 0.715 um; XCPT, which stands on XCPB's lower
+edge, moves 0.445 um up with it and 0.3 um right, 0.84 um from XCPB's plate.
 
 ## Layout of channels 2 to 4 and recentring
 
